@@ -1,0 +1,1 @@
+"""Measurement and tester code of the wavemem macro."""
