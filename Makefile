@@ -22,9 +22,9 @@ build/xschem/%.spice: xschem/%.sch
 
 rtl: build/rtl/sequencer.vvp
 
-build/rtl/sequencer.vvp: rtl/sequencer.sv
+build/rtl/sequencer.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
 	@mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -s sequencer_cosim -o $@ rtl/sequencer_cosim.sv rtl/sequencer.sv
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,79 @@
+* bias start-up from EN into its real loads, and output compliance
+.include build/xschem/bias.spice
+.include build/xschem/output_buffer.spice
+
+* gear integration: trapezoidal leaves a slowly decaying error current in the wire load that reads as a 1 % bias creep
+.option method=gear
+
+Vdd vdda 0 {vdd}
+Vddbias vddbias 0 {vdd}
+Vddref vddref 0 {vdd}
+Iref vddref iref 10u
+Ven en 0 pwl(0 0 100n 0 100.1n {vdd})
+Xbias vddbias 0 iref en ib_amp ib_buf bias
+
+* ammeters
+Vsense_amp ib_amp amp_in 0
+Vsense_buf ib_buf buf_in 0
+
+* core stand-in: its input diode and the gate of a 20 uA mirror
+XMdiode amp_in amp_in 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMmirror vdda amp_in 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Cwire_amp amp_in 0 50f
+* wire load amp_in
+
+* the output buffer itself on IB_BUF
+Vin vin 0 0.9
+Xbuffer vdda 0 buf_in vin vout output_buffer
+Cload vout 0 1p
+
+* second copy for compliance, outputs forced
+Vddforced vddforced 0 {vdd}
+Ven_on en_on 0 {vdd}
+Iref_dc vddref iref_dc 10u
+Xforced vddforced 0 iref_dc en_on forced_amp forced_buf bias
+Vforce_amp forced_amp 0 0.6
+Vforce_buf forced_buf 0 0.6
+
+.control
+set num_threads=1
+save ib_amp ib_buf vsense_amp#branch vsense_buf#branch vddbias#branch vforce_amp#branch
+tran 50p 400n
+
+* off state
+meas tran amp_off find vsense_amp#branch at=95n
+meas tran buf_off find vsense_buf#branch at=95n
+meas tran supply_off find vddbias#branch at=95n
+let ib_off_na = max(abs(amp_off), abs(buf_off)) * 1e9
+let bias_off_na = abs(supply_off) * 1e9
+print ib_off_na
+echo "bias_off_na = $&bias_off_na"
+
+* final currents and the time to come within 1 percent of them
+meas tran amp_final find vsense_amp#branch at=395n
+meas tran buf_final find vsense_buf#branch at=395n
+let ib_amp_ua = amp_final * 1e6
+let ib_buf_ua = buf_final * 1e6
+print ib_amp_ua ib_buf_ua
+let amp_error = abs(vsense_amp#branch / amp_final - 1)
+let buf_error = abs(vsense_buf#branch / buf_final - 1)
+let amp_ready = 1u
+let buf_ready = 1u
+meas tran amp_ready when amp_error=0.01 cross=last from=100n to=395n
+meas tran buf_ready when buf_error=0.01 cross=last from=100n to=395n
+let start_amp_ns = (amp_ready - 100.05n) * 1e9
+let start_buf_ns = (buf_ready - 100.05n) * 1e9
+print start_amp_ns start_buf_ns
+let bias_start_ns = max(start_amp_ns, start_buf_ns)
+echo "bias_start_ns = $&bias_start_ns"
+
+* compliance: pin voltage swept up to 1.0 V
+dc Vforce_amp 0.3 1.0 0.05
+let amp_low = vforce_amp#branch[0]
+let amp_high = vforce_amp#branch[14]
+let ib_at_1v_ua = amp_high * 1e6
+let ib_droop_pct = (amp_low - amp_high) / amp_low * 100
+print ib_at_1v_ua
+echo "ib_droop_pct = $&ib_droop_pct"
+.endc
+.end

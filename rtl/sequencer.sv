@@ -1,0 +1,181 @@
+`timescale 1ns / 1ps
+
+// Read sequencer of the waveform memory. It wakes the servo from its preset, locks the
+// chain with launches on alternate edges, acquires with a launch on every edge until STOP,
+// then reads the 32 cells one at a time by address and returns through LOCK. The rising edge runs the
+// states, and the falling edge times the detector release, the reset-to-read hand-over and
+// VALID, so that no reset starts near the falling edge on which the host samples VOUT.
+module sequencer (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        en,
+    input  logic        stop,
+    input  logic        trim,
+    output logic        launch_en,
+    output logic        ref_en,
+    output logic        write_en,
+    output logic        detector_reset,
+    output logic        preset_en,
+    output logic        input_en,
+    output logic        amp_reset,
+    output logic        bus_en,
+    output logic        ready,
+    output logic        valid,
+    output logic [4:0]  addr
+);
+
+  localparam int WAKE_CYCLES = 8;
+  localparam int LOCK_CYCLES = 32;
+  localparam int CELLS = 32;
+
+  typedef enum logic [2:0] {
+    OFF,
+    WAKE,
+    LOCK,
+    ACQUIRE,
+    DRAIN,
+    READ
+  } state_t;
+
+  state_t     state;
+  logic [1:0] en_sync;
+  logic [5:0] count;
+  logic [1:0] phase;
+  logic [4:0] read_cell;
+  logic       launched;
+  logic       reset_rise;
+  logic       reset_hold;
+
+  // The amplifier reset rises on a rising edge (reset_rise) and falls on a falling edge
+  // (reset_hold), and the two never change together.
+  assign amp_reset = reset_rise & reset_hold;
+
+  // enable synchroniser
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) en_sync <= '0;
+    else en_sync <= {en_sync[0], en};
+
+  // states, launches and references
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state      <= OFF;
+      count      <= '0;
+      phase      <= '0;
+      read_cell       <= '0;
+      launch_en  <= 1'b0;
+      ref_en     <= 1'b0;
+      ready      <= 1'b0;
+      bus_en     <= 1'b0;
+      launched   <= 1'b0;
+      reset_rise <= 1'b1;
+    end else if (!en_sync[1]) begin
+      state      <= OFF;
+      count      <= '0;
+      phase      <= '0;
+      read_cell       <= '0;
+      launch_en  <= 1'b0;
+      ref_en     <= 1'b0;
+      ready      <= 1'b0;
+      bus_en     <= 1'b0;
+      launched   <= 1'b0;
+      reset_rise <= 1'b1;
+    end else begin
+      // The reference gate passes the edge one period after each launched edge.
+      ref_en     <= launch_en;
+      launched   <= (state == LOCK || state == ACQUIRE || state == DRAIN) && (launched || launch_en);
+      reset_rise <= !(state == READ && phase != 2);
+
+      case (state)
+        OFF: begin
+          state <= WAKE;
+          count <= '0;
+        end
+
+        WAKE: begin
+          count <= count + 1'b1;
+          if (count == WAKE_CYCLES - 1) begin
+            state     <= LOCK;
+            count     <= '0;
+            launch_en <= 1'b1;
+          end
+        end
+
+        LOCK: begin
+          launch_en <= !launch_en;
+          if (!trim) count <= count + 1'b1;
+          if (!trim && count == LOCK_CYCLES - 1) begin
+            state     <= ACQUIRE;
+            count     <= '0;
+            ready     <= 1'b1;
+            launch_en <= 1'b1;
+          end
+        end
+
+        // A STOP on the first two edges is ignored, so the captured wave always follows
+        // a whole wave launched on consecutive edges.
+        ACQUIRE: begin
+          if (count != 2) count <= count + 1'b1;
+          if (stop && count == 2) begin
+            state     <= DRAIN;
+            count     <= '0;
+            launch_en <= 1'b0;
+            ready     <= 1'b0;
+          end
+        end
+
+        DRAIN: begin
+          count <= count + 1'b1;
+          if (count == 1) begin
+            state  <= READ;
+            count  <= '0;
+            phase  <= '0;
+            read_cell   <= '0;
+            bus_en <= 1'b1;
+          end
+        end
+
+        READ: begin
+          phase <= (phase == 2) ? 2'd0 : phase + 1'b1;
+          if (phase == 2) begin
+            read_cell <= read_cell + 1'b1;
+            if (read_cell == CELLS - 1) begin
+              state     <= LOCK;
+              bus_en    <= 1'b0;
+              launch_en <= 1'b1;
+            end
+          end
+        end
+
+        default: state <= OFF;
+      endcase
+    end
+  end
+
+  // falling-edge outputs
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      detector_reset <= 1'b1;
+      preset_en      <= 1'b0;
+      input_en       <= 1'b0;
+      write_en       <= 1'b0;
+      reset_hold     <= 1'b1;
+      valid          <= 1'b0;
+      addr           <= '0;
+    end else begin
+      preset_en <= en_sync[1] && (state == WAKE || trim && state == LOCK);
+
+      // The last wave's write pulses end about 36 ns after its launch, so the input gate,
+      // the write pulses and the detector stay on until the falling edge after the next one.
+      input_en       <= state == LOCK || state == ACQUIRE || state == DRAIN && count == 0;
+      write_en       <= state == LOCK || state == ACQUIRE || state == DRAIN && count == 0;
+      detector_reset <= !((state == LOCK || state == ACQUIRE || state == DRAIN && count == 0) && launched);
+
+      // Per cell: reset for the first half cycle, the read switch from the first falling
+      // edge, VALID for the second cycle, so VALID falls 64 ns after the read switch closes.
+      reset_hold <= state != READ || phase == 2;
+      valid      <= state == READ && phase == 1;
+      if (state == READ && phase == 0) addr <= read_cell;
+    end
+  end
+
+endmodule

@@ -1,0 +1,137 @@
+* wavemem core: 32 memory cells, readout amplifier, reset and bus switches
+.include build/xschem/memory_cell.spice
+.include build/xschem/readout_amp.spice
+
+.subckt core VDDA VSS VCOM VBIAS BUS AOUT IBIAS RST BUSEN
++ WR0 WR1 WR2 WR3 WR4 WR5 WR6 WR7 WR8 WR9 WR10 WR11 WR12 WR13 WR14 WR15
++ WR16 WR17 WR18 WR19 WR20 WR21 WR22 WR23 WR24 WR25 WR26 WR27 WR28 WR29 WR30 WR31
++ RD0 RD1 RD2 RD3 RD4 RD5 RD6 RD7 RD8 RD9 RD10 RD11 RD12 RD13 RD14 RD15
++ RD16 RD17 RD18 RD19 RD20 RD21 RD22 RD23 RD24 RD25 RD26 RD27 RD28 RD29 RD30 RD31
+
+* cells
+xcell0 BUS VCOM sum WR0 RD0 VSS memory_cell
+xcell1 BUS VCOM sum WR1 RD1 VSS memory_cell
+xcell2 BUS VCOM sum WR2 RD2 VSS memory_cell
+xcell3 BUS VCOM sum WR3 RD3 VSS memory_cell
+xcell4 BUS VCOM sum WR4 RD4 VSS memory_cell
+xcell5 BUS VCOM sum WR5 RD5 VSS memory_cell
+xcell6 BUS VCOM sum WR6 RD6 VSS memory_cell
+xcell7 BUS VCOM sum WR7 RD7 VSS memory_cell
+xcell8 BUS VCOM sum WR8 RD8 VSS memory_cell
+xcell9 BUS VCOM sum WR9 RD9 VSS memory_cell
+xcell10 BUS VCOM sum WR10 RD10 VSS memory_cell
+xcell11 BUS VCOM sum WR11 RD11 VSS memory_cell
+xcell12 BUS VCOM sum WR12 RD12 VSS memory_cell
+xcell13 BUS VCOM sum WR13 RD13 VSS memory_cell
+xcell14 BUS VCOM sum WR14 RD14 VSS memory_cell
+xcell15 BUS VCOM sum WR15 RD15 VSS memory_cell
+xcell16 BUS VCOM sum WR16 RD16 VSS memory_cell
+xcell17 BUS VCOM sum WR17 RD17 VSS memory_cell
+xcell18 BUS VCOM sum WR18 RD18 VSS memory_cell
+xcell19 BUS VCOM sum WR19 RD19 VSS memory_cell
+xcell20 BUS VCOM sum WR20 RD20 VSS memory_cell
+xcell21 BUS VCOM sum WR21 RD21 VSS memory_cell
+xcell22 BUS VCOM sum WR22 RD22 VSS memory_cell
+xcell23 BUS VCOM sum WR23 RD23 VSS memory_cell
+xcell24 BUS VCOM sum WR24 RD24 VSS memory_cell
+xcell25 BUS VCOM sum WR25 RD25 VSS memory_cell
+xcell26 BUS VCOM sum WR26 RD26 VSS memory_cell
+xcell27 BUS VCOM sum WR27 RD27 VSS memory_cell
+xcell28 BUS VCOM sum WR28 RD28 VSS memory_cell
+xcell29 BUS VCOM sum WR29 RD29 VSS memory_cell
+xcell30 BUS VCOM sum WR30 RD30 VSS memory_cell
+xcell31 BUS VCOM sum WR31 RD31 VSS memory_cell
+
+* readout amplifier, + input at VBIAS
+xamp VDDA VSS VBIAS sum AOUT IBIAS readout_amp
+
+* compensation
+Xcomp AOUT VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 m=1
+
+* reset switch
+* 1.5/0.15 like the read switch, so both see the same injection at the summing node
+Xreset sum RST AOUT VSS sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+
+* bus switch
+xbusinv BUSEN VSS VSS VDDA VDDA busen_b sky130_fd_sc_hd__inv_1
+Xbusn AOUT BUSEN BUS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=4 ad=1.74 as=2.32 pd=13.16 ps=17.48
+Xbusp AOUT busen_b BUS VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=48 nf=8 ad=6.96 as=8.7 pd=52.64 ps=65.8
+
+* VCOM decoupling, about 2 pF
+Xdecap VCOM VSS sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1 m=1
+
+* wire load: BUS
+Cwire_bus BUS VSS 100f
+* wire load: sum
+Cwire_sum sum VSS 30f
+* wire load: VCOM
+Cwire_vcom VCOM VSS 50f
+* wire load: AOUT
+Cwire_aout AOUT VSS 20f
+* wire load: WR lines
+Cwire_wr0 WR0 VSS 10f
+Cwire_wr1 WR1 VSS 10f
+Cwire_wr2 WR2 VSS 10f
+Cwire_wr3 WR3 VSS 10f
+Cwire_wr4 WR4 VSS 10f
+Cwire_wr5 WR5 VSS 10f
+Cwire_wr6 WR6 VSS 10f
+Cwire_wr7 WR7 VSS 10f
+Cwire_wr8 WR8 VSS 10f
+Cwire_wr9 WR9 VSS 10f
+Cwire_wr10 WR10 VSS 10f
+Cwire_wr11 WR11 VSS 10f
+Cwire_wr12 WR12 VSS 10f
+Cwire_wr13 WR13 VSS 10f
+Cwire_wr14 WR14 VSS 10f
+Cwire_wr15 WR15 VSS 10f
+Cwire_wr16 WR16 VSS 10f
+Cwire_wr17 WR17 VSS 10f
+Cwire_wr18 WR18 VSS 10f
+Cwire_wr19 WR19 VSS 10f
+Cwire_wr20 WR20 VSS 10f
+Cwire_wr21 WR21 VSS 10f
+Cwire_wr22 WR22 VSS 10f
+Cwire_wr23 WR23 VSS 10f
+Cwire_wr24 WR24 VSS 10f
+Cwire_wr25 WR25 VSS 10f
+Cwire_wr26 WR26 VSS 10f
+Cwire_wr27 WR27 VSS 10f
+Cwire_wr28 WR28 VSS 10f
+Cwire_wr29 WR29 VSS 10f
+Cwire_wr30 WR30 VSS 10f
+Cwire_wr31 WR31 VSS 10f
+* wire load: RD lines
+Cwire_rd0 RD0 VSS 10f
+Cwire_rd1 RD1 VSS 10f
+Cwire_rd2 RD2 VSS 10f
+Cwire_rd3 RD3 VSS 10f
+Cwire_rd4 RD4 VSS 10f
+Cwire_rd5 RD5 VSS 10f
+Cwire_rd6 RD6 VSS 10f
+Cwire_rd7 RD7 VSS 10f
+Cwire_rd8 RD8 VSS 10f
+Cwire_rd9 RD9 VSS 10f
+Cwire_rd10 RD10 VSS 10f
+Cwire_rd11 RD11 VSS 10f
+Cwire_rd12 RD12 VSS 10f
+Cwire_rd13 RD13 VSS 10f
+Cwire_rd14 RD14 VSS 10f
+Cwire_rd15 RD15 VSS 10f
+Cwire_rd16 RD16 VSS 10f
+Cwire_rd17 RD17 VSS 10f
+Cwire_rd18 RD18 VSS 10f
+Cwire_rd19 RD19 VSS 10f
+Cwire_rd20 RD20 VSS 10f
+Cwire_rd21 RD21 VSS 10f
+Cwire_rd22 RD22 VSS 10f
+Cwire_rd23 RD23 VSS 10f
+Cwire_rd24 RD24 VSS 10f
+Cwire_rd25 RD25 VSS 10f
+Cwire_rd26 RD26 VSS 10f
+Cwire_rd27 RD27 VSS 10f
+Cwire_rd28 RD28 VSS 10f
+Cwire_rd29 RD29 VSS 10f
+Cwire_rd30 RD30 VSS 10f
+Cwire_rd31 RD31 VSS 10f
+.ends

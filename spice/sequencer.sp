@@ -1,0 +1,38 @@
+* Sequencer: the SystemVerilog in d_cosim, its bridges and the kit buffers behind them
+.model sequencer_logic d_cosim(simulation="ivlng" delay=0.1n sim_args=["$ROOT/build/rtl/sequencer.vvp"])
+.model sequencer_in adc_bridge(in_low=0.9 in_high=0.9 rise_delay=10p fall_delay=10p)
+.model sequencer_out dac_bridge(out_low=0 out_high=1.8 t_rise=150p t_fall=150p)
+
+.subckt sequencer VDDD VSS CLK RST_N EN STOP TRIM LAUNCH_EN REF_EN WR_EN DET_RST PRESET_EN
++ IN_EN AMP_RST BUSEN READY VALID ADDR4 ADDR3 ADDR2 ADDR1 ADDR0
+
+* input bridges
+abridge_in [CLK RST_N EN STOP TRIM] [d_clk d_rst_n d_en d_stop d_trim] sequencer_in
+
+* logic
+alogic [d_clk d_rst_n d_en d_stop d_trim]
++ [d_launch d_ref d_write d_detector d_preset d_input d_reset d_bus d_ready d_valid d_a4 d_a3 d_a2 d_a1 d_a0]
++ sequencer_logic
+
+* output bridges
+abridge_out [d_launch d_ref d_write d_detector d_preset d_input d_reset d_bus d_ready d_valid d_a4 d_a3 d_a2 d_a1 d_a0]
++ [b_launch b_ref b_write b_detector b_preset b_input b_reset b_bus b_ready b_valid b_a4 b_a3 b_a2 b_a1 b_a0]
++ sequencer_out
+
+* output buffers
+xlaunch b_launch VSS VSS VDDD VDDD LAUNCH_EN sky130_fd_sc_hd__buf_2
+xref b_ref VSS VSS VDDD VDDD REF_EN sky130_fd_sc_hd__buf_2
+xwrite b_write VSS VSS VDDD VDDD WR_EN sky130_fd_sc_hd__buf_2
+xdetector b_detector VSS VSS VDDD VDDD DET_RST sky130_fd_sc_hd__buf_2
+xpreset b_preset VSS VSS VDDD VDDD PRESET_EN sky130_fd_sc_hd__buf_2
+xinput b_input VSS VSS VDDD VDDD IN_EN sky130_fd_sc_hd__buf_2
+xreset b_reset VSS VSS VDDD VDDD AMP_RST sky130_fd_sc_hd__buf_2
+xbus b_bus VSS VSS VDDD VDDD BUSEN sky130_fd_sc_hd__buf_2
+xready b_ready VSS VSS VDDD VDDD READY sky130_fd_sc_hd__buf_4
+xvalid b_valid VSS VSS VDDD VDDD VALID sky130_fd_sc_hd__buf_4
+xa4 b_a4 VSS VSS VDDD VDDD ADDR4 sky130_fd_sc_hd__buf_4
+xa3 b_a3 VSS VSS VDDD VDDD ADDR3 sky130_fd_sc_hd__buf_4
+xa2 b_a2 VSS VSS VDDD VDDD ADDR2 sky130_fd_sc_hd__buf_4
+xa1 b_a1 VSS VSS VDDD VDDD ADDR1 sky130_fd_sc_hd__buf_4
+xa0 b_a0 VSS VSS VDDD VDDD ADDR0 sky130_fd_sc_hd__buf_4
+.ends sequencer
