@@ -12,7 +12,7 @@ C {iopin.sym} 800 0 0 0 {name=p5 lab=VSS}
 T {charge_pump: current mirrored from a replica of the starving NMOS} 0 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MREP
 W=0.6
-L=1
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
