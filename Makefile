@@ -7,14 +7,14 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl test signoff pattern clean
+.PHONY: all netlists rtl test signoff pattern check clean
 
 all: netlists rtl
 
 netlists: $(NETLISTS)
 
 # xschem exits 1 with no netlist where HOME has no .xschem folder
-build/xschem/%.spice: xschem/%.sch
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
 	@mkdir -p $(dir $@) $(HOME)/.xschem
 	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o ../build/xschem $*.sch > ../build/xschem/$*.log 2>&1
@@ -34,3 +34,15 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# the whole check that CI runs: build, sign off every configuration, test, list what is open
+check: all
+	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  signoff run $$config || status=1; done; \
+	$(PYTHON) -m pytest -q tests || status=1; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# the main job: the whole macro captures and reads the pattern at the typical corner
+pattern: all
+	signoff sim signoff/wavemem.toml pattern --corner tt --out build/signoff/pattern
+	$(PYTHON) -m wavemem.plot_pattern build/signoff/pattern/spec/pattern/tt/pattern.txt doc/pattern_tt.png

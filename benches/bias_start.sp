@@ -2,7 +2,8 @@
 .include build/xschem/bias.spice
 .include build/xschem/output_buffer.spice
 
-* gear integration: trapezoidal leaves a slowly decaying error current in the wire load that reads as a 1 % bias creep
+* Gear integration, because the trapezoidal rule leaves a slowly decaying error current
+* in the wire load, which the ammeters read as a 1 % creep of the bias.
 .option method=gear
 
 Vdd vdda 0 {vdd}

@@ -1,5 +1,6 @@
 * wavemem core: cell spread and gain spread, all 32 cells at 0.9, 0.5 and 1.3 V
 .include spice/core.sp
+.include build/xschem/input_gate.spice
 .include build/xschem/output_buffer.spice
 
 * supplies and references
@@ -13,203 +14,264 @@ Rcom vcom_src vcom 10
 Vbias vbias_src 0 0.75
 Rvbias vbias_src vbias 1k
 
-* input: 0.9 V, then 0.5 V, then 1.3 V, one level per write wave
-Vin vin_src 0 PWL(0n 0.9 1500n 0.9 1500.1n 0.5 4625n 0.5 4625.1n 1.3)
+* input: 0.9 V, then 0.5 V, then 1.3 V, one level per readout
+Vin vin_src 0 PWL(0n 0.9 1500n 0.9 1500.1n 0.5 4700n 0.5 4700.1n 1.3)
 
-* input switch from a 50 ohm source
+* input gate from a 50 ohm source
 Rin vin_src vin 50
-Xinn vin gate_on bus 0 sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=4 ad=2.9 as=4.35 pd=22.3 ps=33.45
-Xinp vin gate_off bus vdda sky130_fd_pr__pfet_01v8 L=0.15 W=80 nf=8 ad=5.8 as=7.25 pd=44.6 ps=55.75
+xgate vdda 0 vin bus gate_on input_gate
 
-* input switch gates
-Vgate_on gate_on 0 PWL(0n 0 0n 0 0.1n {vdd} 41n {vdd} 41.1n 0 3123n 0 3123.1n {vdd} 3166n {vdd} 3166.1n 0 6248n 0
-+ 6248.1n {vdd} 6291n {vdd} 6291.1n 0)
-Vgate_off gate_off 0 PWL(0n {vdd} 0n {vdd} 0.1n 0 41n 0 41.1n {vdd} 3123n {vdd} 3123.1n 0 3166n 0 3166.1n {vdd}
-+ 6248n {vdd} 6248.1n 0 6291n 0 6291.1n {vdd})
+* input gate enable
+Vgate_on gate_on 0 PWL(0n 0 0.1n {vdd} 74n {vdd} 74.1n 0 3196n 0 3196.1n {vdd} 3274n {vdd} 3274.1n 0 6396n 0
++ 6396.1n {vdd} 6474n {vdd} 6474.1n 0)
 
 * reset and bus switch
-Vrst rst 0 PWL(0n {vdd} 62n {vdd} 62.1n 0 142n 0 142.1n {vdd} 158n {vdd} 158.1n 0 238n 0 238.1n {vdd}
-+ 254n {vdd} 254.1n 0 334n 0 334.1n {vdd} 350n {vdd} 350.1n 0 430n 0 430.1n {vdd} 446n {vdd}
-+ 446.1n 0 526n 0 526.1n {vdd} 542n {vdd} 542.1n 0 622n 0 622.1n {vdd} 638n {vdd} 638.1n 0
-+ 718n 0 718.1n {vdd} 734n {vdd} 734.1n 0 814n 0 814.1n {vdd} 830n {vdd} 830.1n 0 910n 0
-+ 910.1n {vdd} 926n {vdd} 926.1n 0 1006n 0 1006.1n {vdd} 1022n {vdd} 1022.1n 0 1102n 0
-+ 1102.1n {vdd} 1118n {vdd} 1118.1n 0 1198n 0 1198.1n {vdd} 1214n {vdd} 1214.1n 0 1294n 0
-+ 1294.1n {vdd} 1310n {vdd} 1310.1n 0 1390n 0 1390.1n {vdd} 1406n {vdd} 1406.1n 0 1486n 0
-+ 1486.1n {vdd} 1502n {vdd} 1502.1n 0 1582n 0 1582.1n {vdd} 1598n {vdd} 1598.1n 0 1678n 0
-+ 1678.1n {vdd} 1694n {vdd} 1694.1n 0 1774n 0 1774.1n {vdd} 1790n {vdd} 1790.1n 0 1870n 0
-+ 1870.1n {vdd} 1886n {vdd} 1886.1n 0 1966n 0 1966.1n {vdd} 1982n {vdd} 1982.1n 0 2062n 0
-+ 2062.1n {vdd} 2078n {vdd} 2078.1n 0 2158n 0 2158.1n {vdd} 2174n {vdd} 2174.1n 0 2254n 0
-+ 2254.1n {vdd} 2270n {vdd} 2270.1n 0 2350n 0 2350.1n {vdd} 2366n {vdd} 2366.1n 0 2446n 0
-+ 2446.1n {vdd} 2462n {vdd} 2462.1n 0 2542n 0 2542.1n {vdd} 2558n {vdd} 2558.1n 0 2638n 0
-+ 2638.1n {vdd} 2654n {vdd} 2654.1n 0 2734n 0 2734.1n {vdd} 2750n {vdd} 2750.1n 0 2830n 0
-+ 2830.1n {vdd} 2846n {vdd} 2846.1n 0 2926n 0 2926.1n {vdd} 2942n {vdd} 2942.1n 0 3022n 0
-+ 3022.1n {vdd} 3038n {vdd} 3038.1n 0 3118n 0 3118.1n {vdd} 3187n {vdd} 3187.1n 0 3267n 0
-+ 3267.1n {vdd} 3283n {vdd} 3283.1n 0 3363n 0 3363.1n {vdd} 3379n {vdd} 3379.1n 0 3459n 0
-+ 3459.1n {vdd} 3475n {vdd} 3475.1n 0 3555n 0 3555.1n {vdd} 3571n {vdd} 3571.1n 0 3651n 0
-+ 3651.1n {vdd} 3667n {vdd} 3667.1n 0 3747n 0 3747.1n {vdd} 3763n {vdd} 3763.1n 0 3843n 0
-+ 3843.1n {vdd} 3859n {vdd} 3859.1n 0 3939n 0 3939.1n {vdd} 3955n {vdd} 3955.1n 0 4035n 0
-+ 4035.1n {vdd} 4051n {vdd} 4051.1n 0 4131n 0 4131.1n {vdd} 4147n {vdd} 4147.1n 0 4227n 0
-+ 4227.1n {vdd} 4243n {vdd} 4243.1n 0 4323n 0 4323.1n {vdd} 4339n {vdd} 4339.1n 0 4419n 0
-+ 4419.1n {vdd} 4435n {vdd} 4435.1n 0 4515n 0 4515.1n {vdd} 4531n {vdd} 4531.1n 0 4611n 0
-+ 4611.1n {vdd} 4627n {vdd} 4627.1n 0 4707n 0 4707.1n {vdd} 4723n {vdd} 4723.1n 0 4803n 0
-+ 4803.1n {vdd} 4819n {vdd} 4819.1n 0 4899n 0 4899.1n {vdd} 4915n {vdd} 4915.1n 0 4995n 0
-+ 4995.1n {vdd} 5011n {vdd} 5011.1n 0 5091n 0 5091.1n {vdd} 5107n {vdd} 5107.1n 0 5187n 0
-+ 5187.1n {vdd} 5203n {vdd} 5203.1n 0 5283n 0 5283.1n {vdd} 5299n {vdd} 5299.1n 0 5379n 0
-+ 5379.1n {vdd} 5395n {vdd} 5395.1n 0 5475n 0 5475.1n {vdd} 5491n {vdd} 5491.1n 0 5571n 0
-+ 5571.1n {vdd} 5587n {vdd} 5587.1n 0 5667n 0 5667.1n {vdd} 5683n {vdd} 5683.1n 0 5763n 0
-+ 5763.1n {vdd} 5779n {vdd} 5779.1n 0 5859n 0 5859.1n {vdd} 5875n {vdd} 5875.1n 0 5955n 0
-+ 5955.1n {vdd} 5971n {vdd} 5971.1n 0 6051n 0 6051.1n {vdd} 6067n {vdd} 6067.1n 0 6147n 0
-+ 6147.1n {vdd} 6163n {vdd} 6163.1n 0 6243n 0 6243.1n {vdd} 6312n {vdd} 6312.1n 0 6392n 0
-+ 6392.1n {vdd} 6408n {vdd} 6408.1n 0 6488n 0 6488.1n {vdd} 6504n {vdd} 6504.1n 0 6584n 0
-+ 6584.1n {vdd} 6600n {vdd} 6600.1n 0 6680n 0 6680.1n {vdd} 6696n {vdd} 6696.1n 0 6776n 0
-+ 6776.1n {vdd} 6792n {vdd} 6792.1n 0 6872n 0 6872.1n {vdd} 6888n {vdd} 6888.1n 0 6968n 0
-+ 6968.1n {vdd} 6984n {vdd} 6984.1n 0 7064n 0 7064.1n {vdd} 7080n {vdd} 7080.1n 0 7160n 0
-+ 7160.1n {vdd} 7176n {vdd} 7176.1n 0 7256n 0 7256.1n {vdd} 7272n {vdd} 7272.1n 0 7352n 0
-+ 7352.1n {vdd} 7368n {vdd} 7368.1n 0 7448n 0 7448.1n {vdd} 7464n {vdd} 7464.1n 0 7544n 0
-+ 7544.1n {vdd} 7560n {vdd} 7560.1n 0 7640n 0 7640.1n {vdd} 7656n {vdd} 7656.1n 0 7736n 0
-+ 7736.1n {vdd} 7752n {vdd} 7752.1n 0 7832n 0 7832.1n {vdd} 7848n {vdd} 7848.1n 0 7928n 0
-+ 7928.1n {vdd} 7944n {vdd} 7944.1n 0 8024n 0 8024.1n {vdd} 8040n {vdd} 8040.1n 0 8120n 0
-+ 8120.1n {vdd} 8136n {vdd} 8136.1n 0 8216n 0 8216.1n {vdd} 8232n {vdd} 8232.1n 0 8312n 0
-+ 8312.1n {vdd} 8328n {vdd} 8328.1n 0 8408n 0 8408.1n {vdd} 8424n {vdd} 8424.1n 0 8504n 0
-+ 8504.1n {vdd} 8520n {vdd} 8520.1n 0 8600n 0 8600.1n {vdd} 8616n {vdd} 8616.1n 0 8696n 0
-+ 8696.1n {vdd} 8712n {vdd} 8712.1n 0 8792n 0 8792.1n {vdd} 8808n {vdd} 8808.1n 0 8888n 0
-+ 8888.1n {vdd} 8904n {vdd} 8904.1n 0 8984n 0 8984.1n {vdd} 9000n {vdd} 9000.1n 0 9080n 0
-+ 9080.1n {vdd} 9096n {vdd} 9096.1n 0 9176n 0 9176.1n {vdd} 9192n {vdd} 9192.1n 0 9272n 0
-+ 9272.1n {vdd} 9288n {vdd} 9288.1n 0 9368n 0 9368.1n {vdd})
-Vbusen busen 0 PWL(0n 0 43n 0 43.1n {vdd} 3120n {vdd} 3120.1n 0 3168n 0 3168.1n {vdd} 6245n {vdd} 6245.1n 0
-+ 6293n 0 6293.1n {vdd} 9370n {vdd} 9370.1n 0)
+Vrst rst 0 PWL(0n {vdd} 111n {vdd} 111.1n 0 191n 0 191.1n {vdd} 207n {vdd} 207.1n 0 287n 0 287.1n {vdd}
++ 303n {vdd} 303.1n 0 383n 0 383.1n {vdd} 399n {vdd} 399.1n 0 479n 0 479.1n {vdd} 495n {vdd}
++ 495.1n 0 575n 0 575.1n {vdd} 591n {vdd} 591.1n 0 671n 0 671.1n {vdd} 687n {vdd} 687.1n 0
++ 767n 0 767.1n {vdd} 783n {vdd} 783.1n 0 863n 0 863.1n {vdd} 879n {vdd} 879.1n 0 959n 0
++ 959.1n {vdd} 975n {vdd} 975.1n 0 1055n 0 1055.1n {vdd} 1071n {vdd} 1071.1n 0 1151n 0
++ 1151.1n {vdd} 1167n {vdd} 1167.1n 0 1247n 0 1247.1n {vdd} 1263n {vdd} 1263.1n 0 1343n 0
++ 1343.1n {vdd} 1359n {vdd} 1359.1n 0 1439n 0 1439.1n {vdd} 1455n {vdd} 1455.1n 0 1535n 0
++ 1535.1n {vdd} 1551n {vdd} 1551.1n 0 1631n 0 1631.1n {vdd} 1647n {vdd} 1647.1n 0 1727n 0
++ 1727.1n {vdd} 1743n {vdd} 1743.1n 0 1823n 0 1823.1n {vdd} 1839n {vdd} 1839.1n 0 1919n 0
++ 1919.1n {vdd} 1935n {vdd} 1935.1n 0 2015n 0 2015.1n {vdd} 2031n {vdd} 2031.1n 0 2111n 0
++ 2111.1n {vdd} 2127n {vdd} 2127.1n 0 2207n 0 2207.1n {vdd} 2223n {vdd} 2223.1n 0 2303n 0
++ 2303.1n {vdd} 2319n {vdd} 2319.1n 0 2399n 0 2399.1n {vdd} 2415n {vdd} 2415.1n 0 2495n 0
++ 2495.1n {vdd} 2511n {vdd} 2511.1n 0 2591n 0 2591.1n {vdd} 2607n {vdd} 2607.1n 0 2687n 0
++ 2687.1n {vdd} 2703n {vdd} 2703.1n 0 2783n 0 2783.1n {vdd} 2799n {vdd} 2799.1n 0 2879n 0
++ 2879.1n {vdd} 2895n {vdd} 2895.1n 0 2975n 0 2975.1n {vdd} 2991n {vdd} 2991.1n 0 3071n 0
++ 3071.1n {vdd} 3087n {vdd} 3087.1n 0 3167n 0 3167.1n {vdd} 3311n {vdd} 3311.1n 0 3391n 0
++ 3391.1n {vdd} 3407n {vdd} 3407.1n 0 3487n 0 3487.1n {vdd} 3503n {vdd} 3503.1n 0 3583n 0
++ 3583.1n {vdd} 3599n {vdd} 3599.1n 0 3679n 0 3679.1n {vdd} 3695n {vdd} 3695.1n 0 3775n 0
++ 3775.1n {vdd} 3791n {vdd} 3791.1n 0 3871n 0 3871.1n {vdd} 3887n {vdd} 3887.1n 0 3967n 0
++ 3967.1n {vdd} 3983n {vdd} 3983.1n 0 4063n 0 4063.1n {vdd} 4079n {vdd} 4079.1n 0 4159n 0
++ 4159.1n {vdd} 4175n {vdd} 4175.1n 0 4255n 0 4255.1n {vdd} 4271n {vdd} 4271.1n 0 4351n 0
++ 4351.1n {vdd} 4367n {vdd} 4367.1n 0 4447n 0 4447.1n {vdd} 4463n {vdd} 4463.1n 0 4543n 0
++ 4543.1n {vdd} 4559n {vdd} 4559.1n 0 4639n 0 4639.1n {vdd} 4655n {vdd} 4655.1n 0 4735n 0
++ 4735.1n {vdd} 4751n {vdd} 4751.1n 0 4831n 0 4831.1n {vdd} 4847n {vdd} 4847.1n 0 4927n 0
++ 4927.1n {vdd} 4943n {vdd} 4943.1n 0 5023n 0 5023.1n {vdd} 5039n {vdd} 5039.1n 0 5119n 0
++ 5119.1n {vdd} 5135n {vdd} 5135.1n 0 5215n 0 5215.1n {vdd} 5231n {vdd} 5231.1n 0 5311n 0
++ 5311.1n {vdd} 5327n {vdd} 5327.1n 0 5407n 0 5407.1n {vdd} 5423n {vdd} 5423.1n 0 5503n 0
++ 5503.1n {vdd} 5519n {vdd} 5519.1n 0 5599n 0 5599.1n {vdd} 5615n {vdd} 5615.1n 0 5695n 0
++ 5695.1n {vdd} 5711n {vdd} 5711.1n 0 5791n 0 5791.1n {vdd} 5807n {vdd} 5807.1n 0 5887n 0
++ 5887.1n {vdd} 5903n {vdd} 5903.1n 0 5983n 0 5983.1n {vdd} 5999n {vdd} 5999.1n 0 6079n 0
++ 6079.1n {vdd} 6095n {vdd} 6095.1n 0 6175n 0 6175.1n {vdd} 6191n {vdd} 6191.1n 0 6271n 0
++ 6271.1n {vdd} 6287n {vdd} 6287.1n 0 6367n 0 6367.1n {vdd} 6511n {vdd} 6511.1n 0 6591n 0
++ 6591.1n {vdd} 6607n {vdd} 6607.1n 0 6687n 0 6687.1n {vdd} 6703n {vdd} 6703.1n 0 6783n 0
++ 6783.1n {vdd} 6799n {vdd} 6799.1n 0 6879n 0 6879.1n {vdd} 6895n {vdd} 6895.1n 0 6975n 0
++ 6975.1n {vdd} 6991n {vdd} 6991.1n 0 7071n 0 7071.1n {vdd} 7087n {vdd} 7087.1n 0 7167n 0
++ 7167.1n {vdd} 7183n {vdd} 7183.1n 0 7263n 0 7263.1n {vdd} 7279n {vdd} 7279.1n 0 7359n 0
++ 7359.1n {vdd} 7375n {vdd} 7375.1n 0 7455n 0 7455.1n {vdd} 7471n {vdd} 7471.1n 0 7551n 0
++ 7551.1n {vdd} 7567n {vdd} 7567.1n 0 7647n 0 7647.1n {vdd} 7663n {vdd} 7663.1n 0 7743n 0
++ 7743.1n {vdd} 7759n {vdd} 7759.1n 0 7839n 0 7839.1n {vdd} 7855n {vdd} 7855.1n 0 7935n 0
++ 7935.1n {vdd} 7951n {vdd} 7951.1n 0 8031n 0 8031.1n {vdd} 8047n {vdd} 8047.1n 0 8127n 0
++ 8127.1n {vdd} 8143n {vdd} 8143.1n 0 8223n 0 8223.1n {vdd} 8239n {vdd} 8239.1n 0 8319n 0
++ 8319.1n {vdd} 8335n {vdd} 8335.1n 0 8415n 0 8415.1n {vdd} 8431n {vdd} 8431.1n 0 8511n 0
++ 8511.1n {vdd} 8527n {vdd} 8527.1n 0 8607n 0 8607.1n {vdd} 8623n {vdd} 8623.1n 0 8703n 0
++ 8703.1n {vdd} 8719n {vdd} 8719.1n 0 8799n 0 8799.1n {vdd} 8815n {vdd} 8815.1n 0 8895n 0
++ 8895.1n {vdd} 8911n {vdd} 8911.1n 0 8991n 0 8991.1n {vdd} 9007n {vdd} 9007.1n 0 9087n 0
++ 9087.1n {vdd} 9103n {vdd} 9103.1n 0 9183n 0 9183.1n {vdd} 9199n {vdd} 9199.1n 0 9279n 0
++ 9279.1n {vdd} 9295n {vdd} 9295.1n 0 9375n 0 9375.1n {vdd} 9391n {vdd} 9391.1n 0 9471n 0
++ 9471.1n {vdd} 9487n {vdd} 9487.1n 0 9567n 0 9567.1n {vdd})
+Vbusen busen 0 PWL(0n 0 76n 0 76.1n {vdd} 3169n {vdd} 3169.1n 0 3276n 0 3276.1n {vdd} 6369n {vdd} 6369.1n 0
++ 6476n 0 6476.1n {vdd} 9569n {vdd} 9569.1n 0)
 
 * write pulses
-Vwr0 wr0 0 PWL(0n 0 5n 0 5.1n {vdd} 8n {vdd} 8.1n 0 3130n 0 3130.1n {vdd} 3133n {vdd} 3133.1n 0 6255n 0
-+ 6255.1n {vdd} 6258n {vdd} 6258.1n 0)
-Vwr1 wr1 0 PWL(0n 0 6n 0 6.1n {vdd} 9n {vdd} 9.1n 0 3131n 0 3131.1n {vdd} 3134n {vdd} 3134.1n 0 6256n 0
-+ 6256.1n {vdd} 6259n {vdd} 6259.1n 0)
-Vwr2 wr2 0 PWL(0n 0 7n 0 7.1n {vdd} 10n {vdd} 10.1n 0 3132n 0 3132.1n {vdd} 3135n {vdd} 3135.1n 0 6257n 0
-+ 6257.1n {vdd} 6260n {vdd} 6260.1n 0)
-Vwr3 wr3 0 PWL(0n 0 8n 0 8.1n {vdd} 11n {vdd} 11.1n 0 3133n 0 3133.1n {vdd} 3136n {vdd} 3136.1n 0 6258n 0
-+ 6258.1n {vdd} 6261n {vdd} 6261.1n 0)
-Vwr4 wr4 0 PWL(0n 0 9n 0 9.1n {vdd} 12n {vdd} 12.1n 0 3134n 0 3134.1n {vdd} 3137n {vdd} 3137.1n 0 6259n 0
-+ 6259.1n {vdd} 6262n {vdd} 6262.1n 0)
-Vwr5 wr5 0 PWL(0n 0 10n 0 10.1n {vdd} 13n {vdd} 13.1n 0 3135n 0 3135.1n {vdd} 3138n {vdd} 3138.1n 0
-+ 6260n 0 6260.1n {vdd} 6263n {vdd} 6263.1n 0)
-Vwr6 wr6 0 PWL(0n 0 11n 0 11.1n {vdd} 14n {vdd} 14.1n 0 3136n 0 3136.1n {vdd} 3139n {vdd} 3139.1n 0
-+ 6261n 0 6261.1n {vdd} 6264n {vdd} 6264.1n 0)
-Vwr7 wr7 0 PWL(0n 0 12n 0 12.1n {vdd} 15n {vdd} 15.1n 0 3137n 0 3137.1n {vdd} 3140n {vdd} 3140.1n 0
-+ 6262n 0 6262.1n {vdd} 6265n {vdd} 6265.1n 0)
-Vwr8 wr8 0 PWL(0n 0 13n 0 13.1n {vdd} 16n {vdd} 16.1n 0 3138n 0 3138.1n {vdd} 3141n {vdd} 3141.1n 0
-+ 6263n 0 6263.1n {vdd} 6266n {vdd} 6266.1n 0)
-Vwr9 wr9 0 PWL(0n 0 14n 0 14.1n {vdd} 17n {vdd} 17.1n 0 3139n 0 3139.1n {vdd} 3142n {vdd} 3142.1n 0
-+ 6264n 0 6264.1n {vdd} 6267n {vdd} 6267.1n 0)
-Vwr10 wr10 0 PWL(0n 0 15n 0 15.1n {vdd} 18n {vdd} 18.1n 0 3140n 0 3140.1n {vdd} 3143n {vdd} 3143.1n 0
-+ 6265n 0 6265.1n {vdd} 6268n {vdd} 6268.1n 0)
-Vwr11 wr11 0 PWL(0n 0 16n 0 16.1n {vdd} 19n {vdd} 19.1n 0 3141n 0 3141.1n {vdd} 3144n {vdd} 3144.1n 0
-+ 6266n 0 6266.1n {vdd} 6269n {vdd} 6269.1n 0)
-Vwr12 wr12 0 PWL(0n 0 17n 0 17.1n {vdd} 20n {vdd} 20.1n 0 3142n 0 3142.1n {vdd} 3145n {vdd} 3145.1n 0
-+ 6267n 0 6267.1n {vdd} 6270n {vdd} 6270.1n 0)
-Vwr13 wr13 0 PWL(0n 0 18n 0 18.1n {vdd} 21n {vdd} 21.1n 0 3143n 0 3143.1n {vdd} 3146n {vdd} 3146.1n 0
-+ 6268n 0 6268.1n {vdd} 6271n {vdd} 6271.1n 0)
-Vwr14 wr14 0 PWL(0n 0 19n 0 19.1n {vdd} 22n {vdd} 22.1n 0 3144n 0 3144.1n {vdd} 3147n {vdd} 3147.1n 0
-+ 6269n 0 6269.1n {vdd} 6272n {vdd} 6272.1n 0)
-Vwr15 wr15 0 PWL(0n 0 20n 0 20.1n {vdd} 23n {vdd} 23.1n 0 3145n 0 3145.1n {vdd} 3148n {vdd} 3148.1n 0
-+ 6270n 0 6270.1n {vdd} 6273n {vdd} 6273.1n 0)
-Vwr16 wr16 0 PWL(0n 0 21n 0 21.1n {vdd} 24n {vdd} 24.1n 0 3146n 0 3146.1n {vdd} 3149n {vdd} 3149.1n 0
-+ 6271n 0 6271.1n {vdd} 6274n {vdd} 6274.1n 0)
-Vwr17 wr17 0 PWL(0n 0 22n 0 22.1n {vdd} 25n {vdd} 25.1n 0 3147n 0 3147.1n {vdd} 3150n {vdd} 3150.1n 0
-+ 6272n 0 6272.1n {vdd} 6275n {vdd} 6275.1n 0)
-Vwr18 wr18 0 PWL(0n 0 23n 0 23.1n {vdd} 26n {vdd} 26.1n 0 3148n 0 3148.1n {vdd} 3151n {vdd} 3151.1n 0
-+ 6273n 0 6273.1n {vdd} 6276n {vdd} 6276.1n 0)
-Vwr19 wr19 0 PWL(0n 0 24n 0 24.1n {vdd} 27n {vdd} 27.1n 0 3149n 0 3149.1n {vdd} 3152n {vdd} 3152.1n 0
-+ 6274n 0 6274.1n {vdd} 6277n {vdd} 6277.1n 0)
-Vwr20 wr20 0 PWL(0n 0 25n 0 25.1n {vdd} 28n {vdd} 28.1n 0 3150n 0 3150.1n {vdd} 3153n {vdd} 3153.1n 0
-+ 6275n 0 6275.1n {vdd} 6278n {vdd} 6278.1n 0)
-Vwr21 wr21 0 PWL(0n 0 26n 0 26.1n {vdd} 29n {vdd} 29.1n 0 3151n 0 3151.1n {vdd} 3154n {vdd} 3154.1n 0
-+ 6276n 0 6276.1n {vdd} 6279n {vdd} 6279.1n 0)
-Vwr22 wr22 0 PWL(0n 0 27n 0 27.1n {vdd} 30n {vdd} 30.1n 0 3152n 0 3152.1n {vdd} 3155n {vdd} 3155.1n 0
-+ 6277n 0 6277.1n {vdd} 6280n {vdd} 6280.1n 0)
-Vwr23 wr23 0 PWL(0n 0 28n 0 28.1n {vdd} 31n {vdd} 31.1n 0 3153n 0 3153.1n {vdd} 3156n {vdd} 3156.1n 0
-+ 6278n 0 6278.1n {vdd} 6281n {vdd} 6281.1n 0)
-Vwr24 wr24 0 PWL(0n 0 29n 0 29.1n {vdd} 32n {vdd} 32.1n 0 3154n 0 3154.1n {vdd} 3157n {vdd} 3157.1n 0
-+ 6279n 0 6279.1n {vdd} 6282n {vdd} 6282.1n 0)
-Vwr25 wr25 0 PWL(0n 0 30n 0 30.1n {vdd} 33n {vdd} 33.1n 0 3155n 0 3155.1n {vdd} 3158n {vdd} 3158.1n 0
-+ 6280n 0 6280.1n {vdd} 6283n {vdd} 6283.1n 0)
-Vwr26 wr26 0 PWL(0n 0 31n 0 31.1n {vdd} 34n {vdd} 34.1n 0 3156n 0 3156.1n {vdd} 3159n {vdd} 3159.1n 0
-+ 6281n 0 6281.1n {vdd} 6284n {vdd} 6284.1n 0)
-Vwr27 wr27 0 PWL(0n 0 32n 0 32.1n {vdd} 35n {vdd} 35.1n 0 3157n 0 3157.1n {vdd} 3160n {vdd} 3160.1n 0
-+ 6282n 0 6282.1n {vdd} 6285n {vdd} 6285.1n 0)
-Vwr28 wr28 0 PWL(0n 0 33n 0 33.1n {vdd} 36n {vdd} 36.1n 0 3158n 0 3158.1n {vdd} 3161n {vdd} 3161.1n 0
-+ 6283n 0 6283.1n {vdd} 6286n {vdd} 6286.1n 0)
-Vwr29 wr29 0 PWL(0n 0 34n 0 34.1n {vdd} 37n {vdd} 37.1n 0 3159n 0 3159.1n {vdd} 3162n {vdd} 3162.1n 0
-+ 6284n 0 6284.1n {vdd} 6287n {vdd} 6287.1n 0)
-Vwr30 wr30 0 PWL(0n 0 35n 0 35.1n {vdd} 38n {vdd} 38.1n 0 3160n 0 3160.1n {vdd} 3163n {vdd} 3163.1n 0
-+ 6285n 0 6285.1n {vdd} 6288n {vdd} 6288.1n 0)
-Vwr31 wr31 0 PWL(0n 0 36n 0 36.1n {vdd} 39n {vdd} 39.1n 0 3161n 0 3161.1n {vdd} 3164n {vdd} 3164.1n 0
-+ 6286n 0 6286.1n {vdd} 6289n {vdd} 6289.1n 0)
+Vwr0 wr0 0 PWL(0n 0 5.25n 0 5.35n {vdd} 8n {vdd} 8.1n 0 37.25n 0 37.35n {vdd} 40n {vdd} 40.1n 0
++ 3205.25n 0 3205.35n {vdd} 3208n {vdd} 3208.1n 0 3237.25n 0 3237.35n {vdd} 3240n {vdd}
++ 3240.1n 0 6405.25n 0 6405.35n {vdd} 6408n {vdd} 6408.1n 0 6437.25n 0 6437.35n {vdd}
++ 6440n {vdd} 6440.1n 0)
+Vwr1 wr1 0 PWL(0n 0 6.25n 0 6.35n {vdd} 9n {vdd} 9.1n 0 38.25n 0 38.35n {vdd} 41n {vdd} 41.1n 0
++ 3206.25n 0 3206.35n {vdd} 3209n {vdd} 3209.1n 0 3238.25n 0 3238.35n {vdd} 3241n {vdd}
++ 3241.1n 0 6406.25n 0 6406.35n {vdd} 6409n {vdd} 6409.1n 0 6438.25n 0 6438.35n {vdd}
++ 6441n {vdd} 6441.1n 0)
+Vwr2 wr2 0 PWL(0n 0 7.25n 0 7.35n {vdd} 10n {vdd} 10.1n 0 39.25n 0 39.35n {vdd} 42n {vdd} 42.1n 0
++ 3207.25n 0 3207.35n {vdd} 3210n {vdd} 3210.1n 0 3239.25n 0 3239.35n {vdd} 3242n {vdd}
++ 3242.1n 0 6407.25n 0 6407.35n {vdd} 6410n {vdd} 6410.1n 0 6439.25n 0 6439.35n {vdd}
++ 6442n {vdd} 6442.1n 0)
+Vwr3 wr3 0 PWL(0n 0 8.25n 0 8.35n {vdd} 11n {vdd} 11.1n 0 40.25n 0 40.35n {vdd} 43n {vdd} 43.1n 0
++ 3208.25n 0 3208.35n {vdd} 3211n {vdd} 3211.1n 0 3240.25n 0 3240.35n {vdd} 3243n {vdd}
++ 3243.1n 0 6408.25n 0 6408.35n {vdd} 6411n {vdd} 6411.1n 0 6440.25n 0 6440.35n {vdd}
++ 6443n {vdd} 6443.1n 0)
+Vwr4 wr4 0 PWL(0n 0 9.25n 0 9.35n {vdd} 12n {vdd} 12.1n 0 41.25n 0 41.35n {vdd} 44n {vdd} 44.1n 0
++ 3209.25n 0 3209.35n {vdd} 3212n {vdd} 3212.1n 0 3241.25n 0 3241.35n {vdd} 3244n {vdd}
++ 3244.1n 0 6409.25n 0 6409.35n {vdd} 6412n {vdd} 6412.1n 0 6441.25n 0 6441.35n {vdd}
++ 6444n {vdd} 6444.1n 0)
+Vwr5 wr5 0 PWL(0n 0 10.25n 0 10.35n {vdd} 13n {vdd} 13.1n 0 42.25n 0 42.35n {vdd} 45n {vdd} 45.1n 0
++ 3210.25n 0 3210.35n {vdd} 3213n {vdd} 3213.1n 0 3242.25n 0 3242.35n {vdd} 3245n {vdd}
++ 3245.1n 0 6410.25n 0 6410.35n {vdd} 6413n {vdd} 6413.1n 0 6442.25n 0 6442.35n {vdd}
++ 6445n {vdd} 6445.1n 0)
+Vwr6 wr6 0 PWL(0n 0 11.25n 0 11.35n {vdd} 14n {vdd} 14.1n 0 43.25n 0 43.35n {vdd} 46n {vdd} 46.1n 0
++ 3211.25n 0 3211.35n {vdd} 3214n {vdd} 3214.1n 0 3243.25n 0 3243.35n {vdd} 3246n {vdd}
++ 3246.1n 0 6411.25n 0 6411.35n {vdd} 6414n {vdd} 6414.1n 0 6443.25n 0 6443.35n {vdd}
++ 6446n {vdd} 6446.1n 0)
+Vwr7 wr7 0 PWL(0n 0 12.25n 0 12.35n {vdd} 15n {vdd} 15.1n 0 44.25n 0 44.35n {vdd} 47n {vdd} 47.1n 0
++ 3212.25n 0 3212.35n {vdd} 3215n {vdd} 3215.1n 0 3244.25n 0 3244.35n {vdd} 3247n {vdd}
++ 3247.1n 0 6412.25n 0 6412.35n {vdd} 6415n {vdd} 6415.1n 0 6444.25n 0 6444.35n {vdd}
++ 6447n {vdd} 6447.1n 0)
+Vwr8 wr8 0 PWL(0n 0 13.25n 0 13.35n {vdd} 16n {vdd} 16.1n 0 45.25n 0 45.35n {vdd} 48n {vdd} 48.1n 0
++ 3213.25n 0 3213.35n {vdd} 3216n {vdd} 3216.1n 0 3245.25n 0 3245.35n {vdd} 3248n {vdd}
++ 3248.1n 0 6413.25n 0 6413.35n {vdd} 6416n {vdd} 6416.1n 0 6445.25n 0 6445.35n {vdd}
++ 6448n {vdd} 6448.1n 0)
+Vwr9 wr9 0 PWL(0n 0 14.25n 0 14.35n {vdd} 17n {vdd} 17.1n 0 46.25n 0 46.35n {vdd} 49n {vdd} 49.1n 0
++ 3214.25n 0 3214.35n {vdd} 3217n {vdd} 3217.1n 0 3246.25n 0 3246.35n {vdd} 3249n {vdd}
++ 3249.1n 0 6414.25n 0 6414.35n {vdd} 6417n {vdd} 6417.1n 0 6446.25n 0 6446.35n {vdd}
++ 6449n {vdd} 6449.1n 0)
+Vwr10 wr10 0 PWL(0n 0 15.25n 0 15.35n {vdd} 18n {vdd} 18.1n 0 47.25n 0 47.35n {vdd} 50n {vdd} 50.1n 0
++ 3215.25n 0 3215.35n {vdd} 3218n {vdd} 3218.1n 0 3247.25n 0 3247.35n {vdd} 3250n {vdd}
++ 3250.1n 0 6415.25n 0 6415.35n {vdd} 6418n {vdd} 6418.1n 0 6447.25n 0 6447.35n {vdd}
++ 6450n {vdd} 6450.1n 0)
+Vwr11 wr11 0 PWL(0n 0 16.25n 0 16.35n {vdd} 19n {vdd} 19.1n 0 48.25n 0 48.35n {vdd} 51n {vdd} 51.1n 0
++ 3216.25n 0 3216.35n {vdd} 3219n {vdd} 3219.1n 0 3248.25n 0 3248.35n {vdd} 3251n {vdd}
++ 3251.1n 0 6416.25n 0 6416.35n {vdd} 6419n {vdd} 6419.1n 0 6448.25n 0 6448.35n {vdd}
++ 6451n {vdd} 6451.1n 0)
+Vwr12 wr12 0 PWL(0n 0 17.25n 0 17.35n {vdd} 20n {vdd} 20.1n 0 49.25n 0 49.35n {vdd} 52n {vdd} 52.1n 0
++ 3217.25n 0 3217.35n {vdd} 3220n {vdd} 3220.1n 0 3249.25n 0 3249.35n {vdd} 3252n {vdd}
++ 3252.1n 0 6417.25n 0 6417.35n {vdd} 6420n {vdd} 6420.1n 0 6449.25n 0 6449.35n {vdd}
++ 6452n {vdd} 6452.1n 0)
+Vwr13 wr13 0 PWL(0n 0 18.25n 0 18.35n {vdd} 21n {vdd} 21.1n 0 50.25n 0 50.35n {vdd} 53n {vdd} 53.1n 0
++ 3218.25n 0 3218.35n {vdd} 3221n {vdd} 3221.1n 0 3250.25n 0 3250.35n {vdd} 3253n {vdd}
++ 3253.1n 0 6418.25n 0 6418.35n {vdd} 6421n {vdd} 6421.1n 0 6450.25n 0 6450.35n {vdd}
++ 6453n {vdd} 6453.1n 0)
+Vwr14 wr14 0 PWL(0n 0 19.25n 0 19.35n {vdd} 22n {vdd} 22.1n 0 51.25n 0 51.35n {vdd} 54n {vdd} 54.1n 0
++ 3219.25n 0 3219.35n {vdd} 3222n {vdd} 3222.1n 0 3251.25n 0 3251.35n {vdd} 3254n {vdd}
++ 3254.1n 0 6419.25n 0 6419.35n {vdd} 6422n {vdd} 6422.1n 0 6451.25n 0 6451.35n {vdd}
++ 6454n {vdd} 6454.1n 0)
+Vwr15 wr15 0 PWL(0n 0 20.25n 0 20.35n {vdd} 23n {vdd} 23.1n 0 52.25n 0 52.35n {vdd} 55n {vdd} 55.1n 0
++ 3220.25n 0 3220.35n {vdd} 3223n {vdd} 3223.1n 0 3252.25n 0 3252.35n {vdd} 3255n {vdd}
++ 3255.1n 0 6420.25n 0 6420.35n {vdd} 6423n {vdd} 6423.1n 0 6452.25n 0 6452.35n {vdd}
++ 6455n {vdd} 6455.1n 0)
+Vwr16 wr16 0 PWL(0n 0 21.25n 0 21.35n {vdd} 24n {vdd} 24.1n 0 53.25n 0 53.35n {vdd} 56n {vdd} 56.1n 0
++ 3221.25n 0 3221.35n {vdd} 3224n {vdd} 3224.1n 0 3253.25n 0 3253.35n {vdd} 3256n {vdd}
++ 3256.1n 0 6421.25n 0 6421.35n {vdd} 6424n {vdd} 6424.1n 0 6453.25n 0 6453.35n {vdd}
++ 6456n {vdd} 6456.1n 0)
+Vwr17 wr17 0 PWL(0n 0 22.25n 0 22.35n {vdd} 25n {vdd} 25.1n 0 54.25n 0 54.35n {vdd} 57n {vdd} 57.1n 0
++ 3222.25n 0 3222.35n {vdd} 3225n {vdd} 3225.1n 0 3254.25n 0 3254.35n {vdd} 3257n {vdd}
++ 3257.1n 0 6422.25n 0 6422.35n {vdd} 6425n {vdd} 6425.1n 0 6454.25n 0 6454.35n {vdd}
++ 6457n {vdd} 6457.1n 0)
+Vwr18 wr18 0 PWL(0n 0 23.25n 0 23.35n {vdd} 26n {vdd} 26.1n 0 55.25n 0 55.35n {vdd} 58n {vdd} 58.1n 0
++ 3223.25n 0 3223.35n {vdd} 3226n {vdd} 3226.1n 0 3255.25n 0 3255.35n {vdd} 3258n {vdd}
++ 3258.1n 0 6423.25n 0 6423.35n {vdd} 6426n {vdd} 6426.1n 0 6455.25n 0 6455.35n {vdd}
++ 6458n {vdd} 6458.1n 0)
+Vwr19 wr19 0 PWL(0n 0 24.25n 0 24.35n {vdd} 27n {vdd} 27.1n 0 56.25n 0 56.35n {vdd} 59n {vdd} 59.1n 0
++ 3224.25n 0 3224.35n {vdd} 3227n {vdd} 3227.1n 0 3256.25n 0 3256.35n {vdd} 3259n {vdd}
++ 3259.1n 0 6424.25n 0 6424.35n {vdd} 6427n {vdd} 6427.1n 0 6456.25n 0 6456.35n {vdd}
++ 6459n {vdd} 6459.1n 0)
+Vwr20 wr20 0 PWL(0n 0 25.25n 0 25.35n {vdd} 28n {vdd} 28.1n 0 57.25n 0 57.35n {vdd} 60n {vdd} 60.1n 0
++ 3225.25n 0 3225.35n {vdd} 3228n {vdd} 3228.1n 0 3257.25n 0 3257.35n {vdd} 3260n {vdd}
++ 3260.1n 0 6425.25n 0 6425.35n {vdd} 6428n {vdd} 6428.1n 0 6457.25n 0 6457.35n {vdd}
++ 6460n {vdd} 6460.1n 0)
+Vwr21 wr21 0 PWL(0n 0 26.25n 0 26.35n {vdd} 29n {vdd} 29.1n 0 58.25n 0 58.35n {vdd} 61n {vdd} 61.1n 0
++ 3226.25n 0 3226.35n {vdd} 3229n {vdd} 3229.1n 0 3258.25n 0 3258.35n {vdd} 3261n {vdd}
++ 3261.1n 0 6426.25n 0 6426.35n {vdd} 6429n {vdd} 6429.1n 0 6458.25n 0 6458.35n {vdd}
++ 6461n {vdd} 6461.1n 0)
+Vwr22 wr22 0 PWL(0n 0 27.25n 0 27.35n {vdd} 30n {vdd} 30.1n 0 59.25n 0 59.35n {vdd} 62n {vdd} 62.1n 0
++ 3227.25n 0 3227.35n {vdd} 3230n {vdd} 3230.1n 0 3259.25n 0 3259.35n {vdd} 3262n {vdd}
++ 3262.1n 0 6427.25n 0 6427.35n {vdd} 6430n {vdd} 6430.1n 0 6459.25n 0 6459.35n {vdd}
++ 6462n {vdd} 6462.1n 0)
+Vwr23 wr23 0 PWL(0n 0 28.25n 0 28.35n {vdd} 31n {vdd} 31.1n 0 60.25n 0 60.35n {vdd} 63n {vdd} 63.1n 0
++ 3228.25n 0 3228.35n {vdd} 3231n {vdd} 3231.1n 0 3260.25n 0 3260.35n {vdd} 3263n {vdd}
++ 3263.1n 0 6428.25n 0 6428.35n {vdd} 6431n {vdd} 6431.1n 0 6460.25n 0 6460.35n {vdd}
++ 6463n {vdd} 6463.1n 0)
+Vwr24 wr24 0 PWL(0n 0 29.25n 0 29.35n {vdd} 32n {vdd} 32.1n 0 61.25n 0 61.35n {vdd} 64n {vdd} 64.1n 0
++ 3229.25n 0 3229.35n {vdd} 3232n {vdd} 3232.1n 0 3261.25n 0 3261.35n {vdd} 3264n {vdd}
++ 3264.1n 0 6429.25n 0 6429.35n {vdd} 6432n {vdd} 6432.1n 0 6461.25n 0 6461.35n {vdd}
++ 6464n {vdd} 6464.1n 0)
+Vwr25 wr25 0 PWL(0n 0 30.25n 0 30.35n {vdd} 33n {vdd} 33.1n 0 62.25n 0 62.35n {vdd} 65n {vdd} 65.1n 0
++ 3230.25n 0 3230.35n {vdd} 3233n {vdd} 3233.1n 0 3262.25n 0 3262.35n {vdd} 3265n {vdd}
++ 3265.1n 0 6430.25n 0 6430.35n {vdd} 6433n {vdd} 6433.1n 0 6462.25n 0 6462.35n {vdd}
++ 6465n {vdd} 6465.1n 0)
+Vwr26 wr26 0 PWL(0n 0 31.25n 0 31.35n {vdd} 34n {vdd} 34.1n 0 63.25n 0 63.35n {vdd} 66n {vdd} 66.1n 0
++ 3231.25n 0 3231.35n {vdd} 3234n {vdd} 3234.1n 0 3263.25n 0 3263.35n {vdd} 3266n {vdd}
++ 3266.1n 0 6431.25n 0 6431.35n {vdd} 6434n {vdd} 6434.1n 0 6463.25n 0 6463.35n {vdd}
++ 6466n {vdd} 6466.1n 0)
+Vwr27 wr27 0 PWL(0n 0 32.25n 0 32.35n {vdd} 35n {vdd} 35.1n 0 64.25n 0 64.35n {vdd} 67n {vdd} 67.1n 0
++ 3232.25n 0 3232.35n {vdd} 3235n {vdd} 3235.1n 0 3264.25n 0 3264.35n {vdd} 3267n {vdd}
++ 3267.1n 0 6432.25n 0 6432.35n {vdd} 6435n {vdd} 6435.1n 0 6464.25n 0 6464.35n {vdd}
++ 6467n {vdd} 6467.1n 0)
+Vwr28 wr28 0 PWL(0n 0 33.25n 0 33.35n {vdd} 36n {vdd} 36.1n 0 65.25n 0 65.35n {vdd} 68n {vdd} 68.1n 0
++ 3233.25n 0 3233.35n {vdd} 3236n {vdd} 3236.1n 0 3265.25n 0 3265.35n {vdd} 3268n {vdd}
++ 3268.1n 0 6433.25n 0 6433.35n {vdd} 6436n {vdd} 6436.1n 0 6465.25n 0 6465.35n {vdd}
++ 6468n {vdd} 6468.1n 0)
+Vwr29 wr29 0 PWL(0n 0 34.25n 0 34.35n {vdd} 37n {vdd} 37.1n 0 66.25n 0 66.35n {vdd} 69n {vdd} 69.1n 0
++ 3234.25n 0 3234.35n {vdd} 3237n {vdd} 3237.1n 0 3266.25n 0 3266.35n {vdd} 3269n {vdd}
++ 3269.1n 0 6434.25n 0 6434.35n {vdd} 6437n {vdd} 6437.1n 0 6466.25n 0 6466.35n {vdd}
++ 6469n {vdd} 6469.1n 0)
+Vwr30 wr30 0 PWL(0n 0 35.25n 0 35.35n {vdd} 38n {vdd} 38.1n 0 67.25n 0 67.35n {vdd} 70n {vdd} 70.1n 0
++ 3235.25n 0 3235.35n {vdd} 3238n {vdd} 3238.1n 0 3267.25n 0 3267.35n {vdd} 3270n {vdd}
++ 3270.1n 0 6435.25n 0 6435.35n {vdd} 6438n {vdd} 6438.1n 0 6467.25n 0 6467.35n {vdd}
++ 6470n {vdd} 6470.1n 0)
+Vwr31 wr31 0 PWL(0n 0 36.25n 0 36.35n {vdd} 39n {vdd} 39.1n 0 68.25n 0 68.35n {vdd} 71n {vdd} 71.1n 0
++ 3236.25n 0 3236.35n {vdd} 3239n {vdd} 3239.1n 0 3268.25n 0 3268.35n {vdd} 3271n {vdd}
++ 3271.1n 0 6436.25n 0 6436.35n {vdd} 6439n {vdd} 6439.1n 0 6468.25n 0 6468.35n {vdd}
++ 6471n {vdd} 6471.1n 0)
 
 * read pulses
-Vrd0 rd0 0 PWL(0n 0 63n 0 63.1n {vdd} 141n {vdd} 141.1n 0 3188n 0 3188.1n {vdd} 3266n {vdd} 3266.1n 0
-+ 6313n 0 6313.1n {vdd} 6391n {vdd} 6391.1n 0)
-Vrd1 rd1 0 PWL(0n 0 159n 0 159.1n {vdd} 237n {vdd} 237.1n 0 3284n 0 3284.1n {vdd} 3362n {vdd} 3362.1n 0
-+ 6409n 0 6409.1n {vdd} 6487n {vdd} 6487.1n 0)
-Vrd2 rd2 0 PWL(0n 0 255n 0 255.1n {vdd} 333n {vdd} 333.1n 0 3380n 0 3380.1n {vdd} 3458n {vdd} 3458.1n 0
-+ 6505n 0 6505.1n {vdd} 6583n {vdd} 6583.1n 0)
-Vrd3 rd3 0 PWL(0n 0 351n 0 351.1n {vdd} 429n {vdd} 429.1n 0 3476n 0 3476.1n {vdd} 3554n {vdd} 3554.1n 0
-+ 6601n 0 6601.1n {vdd} 6679n {vdd} 6679.1n 0)
-Vrd4 rd4 0 PWL(0n 0 447n 0 447.1n {vdd} 525n {vdd} 525.1n 0 3572n 0 3572.1n {vdd} 3650n {vdd} 3650.1n 0
-+ 6697n 0 6697.1n {vdd} 6775n {vdd} 6775.1n 0)
-Vrd5 rd5 0 PWL(0n 0 543n 0 543.1n {vdd} 621n {vdd} 621.1n 0 3668n 0 3668.1n {vdd} 3746n {vdd} 3746.1n 0
-+ 6793n 0 6793.1n {vdd} 6871n {vdd} 6871.1n 0)
-Vrd6 rd6 0 PWL(0n 0 639n 0 639.1n {vdd} 717n {vdd} 717.1n 0 3764n 0 3764.1n {vdd} 3842n {vdd} 3842.1n 0
-+ 6889n 0 6889.1n {vdd} 6967n {vdd} 6967.1n 0)
-Vrd7 rd7 0 PWL(0n 0 735n 0 735.1n {vdd} 813n {vdd} 813.1n 0 3860n 0 3860.1n {vdd} 3938n {vdd} 3938.1n 0
-+ 6985n 0 6985.1n {vdd} 7063n {vdd} 7063.1n 0)
-Vrd8 rd8 0 PWL(0n 0 831n 0 831.1n {vdd} 909n {vdd} 909.1n 0 3956n 0 3956.1n {vdd} 4034n {vdd} 4034.1n 0
-+ 7081n 0 7081.1n {vdd} 7159n {vdd} 7159.1n 0)
-Vrd9 rd9 0 PWL(0n 0 927n 0 927.1n {vdd} 1005n {vdd} 1005.1n 0 4052n 0 4052.1n {vdd} 4130n {vdd} 4130.1n 0
-+ 7177n 0 7177.1n {vdd} 7255n {vdd} 7255.1n 0)
-Vrd10 rd10 0 PWL(0n 0 1023n 0 1023.1n {vdd} 1101n {vdd} 1101.1n 0 4148n 0 4148.1n {vdd} 4226n {vdd}
-+ 4226.1n 0 7273n 0 7273.1n {vdd} 7351n {vdd} 7351.1n 0)
-Vrd11 rd11 0 PWL(0n 0 1119n 0 1119.1n {vdd} 1197n {vdd} 1197.1n 0 4244n 0 4244.1n {vdd} 4322n {vdd}
-+ 4322.1n 0 7369n 0 7369.1n {vdd} 7447n {vdd} 7447.1n 0)
-Vrd12 rd12 0 PWL(0n 0 1215n 0 1215.1n {vdd} 1293n {vdd} 1293.1n 0 4340n 0 4340.1n {vdd} 4418n {vdd}
-+ 4418.1n 0 7465n 0 7465.1n {vdd} 7543n {vdd} 7543.1n 0)
-Vrd13 rd13 0 PWL(0n 0 1311n 0 1311.1n {vdd} 1389n {vdd} 1389.1n 0 4436n 0 4436.1n {vdd} 4514n {vdd}
-+ 4514.1n 0 7561n 0 7561.1n {vdd} 7639n {vdd} 7639.1n 0)
-Vrd14 rd14 0 PWL(0n 0 1407n 0 1407.1n {vdd} 1485n {vdd} 1485.1n 0 4532n 0 4532.1n {vdd} 4610n {vdd}
-+ 4610.1n 0 7657n 0 7657.1n {vdd} 7735n {vdd} 7735.1n 0)
-Vrd15 rd15 0 PWL(0n 0 1503n 0 1503.1n {vdd} 1581n {vdd} 1581.1n 0 4628n 0 4628.1n {vdd} 4706n {vdd}
-+ 4706.1n 0 7753n 0 7753.1n {vdd} 7831n {vdd} 7831.1n 0)
-Vrd16 rd16 0 PWL(0n 0 1599n 0 1599.1n {vdd} 1677n {vdd} 1677.1n 0 4724n 0 4724.1n {vdd} 4802n {vdd}
-+ 4802.1n 0 7849n 0 7849.1n {vdd} 7927n {vdd} 7927.1n 0)
-Vrd17 rd17 0 PWL(0n 0 1695n 0 1695.1n {vdd} 1773n {vdd} 1773.1n 0 4820n 0 4820.1n {vdd} 4898n {vdd}
-+ 4898.1n 0 7945n 0 7945.1n {vdd} 8023n {vdd} 8023.1n 0)
-Vrd18 rd18 0 PWL(0n 0 1791n 0 1791.1n {vdd} 1869n {vdd} 1869.1n 0 4916n 0 4916.1n {vdd} 4994n {vdd}
-+ 4994.1n 0 8041n 0 8041.1n {vdd} 8119n {vdd} 8119.1n 0)
-Vrd19 rd19 0 PWL(0n 0 1887n 0 1887.1n {vdd} 1965n {vdd} 1965.1n 0 5012n 0 5012.1n {vdd} 5090n {vdd}
-+ 5090.1n 0 8137n 0 8137.1n {vdd} 8215n {vdd} 8215.1n 0)
-Vrd20 rd20 0 PWL(0n 0 1983n 0 1983.1n {vdd} 2061n {vdd} 2061.1n 0 5108n 0 5108.1n {vdd} 5186n {vdd}
-+ 5186.1n 0 8233n 0 8233.1n {vdd} 8311n {vdd} 8311.1n 0)
-Vrd21 rd21 0 PWL(0n 0 2079n 0 2079.1n {vdd} 2157n {vdd} 2157.1n 0 5204n 0 5204.1n {vdd} 5282n {vdd}
-+ 5282.1n 0 8329n 0 8329.1n {vdd} 8407n {vdd} 8407.1n 0)
-Vrd22 rd22 0 PWL(0n 0 2175n 0 2175.1n {vdd} 2253n {vdd} 2253.1n 0 5300n 0 5300.1n {vdd} 5378n {vdd}
-+ 5378.1n 0 8425n 0 8425.1n {vdd} 8503n {vdd} 8503.1n 0)
-Vrd23 rd23 0 PWL(0n 0 2271n 0 2271.1n {vdd} 2349n {vdd} 2349.1n 0 5396n 0 5396.1n {vdd} 5474n {vdd}
-+ 5474.1n 0 8521n 0 8521.1n {vdd} 8599n {vdd} 8599.1n 0)
-Vrd24 rd24 0 PWL(0n 0 2367n 0 2367.1n {vdd} 2445n {vdd} 2445.1n 0 5492n 0 5492.1n {vdd} 5570n {vdd}
-+ 5570.1n 0 8617n 0 8617.1n {vdd} 8695n {vdd} 8695.1n 0)
-Vrd25 rd25 0 PWL(0n 0 2463n 0 2463.1n {vdd} 2541n {vdd} 2541.1n 0 5588n 0 5588.1n {vdd} 5666n {vdd}
-+ 5666.1n 0 8713n 0 8713.1n {vdd} 8791n {vdd} 8791.1n 0)
-Vrd26 rd26 0 PWL(0n 0 2559n 0 2559.1n {vdd} 2637n {vdd} 2637.1n 0 5684n 0 5684.1n {vdd} 5762n {vdd}
-+ 5762.1n 0 8809n 0 8809.1n {vdd} 8887n {vdd} 8887.1n 0)
-Vrd27 rd27 0 PWL(0n 0 2655n 0 2655.1n {vdd} 2733n {vdd} 2733.1n 0 5780n 0 5780.1n {vdd} 5858n {vdd}
-+ 5858.1n 0 8905n 0 8905.1n {vdd} 8983n {vdd} 8983.1n 0)
-Vrd28 rd28 0 PWL(0n 0 2751n 0 2751.1n {vdd} 2829n {vdd} 2829.1n 0 5876n 0 5876.1n {vdd} 5954n {vdd}
-+ 5954.1n 0 9001n 0 9001.1n {vdd} 9079n {vdd} 9079.1n 0)
-Vrd29 rd29 0 PWL(0n 0 2847n 0 2847.1n {vdd} 2925n {vdd} 2925.1n 0 5972n 0 5972.1n {vdd} 6050n {vdd}
-+ 6050.1n 0 9097n 0 9097.1n {vdd} 9175n {vdd} 9175.1n 0)
-Vrd30 rd30 0 PWL(0n 0 2943n 0 2943.1n {vdd} 3021n {vdd} 3021.1n 0 6068n 0 6068.1n {vdd} 6146n {vdd}
-+ 6146.1n 0 9193n 0 9193.1n {vdd} 9271n {vdd} 9271.1n 0)
-Vrd31 rd31 0 PWL(0n 0 3039n 0 3039.1n {vdd} 3117n {vdd} 3117.1n 0 6164n 0 6164.1n {vdd} 6242n {vdd}
-+ 6242.1n 0 9289n 0 9289.1n {vdd} 9367n {vdd} 9367.1n 0)
+Vrd0 rd0 0 PWL(0n 0 112n 0 112.1n {vdd} 190n {vdd} 190.1n 0 3312n 0 3312.1n {vdd} 3390n {vdd} 3390.1n 0
++ 6512n 0 6512.1n {vdd} 6590n {vdd} 6590.1n 0)
+Vrd1 rd1 0 PWL(0n 0 208n 0 208.1n {vdd} 286n {vdd} 286.1n 0 3408n 0 3408.1n {vdd} 3486n {vdd} 3486.1n 0
++ 6608n 0 6608.1n {vdd} 6686n {vdd} 6686.1n 0)
+Vrd2 rd2 0 PWL(0n 0 304n 0 304.1n {vdd} 382n {vdd} 382.1n 0 3504n 0 3504.1n {vdd} 3582n {vdd} 3582.1n 0
++ 6704n 0 6704.1n {vdd} 6782n {vdd} 6782.1n 0)
+Vrd3 rd3 0 PWL(0n 0 400n 0 400.1n {vdd} 478n {vdd} 478.1n 0 3600n 0 3600.1n {vdd} 3678n {vdd} 3678.1n 0
++ 6800n 0 6800.1n {vdd} 6878n {vdd} 6878.1n 0)
+Vrd4 rd4 0 PWL(0n 0 496n 0 496.1n {vdd} 574n {vdd} 574.1n 0 3696n 0 3696.1n {vdd} 3774n {vdd} 3774.1n 0
++ 6896n 0 6896.1n {vdd} 6974n {vdd} 6974.1n 0)
+Vrd5 rd5 0 PWL(0n 0 592n 0 592.1n {vdd} 670n {vdd} 670.1n 0 3792n 0 3792.1n {vdd} 3870n {vdd} 3870.1n 0
++ 6992n 0 6992.1n {vdd} 7070n {vdd} 7070.1n 0)
+Vrd6 rd6 0 PWL(0n 0 688n 0 688.1n {vdd} 766n {vdd} 766.1n 0 3888n 0 3888.1n {vdd} 3966n {vdd} 3966.1n 0
++ 7088n 0 7088.1n {vdd} 7166n {vdd} 7166.1n 0)
+Vrd7 rd7 0 PWL(0n 0 784n 0 784.1n {vdd} 862n {vdd} 862.1n 0 3984n 0 3984.1n {vdd} 4062n {vdd} 4062.1n 0
++ 7184n 0 7184.1n {vdd} 7262n {vdd} 7262.1n 0)
+Vrd8 rd8 0 PWL(0n 0 880n 0 880.1n {vdd} 958n {vdd} 958.1n 0 4080n 0 4080.1n {vdd} 4158n {vdd} 4158.1n 0
++ 7280n 0 7280.1n {vdd} 7358n {vdd} 7358.1n 0)
+Vrd9 rd9 0 PWL(0n 0 976n 0 976.1n {vdd} 1054n {vdd} 1054.1n 0 4176n 0 4176.1n {vdd} 4254n {vdd} 4254.1n 0
++ 7376n 0 7376.1n {vdd} 7454n {vdd} 7454.1n 0)
+Vrd10 rd10 0 PWL(0n 0 1072n 0 1072.1n {vdd} 1150n {vdd} 1150.1n 0 4272n 0 4272.1n {vdd} 4350n {vdd}
++ 4350.1n 0 7472n 0 7472.1n {vdd} 7550n {vdd} 7550.1n 0)
+Vrd11 rd11 0 PWL(0n 0 1168n 0 1168.1n {vdd} 1246n {vdd} 1246.1n 0 4368n 0 4368.1n {vdd} 4446n {vdd}
++ 4446.1n 0 7568n 0 7568.1n {vdd} 7646n {vdd} 7646.1n 0)
+Vrd12 rd12 0 PWL(0n 0 1264n 0 1264.1n {vdd} 1342n {vdd} 1342.1n 0 4464n 0 4464.1n {vdd} 4542n {vdd}
++ 4542.1n 0 7664n 0 7664.1n {vdd} 7742n {vdd} 7742.1n 0)
+Vrd13 rd13 0 PWL(0n 0 1360n 0 1360.1n {vdd} 1438n {vdd} 1438.1n 0 4560n 0 4560.1n {vdd} 4638n {vdd}
++ 4638.1n 0 7760n 0 7760.1n {vdd} 7838n {vdd} 7838.1n 0)
+Vrd14 rd14 0 PWL(0n 0 1456n 0 1456.1n {vdd} 1534n {vdd} 1534.1n 0 4656n 0 4656.1n {vdd} 4734n {vdd}
++ 4734.1n 0 7856n 0 7856.1n {vdd} 7934n {vdd} 7934.1n 0)
+Vrd15 rd15 0 PWL(0n 0 1552n 0 1552.1n {vdd} 1630n {vdd} 1630.1n 0 4752n 0 4752.1n {vdd} 4830n {vdd}
++ 4830.1n 0 7952n 0 7952.1n {vdd} 8030n {vdd} 8030.1n 0)
+Vrd16 rd16 0 PWL(0n 0 1648n 0 1648.1n {vdd} 1726n {vdd} 1726.1n 0 4848n 0 4848.1n {vdd} 4926n {vdd}
++ 4926.1n 0 8048n 0 8048.1n {vdd} 8126n {vdd} 8126.1n 0)
+Vrd17 rd17 0 PWL(0n 0 1744n 0 1744.1n {vdd} 1822n {vdd} 1822.1n 0 4944n 0 4944.1n {vdd} 5022n {vdd}
++ 5022.1n 0 8144n 0 8144.1n {vdd} 8222n {vdd} 8222.1n 0)
+Vrd18 rd18 0 PWL(0n 0 1840n 0 1840.1n {vdd} 1918n {vdd} 1918.1n 0 5040n 0 5040.1n {vdd} 5118n {vdd}
++ 5118.1n 0 8240n 0 8240.1n {vdd} 8318n {vdd} 8318.1n 0)
+Vrd19 rd19 0 PWL(0n 0 1936n 0 1936.1n {vdd} 2014n {vdd} 2014.1n 0 5136n 0 5136.1n {vdd} 5214n {vdd}
++ 5214.1n 0 8336n 0 8336.1n {vdd} 8414n {vdd} 8414.1n 0)
+Vrd20 rd20 0 PWL(0n 0 2032n 0 2032.1n {vdd} 2110n {vdd} 2110.1n 0 5232n 0 5232.1n {vdd} 5310n {vdd}
++ 5310.1n 0 8432n 0 8432.1n {vdd} 8510n {vdd} 8510.1n 0)
+Vrd21 rd21 0 PWL(0n 0 2128n 0 2128.1n {vdd} 2206n {vdd} 2206.1n 0 5328n 0 5328.1n {vdd} 5406n {vdd}
++ 5406.1n 0 8528n 0 8528.1n {vdd} 8606n {vdd} 8606.1n 0)
+Vrd22 rd22 0 PWL(0n 0 2224n 0 2224.1n {vdd} 2302n {vdd} 2302.1n 0 5424n 0 5424.1n {vdd} 5502n {vdd}
++ 5502.1n 0 8624n 0 8624.1n {vdd} 8702n {vdd} 8702.1n 0)
+Vrd23 rd23 0 PWL(0n 0 2320n 0 2320.1n {vdd} 2398n {vdd} 2398.1n 0 5520n 0 5520.1n {vdd} 5598n {vdd}
++ 5598.1n 0 8720n 0 8720.1n {vdd} 8798n {vdd} 8798.1n 0)
+Vrd24 rd24 0 PWL(0n 0 2416n 0 2416.1n {vdd} 2494n {vdd} 2494.1n 0 5616n 0 5616.1n {vdd} 5694n {vdd}
++ 5694.1n 0 8816n 0 8816.1n {vdd} 8894n {vdd} 8894.1n 0)
+Vrd25 rd25 0 PWL(0n 0 2512n 0 2512.1n {vdd} 2590n {vdd} 2590.1n 0 5712n 0 5712.1n {vdd} 5790n {vdd}
++ 5790.1n 0 8912n 0 8912.1n {vdd} 8990n {vdd} 8990.1n 0)
+Vrd26 rd26 0 PWL(0n 0 2608n 0 2608.1n {vdd} 2686n {vdd} 2686.1n 0 5808n 0 5808.1n {vdd} 5886n {vdd}
++ 5886.1n 0 9008n 0 9008.1n {vdd} 9086n {vdd} 9086.1n 0)
+Vrd27 rd27 0 PWL(0n 0 2704n 0 2704.1n {vdd} 2782n {vdd} 2782.1n 0 5904n 0 5904.1n {vdd} 5982n {vdd}
++ 5982.1n 0 9104n 0 9104.1n {vdd} 9182n {vdd} 9182.1n 0)
+Vrd28 rd28 0 PWL(0n 0 2800n 0 2800.1n {vdd} 2878n {vdd} 2878.1n 0 6000n 0 6000.1n {vdd} 6078n {vdd}
++ 6078.1n 0 9200n 0 9200.1n {vdd} 9278n {vdd} 9278.1n 0)
+Vrd29 rd29 0 PWL(0n 0 2896n 0 2896.1n {vdd} 2974n {vdd} 2974.1n 0 6096n 0 6096.1n {vdd} 6174n {vdd}
++ 6174.1n 0 9296n 0 9296.1n {vdd} 9374n {vdd} 9374.1n 0)
+Vrd30 rd30 0 PWL(0n 0 2992n 0 2992.1n {vdd} 3070n {vdd} 3070.1n 0 6192n 0 6192.1n {vdd} 6270n {vdd}
++ 6270.1n 0 9392n 0 9392.1n {vdd} 9470n {vdd} 9470.1n 0)
+Vrd31 rd31 0 PWL(0n 0 3088n 0 3088.1n {vdd} 3166n {vdd} 3166.1n 0 6288n 0 6288.1n {vdd} 6366n {vdd}
++ 6366.1n 0 9488n 0 9488.1n {vdd} 9566n {vdd} 9566.1n 0)
 
 * core and output buffer into 1 pF
 xdut vdda 0 vcom vbias bus aout ibias_amp rst busen
@@ -224,7 +286,7 @@ Cload vout 0 1p
 .control
 set num_threads=1
 save v(vout)
-tran 100p 9368n
+tran 100p 9567n
 set sim_plot = $curplot
 
 * read values, one row per read: cell, level and output 64 ns after the read switch closes
@@ -236,21 +298,19 @@ let level = vector(96)
 let vout_read = vector(96)
 setplot $sim_plot
 
+let level_of_frame = vector(3)
+let level_of_frame[0] = 0.9
+let level_of_frame[1] = 0.5
+let level_of_frame[2] = 1.3
 let k = 0
 while k < 96
   let frame = floor(k / 32)
   let slot = k - 32 * frame
-  let t_sample = 127e-9 + frame * 3125e-9 + slot * 96e-9
+  let t_sample = 176e-9 + frame * 3200e-9 + slot * 96e-9
   meas tran v_read find v(vout) at=$&t_sample
-  set v_read = "$&v_read"
-  set slot = "$&slot"
-  set frame = "$&frame"
-  set k_now = "$&k"
-  setplot $result_plot
-  let cell[$k_now] = $slot
-  let level[$k_now] = (($frame eq 0) * 0.9) + (($frame eq 1) * 0.5) + (($frame eq 2) * 1.3)
-  let vout_read[$k_now] = $v_read
-  setplot $sim_plot
+  let {$result_plot}.cell[k] = slot
+  let {$result_plot}.level[k] = level_of_frame[frame]
+  let {$result_plot}.vout_read[k] = v_read
   let k = k + 1
 end
 

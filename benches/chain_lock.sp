@@ -73,8 +73,8 @@ Cwr31 wr31 0 10f
 
 .control
 set num_threads=1
-save v(xc.gclk) v(tap32) v(vchain) i(Vchain)
-tran 0.2n 1612n
+save v(xc.gclk) v(tap32) v(vchain) i(Vchain) v(wr0) v(wr1) v(wr2) v(wr3) v(wr4) v(wr5) v(wr6) v(wr7) v(wr8) v(wr9) v(wr10) v(wr11) v(wr12) v(wr13) v(wr14) v(wr15) v(wr16) v(wr17) v(wr18) v(wr19) v(wr20) v(wr21) v(wr22) v(wr23) v(wr24) v(wr25) v(wr26) v(wr27) v(wr28) v(wr29) v(wr30) v(wr31)
+tran 0.2n 1618n
 
 * wave delays
 meas tran d9 trig v(xc.gclk) val=0.9 rise=1 td=296n targ v(tap32) val=0.9 rise=1 td=314n
@@ -113,6 +113,40 @@ let ratio21 = (d21 * 1e9 - delay_ns) / (d19 * 1e9 - delay_ns)
 let loop_gain = 1 - (ratio11 + ratio13 + ratio15) / 3
 print d9 d11 d13 d15 d17 d19 d21 d23
 print ratio11 ratio13 ratio15 ratio17 ratio19 ratio21 loop_gain
+
+* sampling instants of the last wave, from gclk rising to WRi falling
+meas tran wr_fall_0 trig v(xc.gclk) val=0.9 rise=1 td=1576n targ v(wr0) val=0.9 fall=1 td=1580n
+meas tran wr_fall_1 trig v(xc.gclk) val=0.9 rise=1 td=1576n targ v(wr1) val=0.9 fall=1 td=1581n
+meas tran wr_fall_2 trig v(xc.gclk) val=0.9 rise=1 td=1576n targ v(wr2) val=0.9 fall=1 td=1582n
+meas tran wr_fall_3 trig v(xc.gclk) val=0.9 rise=1 td=1576n targ v(wr3) val=0.9 fall=1 td=1583n
+meas tran wr_fall_4 trig v(xc.gclk) val=0.9 rise=1 td=1576n targ v(wr4) val=0.9 fall=1 td=1584n
+meas tran wr_fall_5 trig v(xc.gclk) val=0.9 rise=1 td=1576n targ v(wr5) val=0.9 fall=1 td=1585n
+meas tran wr_fall_6 trig v(xc.gclk) val=0.9 rise=1 td=1576n targ v(wr6) val=0.9 fall=1 td=1586n
+meas tran wr_fall_7 trig v(xc.gclk) val=0.9 rise=1 td=1576n targ v(wr7) val=0.9 fall=1 td=1587n
+meas tran wr_fall_8 trig v(xc.gclk) val=0.9 rise=1 td=1576n targ v(wr8) val=0.9 fall=1 td=1588n
+meas tran wr_fall_9 trig v(xc.gclk) val=0.9 rise=1 td=1576n targ v(wr9) val=0.9 fall=1 td=1589n
+meas tran wr_fall_10 trig v(xc.gclk) val=0.9 rise=1 td=1576n targ v(wr10) val=0.9 fall=1 td=1590n
+meas tran wr_fall_11 trig v(xc.gclk) val=0.9 rise=1 td=1576n targ v(wr11) val=0.9 fall=1 td=1591n
+meas tran wr_fall_12 trig v(xc.gclk) val=0.9 rise=1 td=1576n targ v(wr12) val=0.9 fall=1 td=1592n
+meas tran wr_fall_13 trig v(xc.gclk) val=0.9 rise=1 td=1576n targ v(wr13) val=0.9 fall=1 td=1593n
+meas tran wr_fall_14 trig v(xc.gclk) val=0.9 rise=1 td=1576n targ v(wr14) val=0.9 fall=1 td=1594n
+meas tran wr_fall_15 trig v(xc.gclk) val=0.9 rise=1 td=1576n targ v(wr15) val=0.9 fall=1 td=1595n
+meas tran wr_fall_16 trig v(xc.gclk) val=0.9 rise=1 td=1576n targ v(wr16) val=0.9 fall=1 td=1596n
+meas tran wr_fall_17 trig v(xc.gclk) val=0.9 rise=1 td=1576n targ v(wr17) val=0.9 fall=1 td=1597n
+meas tran wr_fall_18 trig v(xc.gclk) val=0.9 rise=1 td=1576n targ v(wr18) val=0.9 fall=1 td=1598n
+meas tran wr_fall_19 trig v(xc.gclk) val=0.9 rise=1 td=1576n targ v(wr19) val=0.9 fall=1 td=1599n
+meas tran wr_fall_20 trig v(xc.gclk) val=0.9 rise=1 td=1576n targ v(wr20) val=0.9 fall=1 td=1600n
+meas tran wr_fall_21 trig v(xc.gclk) val=0.9 rise=1 td=1576n targ v(wr21) val=0.9 fall=1 td=1601n
+meas tran wr_fall_22 trig v(xc.gclk) val=0.9 rise=1 td=1576n targ v(wr22) val=0.9 fall=1 td=1602n
+meas tran wr_fall_23 trig v(xc.gclk) val=0.9 rise=1 td=1576n targ v(wr23) val=0.9 fall=1 td=1603n
+meas tran wr_fall_24 trig v(xc.gclk) val=0.9 rise=1 td=1576n targ v(wr24) val=0.9 fall=1 td=1604n
+meas tran wr_fall_25 trig v(xc.gclk) val=0.9 rise=1 td=1576n targ v(wr25) val=0.9 fall=1 td=1605n
+meas tran wr_fall_26 trig v(xc.gclk) val=0.9 rise=1 td=1576n targ v(wr26) val=0.9 fall=1 td=1606n
+meas tran wr_fall_27 trig v(xc.gclk) val=0.9 rise=1 td=1576n targ v(wr27) val=0.9 fall=1 td=1607n
+meas tran wr_fall_28 trig v(xc.gclk) val=0.9 rise=1 td=1576n targ v(wr28) val=0.9 fall=1 td=1608n
+meas tran wr_fall_29 trig v(xc.gclk) val=0.9 rise=1 td=1576n targ v(wr29) val=0.9 fall=1 td=1609n
+meas tran wr_fall_30 trig v(xc.gclk) val=0.9 rise=1 td=1576n targ v(wr30) val=0.9 fall=1 td=1610n
+meas tran wr_fall_31 trig v(xc.gclk) val=0.9 rise=1 td=1576n targ v(wr31) val=0.9 fall=1 td=1611n
 
 * chain power while acquiring
 let chain_draw = -i(Vchain) * v(vchain)

@@ -1,5 +1,6 @@
 * wavemem core: hold droop of a high cell among low ones
 .include spice/core.sp
+.include build/xschem/input_gate.spice
 .include build/xschem/output_buffer.spice
 
 * supplies and references
@@ -17,101 +18,99 @@ Rvbias vbias_src vbias 1k
 Vin vin_src 0 PWL(0n 1.3 9n 1.3 9.1n {low} 41.5n {low} 41.6n 1.3)
 .param low=0.5
 
-* input switch from a 50 ohm source
+* input gate from a 50 ohm source
 Rin vin_src vin 50
-Xinn vin gate_on bus 0 sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=4 ad=2.9 as=4.35 pd=22.3 ps=33.45
-Xinp vin gate_off bus vdda sky130_fd_pr__pfet_01v8 L=0.15 W=80 nf=8 ad=5.8 as=7.25 pd=44.6 ps=55.75
+xgate vdda 0 vin bus gate_on input_gate
 
-* input switch gates
-Vgate_on gate_on 0 PWL(0n 0 0n 0 0.1n {vdd} 53n {vdd} 53.1n 0)
-Vgate_off gate_off 0 PWL(0n {vdd} 0n {vdd} 0.1n 0 53n 0 53.1n {vdd})
+* input gate enable
+Vgate_on gate_on 0 PWL(0n 0 0.1n {vdd} 53n {vdd} 53.1n 0)
 
 * reset and bus switch
-Vrst rst 0 PWL(0n {vdd} 74n {vdd} 74.1n 0 154n 0 154.1n {vdd} 170n {vdd} 170.1n 0 250n 0 250.1n {vdd}
-+ 266n {vdd} 266.1n 0 346n 0 346.1n {vdd} 362n {vdd} 362.1n 0 442n 0 442.1n {vdd} 458n {vdd}
-+ 458.1n 0 538n 0 538.1n {vdd} 554n {vdd} 554.1n 0 634n 0 634.1n {vdd} 650n {vdd} 650.1n 0
-+ 730n 0 730.1n {vdd} 746n {vdd} 746.1n 0 826n 0 826.1n {vdd} 842n {vdd} 842.1n 0 922n 0
-+ 922.1n {vdd} 938n {vdd} 938.1n 0 1018n 0 1018.1n {vdd} 1034n {vdd} 1034.1n 0 1114n 0
-+ 1114.1n {vdd} 1130n {vdd} 1130.1n 0 1210n 0 1210.1n {vdd} 1226n {vdd} 1226.1n 0 1306n 0
-+ 1306.1n {vdd} 1322n {vdd} 1322.1n 0 1402n 0 1402.1n {vdd} 1418n {vdd} 1418.1n 0 1498n 0
-+ 1498.1n {vdd} 1514n {vdd} 1514.1n 0 1594n 0 1594.1n {vdd} 1610n {vdd} 1610.1n 0 1690n 0
-+ 1690.1n {vdd} 1706n {vdd} 1706.1n 0 1786n 0 1786.1n {vdd} 1802n {vdd} 1802.1n 0 1882n 0
-+ 1882.1n {vdd} 1898n {vdd} 1898.1n 0 1978n 0 1978.1n {vdd} 1994n {vdd} 1994.1n 0 2074n 0
-+ 2074.1n {vdd} 2090n {vdd} 2090.1n 0 2170n 0 2170.1n {vdd} 2186n {vdd} 2186.1n 0 2266n 0
-+ 2266.1n {vdd} 2282n {vdd} 2282.1n 0 2362n 0 2362.1n {vdd} 2378n {vdd} 2378.1n 0 2458n 0
-+ 2458.1n {vdd} 2474n {vdd} 2474.1n 0 2554n 0 2554.1n {vdd} 2570n {vdd} 2570.1n 0 2650n 0
-+ 2650.1n {vdd} 2666n {vdd} 2666.1n 0 2746n 0 2746.1n {vdd} 2762n {vdd} 2762.1n 0 2842n 0
-+ 2842.1n {vdd} 2858n {vdd} 2858.1n 0 2938n 0 2938.1n {vdd} 2954n {vdd} 2954.1n 0 3034n 0
-+ 3034.1n {vdd} 3050n {vdd} 3050.1n 0 3130n 0 3130.1n {vdd})
-Vbusen busen 0 PWL(0n 0 55n 0 55.1n {vdd} 3200n {vdd} 3200.1n 0)
+Vrst rst 0 PWL(0n {vdd} 90n {vdd} 90.1n 0 170n 0 170.1n {vdd} 186n {vdd} 186.1n 0 266n 0 266.1n {vdd}
++ 282n {vdd} 282.1n 0 362n 0 362.1n {vdd} 378n {vdd} 378.1n 0 458n 0 458.1n {vdd} 474n {vdd}
++ 474.1n 0 554n 0 554.1n {vdd} 570n {vdd} 570.1n 0 650n 0 650.1n {vdd} 666n {vdd} 666.1n 0
++ 746n 0 746.1n {vdd} 762n {vdd} 762.1n 0 842n 0 842.1n {vdd} 858n {vdd} 858.1n 0 938n 0
++ 938.1n {vdd} 954n {vdd} 954.1n 0 1034n 0 1034.1n {vdd} 1050n {vdd} 1050.1n 0 1130n 0
++ 1130.1n {vdd} 1146n {vdd} 1146.1n 0 1226n 0 1226.1n {vdd} 1242n {vdd} 1242.1n 0 1322n 0
++ 1322.1n {vdd} 1338n {vdd} 1338.1n 0 1418n 0 1418.1n {vdd} 1434n {vdd} 1434.1n 0 1514n 0
++ 1514.1n {vdd} 1530n {vdd} 1530.1n 0 1610n 0 1610.1n {vdd} 1626n {vdd} 1626.1n 0 1706n 0
++ 1706.1n {vdd} 1722n {vdd} 1722.1n 0 1802n 0 1802.1n {vdd} 1818n {vdd} 1818.1n 0 1898n 0
++ 1898.1n {vdd} 1914n {vdd} 1914.1n 0 1994n 0 1994.1n {vdd} 2010n {vdd} 2010.1n 0 2090n 0
++ 2090.1n {vdd} 2106n {vdd} 2106.1n 0 2186n 0 2186.1n {vdd} 2202n {vdd} 2202.1n 0 2282n 0
++ 2282.1n {vdd} 2298n {vdd} 2298.1n 0 2378n 0 2378.1n {vdd} 2394n {vdd} 2394.1n 0 2474n 0
++ 2474.1n {vdd} 2490n {vdd} 2490.1n 0 2570n 0 2570.1n {vdd} 2586n {vdd} 2586.1n 0 2666n 0
++ 2666.1n {vdd} 2682n {vdd} 2682.1n 0 2762n 0 2762.1n {vdd} 2778n {vdd} 2778.1n 0 2858n 0
++ 2858.1n {vdd} 2874n {vdd} 2874.1n 0 2954n 0 2954.1n {vdd} 2970n {vdd} 2970.1n 0 3050n 0
++ 3050.1n {vdd} 3066n {vdd} 3066.1n 0 3146n 0 3146.1n {vdd})
+Vbusen busen 0 PWL(0n 0 55n 0 55.1n {vdd} 3300n {vdd} 3300.1n 0)
 
 * write pulses
-Vwr0 wr0 0 PWL(0n 0 5n 0 5.1n {vdd} 8n {vdd} 8.1n 0)
-Vwr1 wr1 0 PWL(0n 0 10n 0 10.1n {vdd} 13n {vdd} 13.1n 0)
-Vwr2 wr2 0 PWL(0n 0 11n 0 11.1n {vdd} 14n {vdd} 14.1n 0)
-Vwr3 wr3 0 PWL(0n 0 12n 0 12.1n {vdd} 15n {vdd} 15.1n 0)
-Vwr4 wr4 0 PWL(0n 0 13n 0 13.1n {vdd} 16n {vdd} 16.1n 0)
-Vwr5 wr5 0 PWL(0n 0 14n 0 14.1n {vdd} 17n {vdd} 17.1n 0)
-Vwr6 wr6 0 PWL(0n 0 15n 0 15.1n {vdd} 18n {vdd} 18.1n 0)
-Vwr7 wr7 0 PWL(0n 0 16n 0 16.1n {vdd} 19n {vdd} 19.1n 0)
-Vwr8 wr8 0 PWL(0n 0 17n 0 17.1n {vdd} 20n {vdd} 20.1n 0)
-Vwr9 wr9 0 PWL(0n 0 18n 0 18.1n {vdd} 21n {vdd} 21.1n 0)
-Vwr10 wr10 0 PWL(0n 0 19n 0 19.1n {vdd} 22n {vdd} 22.1n 0)
-Vwr11 wr11 0 PWL(0n 0 20n 0 20.1n {vdd} 23n {vdd} 23.1n 0)
-Vwr12 wr12 0 PWL(0n 0 21n 0 21.1n {vdd} 24n {vdd} 24.1n 0)
-Vwr13 wr13 0 PWL(0n 0 22n 0 22.1n {vdd} 25n {vdd} 25.1n 0)
-Vwr14 wr14 0 PWL(0n 0 23n 0 23.1n {vdd} 26n {vdd} 26.1n 0)
-Vwr15 wr15 0 PWL(0n 0 24n 0 24.1n {vdd} 27n {vdd} 27.1n 0)
-Vwr16 wr16 0 PWL(0n 0 25n 0 25.1n {vdd} 28n {vdd} 28.1n 0)
-Vwr17 wr17 0 PWL(0n 0 26n 0 26.1n {vdd} 29n {vdd} 29.1n 0)
-Vwr18 wr18 0 PWL(0n 0 27n 0 27.1n {vdd} 30n {vdd} 30.1n 0)
-Vwr19 wr19 0 PWL(0n 0 28n 0 28.1n {vdd} 31n {vdd} 31.1n 0)
-Vwr20 wr20 0 PWL(0n 0 29n 0 29.1n {vdd} 32n {vdd} 32.1n 0)
-Vwr21 wr21 0 PWL(0n 0 30n 0 30.1n {vdd} 33n {vdd} 33.1n 0)
-Vwr22 wr22 0 PWL(0n 0 31n 0 31.1n {vdd} 34n {vdd} 34.1n 0)
-Vwr23 wr23 0 PWL(0n 0 32n 0 32.1n {vdd} 35n {vdd} 35.1n 0)
-Vwr24 wr24 0 PWL(0n 0 33n 0 33.1n {vdd} 36n {vdd} 36.1n 0)
-Vwr25 wr25 0 PWL(0n 0 34n 0 34.1n {vdd} 37n {vdd} 37.1n 0)
-Vwr26 wr26 0 PWL(0n 0 35n 0 35.1n {vdd} 38n {vdd} 38.1n 0)
-Vwr27 wr27 0 PWL(0n 0 36n 0 36.1n {vdd} 39n {vdd} 39.1n 0)
-Vwr28 wr28 0 PWL(0n 0 37n 0 37.1n {vdd} 40n {vdd} 40.1n 0)
-Vwr29 wr29 0 PWL(0n 0 38n 0 38.1n {vdd} 41n {vdd} 41.1n 0)
-Vwr30 wr30 0 PWL(0n 0 47n 0 47.1n {vdd} 50n {vdd} 50.1n 0)
-Vwr31 wr31 0 PWL(0n 0 48n 0 48.1n {vdd} 51n {vdd} 51.1n 0)
+Vwr0 wr0 0 PWL(0n 0 5.25n 0 5.35n {vdd} 8n {vdd} 8.1n 0)
+Vwr1 wr1 0 PWL(0n 0 10.25n 0 10.35n {vdd} 13n {vdd} 13.1n 0)
+Vwr2 wr2 0 PWL(0n 0 11.25n 0 11.35n {vdd} 14n {vdd} 14.1n 0)
+Vwr3 wr3 0 PWL(0n 0 12.25n 0 12.35n {vdd} 15n {vdd} 15.1n 0)
+Vwr4 wr4 0 PWL(0n 0 13.25n 0 13.35n {vdd} 16n {vdd} 16.1n 0)
+Vwr5 wr5 0 PWL(0n 0 14.25n 0 14.35n {vdd} 17n {vdd} 17.1n 0)
+Vwr6 wr6 0 PWL(0n 0 15.25n 0 15.35n {vdd} 18n {vdd} 18.1n 0)
+Vwr7 wr7 0 PWL(0n 0 16.25n 0 16.35n {vdd} 19n {vdd} 19.1n 0)
+Vwr8 wr8 0 PWL(0n 0 17.25n 0 17.35n {vdd} 20n {vdd} 20.1n 0)
+Vwr9 wr9 0 PWL(0n 0 18.25n 0 18.35n {vdd} 21n {vdd} 21.1n 0)
+Vwr10 wr10 0 PWL(0n 0 19.25n 0 19.35n {vdd} 22n {vdd} 22.1n 0)
+Vwr11 wr11 0 PWL(0n 0 20.25n 0 20.35n {vdd} 23n {vdd} 23.1n 0)
+Vwr12 wr12 0 PWL(0n 0 21.25n 0 21.35n {vdd} 24n {vdd} 24.1n 0)
+Vwr13 wr13 0 PWL(0n 0 22.25n 0 22.35n {vdd} 25n {vdd} 25.1n 0)
+Vwr14 wr14 0 PWL(0n 0 23.25n 0 23.35n {vdd} 26n {vdd} 26.1n 0)
+Vwr15 wr15 0 PWL(0n 0 24.25n 0 24.35n {vdd} 27n {vdd} 27.1n 0)
+Vwr16 wr16 0 PWL(0n 0 25.25n 0 25.35n {vdd} 28n {vdd} 28.1n 0)
+Vwr17 wr17 0 PWL(0n 0 26.25n 0 26.35n {vdd} 29n {vdd} 29.1n 0)
+Vwr18 wr18 0 PWL(0n 0 27.25n 0 27.35n {vdd} 30n {vdd} 30.1n 0)
+Vwr19 wr19 0 PWL(0n 0 28.25n 0 28.35n {vdd} 31n {vdd} 31.1n 0)
+Vwr20 wr20 0 PWL(0n 0 29.25n 0 29.35n {vdd} 32n {vdd} 32.1n 0)
+Vwr21 wr21 0 PWL(0n 0 30.25n 0 30.35n {vdd} 33n {vdd} 33.1n 0)
+Vwr22 wr22 0 PWL(0n 0 31.25n 0 31.35n {vdd} 34n {vdd} 34.1n 0)
+Vwr23 wr23 0 PWL(0n 0 32.25n 0 32.35n {vdd} 35n {vdd} 35.1n 0)
+Vwr24 wr24 0 PWL(0n 0 33.25n 0 33.35n {vdd} 36n {vdd} 36.1n 0)
+Vwr25 wr25 0 PWL(0n 0 34.25n 0 34.35n {vdd} 37n {vdd} 37.1n 0)
+Vwr26 wr26 0 PWL(0n 0 35.25n 0 35.35n {vdd} 38n {vdd} 38.1n 0)
+Vwr27 wr27 0 PWL(0n 0 36.25n 0 36.35n {vdd} 39n {vdd} 39.1n 0)
+Vwr28 wr28 0 PWL(0n 0 37.25n 0 37.35n {vdd} 40n {vdd} 40.1n 0)
+Vwr29 wr29 0 PWL(0n 0 38.25n 0 38.35n {vdd} 41n {vdd} 41.1n 0)
+Vwr30 wr30 0 PWL(0n 0 47.25n 0 47.35n {vdd} 50n {vdd} 50.1n 0)
+Vwr31 wr31 0 PWL(0n 0 48.25n 0 48.35n {vdd} 51n {vdd} 51.1n 0)
 
 * read pulses
-Vrd0 rd0 0 PWL(0n 0 267n 0 267.1n {vdd} 345n {vdd} 345.1n 0)
-Vrd1 rd1 0 PWL(0n 0 363n 0 363.1n {vdd} 441n {vdd} 441.1n 0)
-Vrd2 rd2 0 PWL(0n 0 459n 0 459.1n {vdd} 537n {vdd} 537.1n 0)
-Vrd3 rd3 0 PWL(0n 0 555n 0 555.1n {vdd} 633n {vdd} 633.1n 0)
-Vrd4 rd4 0 PWL(0n 0 651n 0 651.1n {vdd} 729n {vdd} 729.1n 0)
-Vrd5 rd5 0 PWL(0n 0 747n 0 747.1n {vdd} 825n {vdd} 825.1n 0)
-Vrd6 rd6 0 PWL(0n 0 843n 0 843.1n {vdd} 921n {vdd} 921.1n 0)
-Vrd7 rd7 0 PWL(0n 0 939n 0 939.1n {vdd} 1017n {vdd} 1017.1n 0)
-Vrd8 rd8 0 PWL(0n 0 1035n 0 1035.1n {vdd} 1113n {vdd} 1113.1n 0)
-Vrd9 rd9 0 PWL(0n 0 1131n 0 1131.1n {vdd} 1209n {vdd} 1209.1n 0)
-Vrd10 rd10 0 PWL(0n 0 1227n 0 1227.1n {vdd} 1305n {vdd} 1305.1n 0)
-Vrd11 rd11 0 PWL(0n 0 1323n 0 1323.1n {vdd} 1401n {vdd} 1401.1n 0)
-Vrd12 rd12 0 PWL(0n 0 1419n 0 1419.1n {vdd} 1497n {vdd} 1497.1n 0)
-Vrd13 rd13 0 PWL(0n 0 1515n 0 1515.1n {vdd} 1593n {vdd} 1593.1n 0)
-Vrd14 rd14 0 PWL(0n 0 1611n 0 1611.1n {vdd} 1689n {vdd} 1689.1n 0)
-Vrd15 rd15 0 PWL(0n 0 1707n 0 1707.1n {vdd} 1785n {vdd} 1785.1n 0)
-Vrd16 rd16 0 PWL(0n 0 1803n 0 1803.1n {vdd} 1881n {vdd} 1881.1n 0)
-Vrd17 rd17 0 PWL(0n 0 1899n 0 1899.1n {vdd} 1977n {vdd} 1977.1n 0)
-Vrd18 rd18 0 PWL(0n 0 1995n 0 1995.1n {vdd} 2073n {vdd} 2073.1n 0)
-Vrd19 rd19 0 PWL(0n 0 2091n 0 2091.1n {vdd} 2169n {vdd} 2169.1n 0)
-Vrd20 rd20 0 PWL(0n 0 2187n 0 2187.1n {vdd} 2265n {vdd} 2265.1n 0)
-Vrd21 rd21 0 PWL(0n 0 2283n 0 2283.1n {vdd} 2361n {vdd} 2361.1n 0)
-Vrd22 rd22 0 PWL(0n 0 2379n 0 2379.1n {vdd} 2457n {vdd} 2457.1n 0)
-Vrd23 rd23 0 PWL(0n 0 2475n 0 2475.1n {vdd} 2553n {vdd} 2553.1n 0)
-Vrd24 rd24 0 PWL(0n 0 2571n 0 2571.1n {vdd} 2649n {vdd} 2649.1n 0)
-Vrd25 rd25 0 PWL(0n 0 2667n 0 2667.1n {vdd} 2745n {vdd} 2745.1n 0)
-Vrd26 rd26 0 PWL(0n 0 2763n 0 2763.1n {vdd} 2841n {vdd} 2841.1n 0)
-Vrd27 rd27 0 PWL(0n 0 2859n 0 2859.1n {vdd} 2937n {vdd} 2937.1n 0)
-Vrd28 rd28 0 PWL(0n 0 2955n 0 2955.1n {vdd} 3033n {vdd} 3033.1n 0)
-Vrd29 rd29 0 PWL(0n 0 75n 0 75.1n {vdd} 153n {vdd} 153.1n 0)
-Vrd30 rd30 0 PWL(0n 0 171n 0 171.1n {vdd} 249n {vdd} 249.1n 0)
-Vrd31 rd31 0 PWL(0n 0 3051n 0 3051.1n {vdd} 3129n {vdd} 3129.1n 0)
+Vrd0 rd0 0 PWL(0n 0 91n 0 91.1n {vdd} 169n {vdd} 169.1n 0)
+Vrd1 rd1 0 PWL(0n 0 379n 0 379.1n {vdd} 457n {vdd} 457.1n 0)
+Vrd2 rd2 0 PWL(0n 0 475n 0 475.1n {vdd} 553n {vdd} 553.1n 0)
+Vrd3 rd3 0 PWL(0n 0 571n 0 571.1n {vdd} 649n {vdd} 649.1n 0)
+Vrd4 rd4 0 PWL(0n 0 667n 0 667.1n {vdd} 745n {vdd} 745.1n 0)
+Vrd5 rd5 0 PWL(0n 0 763n 0 763.1n {vdd} 841n {vdd} 841.1n 0)
+Vrd6 rd6 0 PWL(0n 0 859n 0 859.1n {vdd} 937n {vdd} 937.1n 0)
+Vrd7 rd7 0 PWL(0n 0 955n 0 955.1n {vdd} 1033n {vdd} 1033.1n 0)
+Vrd8 rd8 0 PWL(0n 0 1051n 0 1051.1n {vdd} 1129n {vdd} 1129.1n 0)
+Vrd9 rd9 0 PWL(0n 0 1147n 0 1147.1n {vdd} 1225n {vdd} 1225.1n 0)
+Vrd10 rd10 0 PWL(0n 0 1243n 0 1243.1n {vdd} 1321n {vdd} 1321.1n 0)
+Vrd11 rd11 0 PWL(0n 0 1339n 0 1339.1n {vdd} 1417n {vdd} 1417.1n 0)
+Vrd12 rd12 0 PWL(0n 0 1435n 0 1435.1n {vdd} 1513n {vdd} 1513.1n 0)
+Vrd13 rd13 0 PWL(0n 0 1531n 0 1531.1n {vdd} 1609n {vdd} 1609.1n 0)
+Vrd14 rd14 0 PWL(0n 0 1627n 0 1627.1n {vdd} 1705n {vdd} 1705.1n 0)
+Vrd15 rd15 0 PWL(0n 0 1723n 0 1723.1n {vdd} 1801n {vdd} 1801.1n 0)
+Vrd16 rd16 0 PWL(0n 0 1819n 0 1819.1n {vdd} 1897n {vdd} 1897.1n 0)
+Vrd17 rd17 0 PWL(0n 0 1915n 0 1915.1n {vdd} 1993n {vdd} 1993.1n 0)
+Vrd18 rd18 0 PWL(0n 0 2011n 0 2011.1n {vdd} 2089n {vdd} 2089.1n 0)
+Vrd19 rd19 0 PWL(0n 0 2107n 0 2107.1n {vdd} 2185n {vdd} 2185.1n 0)
+Vrd20 rd20 0 PWL(0n 0 2203n 0 2203.1n {vdd} 2281n {vdd} 2281.1n 0)
+Vrd21 rd21 0 PWL(0n 0 2299n 0 2299.1n {vdd} 2377n {vdd} 2377.1n 0)
+Vrd22 rd22 0 PWL(0n 0 2395n 0 2395.1n {vdd} 2473n {vdd} 2473.1n 0)
+Vrd23 rd23 0 PWL(0n 0 2491n 0 2491.1n {vdd} 2569n {vdd} 2569.1n 0)
+Vrd24 rd24 0 PWL(0n 0 2587n 0 2587.1n {vdd} 2665n {vdd} 2665.1n 0)
+Vrd25 rd25 0 PWL(0n 0 2683n 0 2683.1n {vdd} 2761n {vdd} 2761.1n 0)
+Vrd26 rd26 0 PWL(0n 0 2779n 0 2779.1n {vdd} 2857n {vdd} 2857.1n 0)
+Vrd27 rd27 0 PWL(0n 0 2875n 0 2875.1n {vdd} 2953n {vdd} 2953.1n 0)
+Vrd28 rd28 0 PWL(0n 0 2971n 0 2971.1n {vdd} 3049n {vdd} 3049.1n 0)
+Vrd29 rd29 0 PWL(0n 0 187n 0 187.1n {vdd} 265n {vdd} 265.1n 0)
+Vrd30 rd30 0 PWL(0n 0 283n 0 283.1n {vdd} 361n {vdd} 361.1n 0)
+Vrd31 rd31 0 PWL(0n 0 3067n 0 3067.1n {vdd} 3145n {vdd} 3145.1n 0)
 
 * core and output buffer into 1 pF
 xdut vdda 0 vcom vbias bus aout ibias_amp rst busen
@@ -126,23 +125,23 @@ Cload vout 0 1p
 .control
 set num_threads=1
 save v(vout)
-tran 100p 3130n
+tran 100p 3146n
 
-* Cell 30 is the reference of the wait, read after one low cell because the first read of a
-* readout sits 2.5 mV low. Cell 31 waits through the 29 low reads that follow.
-meas tran v_ref find v(vout) at=235n
-meas tran v_wait find v(vout) at=3115n
-meas tran v_step find v(vout) at=331n
+* Cell 30 and cell 31 were written together. Both reads follow a low read, because a read
+* depends by about 1 mV on the level of the read before it. Cell 31 waits 29 reads longer.
+meas tran v_ref find v(vout) at=347n
+meas tran v_wait find v(vout) at=3131n
+meas tran v_step find v(vout) at=155n
 let wait_mv = 1e3 * (v_ref - v_wait)
 set wait_mv = "$&wait_mv"
 set v_step = "$&v_step"
 
-* Cell 0 sees 32 ns of low bus after its sample. Its reference is the same cell in a short
-* second run where the input stays at 1.3 V.
+* Cell 0 sees 32 ns of low bus after its sample and is read first. Its reference is the same
+* cell in a short second run where the input stays at 1.3 V.
 alterparam low=1.3
 reset
-tran 100p 336n
-meas tran v_hold find v(vout) at=331n
+tran 100p 160n
+meas tran v_hold find v(vout) at=155n
 let droop_step_mv = 1e3 * (v_hold - $v_step)
 let droop_wait_mv = $wait_mv
 

@@ -1,5 +1,6 @@
 * pattern: whole macro writes and reads a ramp twice, from EN with preset code 16
 .include spice/wavemem.sp
+.options klu
 
 * supplies and references
 Vdda vdda 0 {vdd}

@@ -72,7 +72,7 @@ Cwr31 wr31 0 10f
 .control
 set num_threads=1
 save v(xc.gclk) v(tap32) v(ready)
-tran 0.2n 1802n
+tran 1n 1646n 0 0.5n
 meas tran t_ready when v(ready)=0.9 rise=1
 let t_launch = t_ready + 125n
 let t_arrive = t_ready + 142n
@@ -88,10 +88,11 @@ let t_arrive = t_ready + 238n
 meas tran d7 trig v(xc.gclk) val=0.9 rise=1 td=$&t_launch targ v(tap32) val=0.9 rise=1 td=$&t_arrive
 let error0 = abs((d4 + d5 + d6 + d7) / 4 * 1e9 - 32) / 32 * 100
 print error0
+set first = "$&error0"
 
 alterparam code=31
 reset
-tran 0.2n 1802n
+tran 1n 1646n 0 0.5n
 meas tran t_ready when v(ready)=0.9 rise=1
 let t_launch = t_ready + 125n
 let t_arrive = t_ready + 142n
@@ -108,7 +109,10 @@ meas tran d7 trig v(xc.gclk) val=0.9 rise=1 td=$&t_launch targ v(tap32) val=0.9 
 let error31 = abs((d4 + d5 + d6 + d7) / 4 * 1e9 - 32) / 32 * 100
 print error31
 
-let worst_lock_error_pct = max(error0, error31)
+let worst_lock_error_pct = $first
+if error31 > worst_lock_error_pct
+  let worst_lock_error_pct = error31
+end
 print worst_lock_error_pct
 .endc
 .end

@@ -1,5 +1,6 @@
 * wavemem core: readout settling after a full-range step
 .include spice/core.sp
+.include build/xschem/input_gate.spice
 .include build/xschem/output_buffer.spice
 
 * supplies and references
@@ -13,61 +14,59 @@ Rcom vcom_src vcom 10
 Vbias vbias_src 0 0.75
 Rvbias vbias_src vbias 1k
 
-* input: cell 0 at 0.5 V, cell 1 at 1.3 V, cell 2 at 0.5 V, the others at 0.9 V
-Vin vin_src 0 PWL(0n 0.5 8.05n 0.5 8.15n 1.3 9.05n 1.3 9.15n 0.5 10.05n 0.5 10.15n 0.9)
+* input: every cell at 0.9 V, then cell 0 at 0.5 V, cell 1 at 1.3 V and cell 2 at 0.5 V
+Vin vin_src 0 PWL(0n 0.9 44.9n 0.9 45n 0.5 54.9n 0.5 55n 1.3 64.9n 1.3 65n 0.5)
 
-* input switch from a 50 ohm source
+* input gate from a 50 ohm source
 Rin vin_src vin 50
-Xinn vin gate_on bus 0 sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=4 ad=2.9 as=4.35 pd=22.3 ps=33.45
-Xinp vin gate_off bus vdda sky130_fd_pr__pfet_01v8 L=0.15 W=80 nf=8 ad=5.8 as=7.25 pd=44.6 ps=55.75
+xgate vdda 0 vin bus gate_on input_gate
 
-* input switch gates
-Vgate_on gate_on 0 PWL(0n 0 0n 0 0.1n {vdd} 41n {vdd} 41.1n 0)
-Vgate_off gate_off 0 PWL(0n {vdd} 0n {vdd} 0.1n 0 41n 0 41.1n {vdd})
+* input gate enable
+Vgate_on gate_on 0 PWL(0n 0 0.1n {vdd} 76n {vdd} 76.1n 0)
 
 * reset and bus switch
-Vrst rst 0 PWL(0n {vdd} 62n {vdd} 62.1n 0 142n 0 142.1n {vdd} 158n {vdd} 158.1n 0 238n 0 238.1n {vdd}
-+ 254n {vdd} 254.1n 0 334n 0 334.1n {vdd})
-Vbusen busen 0 PWL(0n 0 43n 0 43.1n {vdd} 400n {vdd} 400.1n 0)
+Vrst rst 0 PWL(0n {vdd} 113n {vdd} 113.1n 0 193n 0 193.1n {vdd} 209n {vdd} 209.1n 0 289n 0 289.1n {vdd}
++ 305n {vdd} 305.1n 0 385n 0 385.1n {vdd})
+Vbusen busen 0 PWL(0n 0 78n 0 78.1n {vdd} 435n {vdd} 435.1n 0)
 
 * write pulses
-Vwr0 wr0 0 PWL(0n 0 5n 0 5.1n {vdd} 8n {vdd} 8.1n 0)
-Vwr1 wr1 0 PWL(0n 0 6n 0 6.1n {vdd} 9n {vdd} 9.1n 0)
-Vwr2 wr2 0 PWL(0n 0 7n 0 7.1n {vdd} 10n {vdd} 10.1n 0)
-Vwr3 wr3 0 PWL(0n 0 8n 0 8.1n {vdd} 11n {vdd} 11.1n 0)
-Vwr4 wr4 0 PWL(0n 0 9n 0 9.1n {vdd} 12n {vdd} 12.1n 0)
-Vwr5 wr5 0 PWL(0n 0 10n 0 10.1n {vdd} 13n {vdd} 13.1n 0)
-Vwr6 wr6 0 PWL(0n 0 11n 0 11.1n {vdd} 14n {vdd} 14.1n 0)
-Vwr7 wr7 0 PWL(0n 0 12n 0 12.1n {vdd} 15n {vdd} 15.1n 0)
-Vwr8 wr8 0 PWL(0n 0 13n 0 13.1n {vdd} 16n {vdd} 16.1n 0)
-Vwr9 wr9 0 PWL(0n 0 14n 0 14.1n {vdd} 17n {vdd} 17.1n 0)
-Vwr10 wr10 0 PWL(0n 0 15n 0 15.1n {vdd} 18n {vdd} 18.1n 0)
-Vwr11 wr11 0 PWL(0n 0 16n 0 16.1n {vdd} 19n {vdd} 19.1n 0)
-Vwr12 wr12 0 PWL(0n 0 17n 0 17.1n {vdd} 20n {vdd} 20.1n 0)
-Vwr13 wr13 0 PWL(0n 0 18n 0 18.1n {vdd} 21n {vdd} 21.1n 0)
-Vwr14 wr14 0 PWL(0n 0 19n 0 19.1n {vdd} 22n {vdd} 22.1n 0)
-Vwr15 wr15 0 PWL(0n 0 20n 0 20.1n {vdd} 23n {vdd} 23.1n 0)
-Vwr16 wr16 0 PWL(0n 0 21n 0 21.1n {vdd} 24n {vdd} 24.1n 0)
-Vwr17 wr17 0 PWL(0n 0 22n 0 22.1n {vdd} 25n {vdd} 25.1n 0)
-Vwr18 wr18 0 PWL(0n 0 23n 0 23.1n {vdd} 26n {vdd} 26.1n 0)
-Vwr19 wr19 0 PWL(0n 0 24n 0 24.1n {vdd} 27n {vdd} 27.1n 0)
-Vwr20 wr20 0 PWL(0n 0 25n 0 25.1n {vdd} 28n {vdd} 28.1n 0)
-Vwr21 wr21 0 PWL(0n 0 26n 0 26.1n {vdd} 29n {vdd} 29.1n 0)
-Vwr22 wr22 0 PWL(0n 0 27n 0 27.1n {vdd} 30n {vdd} 30.1n 0)
-Vwr23 wr23 0 PWL(0n 0 28n 0 28.1n {vdd} 31n {vdd} 31.1n 0)
-Vwr24 wr24 0 PWL(0n 0 29n 0 29.1n {vdd} 32n {vdd} 32.1n 0)
-Vwr25 wr25 0 PWL(0n 0 30n 0 30.1n {vdd} 33n {vdd} 33.1n 0)
-Vwr26 wr26 0 PWL(0n 0 31n 0 31.1n {vdd} 34n {vdd} 34.1n 0)
-Vwr27 wr27 0 PWL(0n 0 32n 0 32.1n {vdd} 35n {vdd} 35.1n 0)
-Vwr28 wr28 0 PWL(0n 0 33n 0 33.1n {vdd} 36n {vdd} 36.1n 0)
-Vwr29 wr29 0 PWL(0n 0 34n 0 34.1n {vdd} 37n {vdd} 37.1n 0)
-Vwr30 wr30 0 PWL(0n 0 35n 0 35.1n {vdd} 38n {vdd} 38.1n 0)
-Vwr31 wr31 0 PWL(0n 0 36n 0 36.1n {vdd} 39n {vdd} 39.1n 0)
+Vwr0 wr0 0 PWL(0n 0 5.25n 0 5.35n {vdd} 8n {vdd} 8.1n 0 50n 0 50.1n {vdd} 53n {vdd} 53.1n 0)
+Vwr1 wr1 0 PWL(0n 0 6.25n 0 6.35n {vdd} 9n {vdd} 9.1n 0 60n 0 60.1n {vdd} 63n {vdd} 63.1n 0)
+Vwr2 wr2 0 PWL(0n 0 7.25n 0 7.35n {vdd} 10n {vdd} 10.1n 0 70n 0 70.1n {vdd} 73n {vdd} 73.1n 0)
+Vwr3 wr3 0 PWL(0n 0 8.25n 0 8.35n {vdd} 11n {vdd} 11.1n 0)
+Vwr4 wr4 0 PWL(0n 0 9.25n 0 9.35n {vdd} 12n {vdd} 12.1n 0)
+Vwr5 wr5 0 PWL(0n 0 10.25n 0 10.35n {vdd} 13n {vdd} 13.1n 0)
+Vwr6 wr6 0 PWL(0n 0 11.25n 0 11.35n {vdd} 14n {vdd} 14.1n 0)
+Vwr7 wr7 0 PWL(0n 0 12.25n 0 12.35n {vdd} 15n {vdd} 15.1n 0)
+Vwr8 wr8 0 PWL(0n 0 13.25n 0 13.35n {vdd} 16n {vdd} 16.1n 0)
+Vwr9 wr9 0 PWL(0n 0 14.25n 0 14.35n {vdd} 17n {vdd} 17.1n 0)
+Vwr10 wr10 0 PWL(0n 0 15.25n 0 15.35n {vdd} 18n {vdd} 18.1n 0)
+Vwr11 wr11 0 PWL(0n 0 16.25n 0 16.35n {vdd} 19n {vdd} 19.1n 0)
+Vwr12 wr12 0 PWL(0n 0 17.25n 0 17.35n {vdd} 20n {vdd} 20.1n 0)
+Vwr13 wr13 0 PWL(0n 0 18.25n 0 18.35n {vdd} 21n {vdd} 21.1n 0)
+Vwr14 wr14 0 PWL(0n 0 19.25n 0 19.35n {vdd} 22n {vdd} 22.1n 0)
+Vwr15 wr15 0 PWL(0n 0 20.25n 0 20.35n {vdd} 23n {vdd} 23.1n 0)
+Vwr16 wr16 0 PWL(0n 0 21.25n 0 21.35n {vdd} 24n {vdd} 24.1n 0)
+Vwr17 wr17 0 PWL(0n 0 22.25n 0 22.35n {vdd} 25n {vdd} 25.1n 0)
+Vwr18 wr18 0 PWL(0n 0 23.25n 0 23.35n {vdd} 26n {vdd} 26.1n 0)
+Vwr19 wr19 0 PWL(0n 0 24.25n 0 24.35n {vdd} 27n {vdd} 27.1n 0)
+Vwr20 wr20 0 PWL(0n 0 25.25n 0 25.35n {vdd} 28n {vdd} 28.1n 0)
+Vwr21 wr21 0 PWL(0n 0 26.25n 0 26.35n {vdd} 29n {vdd} 29.1n 0)
+Vwr22 wr22 0 PWL(0n 0 27.25n 0 27.35n {vdd} 30n {vdd} 30.1n 0)
+Vwr23 wr23 0 PWL(0n 0 28.25n 0 28.35n {vdd} 31n {vdd} 31.1n 0)
+Vwr24 wr24 0 PWL(0n 0 29.25n 0 29.35n {vdd} 32n {vdd} 32.1n 0)
+Vwr25 wr25 0 PWL(0n 0 30.25n 0 30.35n {vdd} 33n {vdd} 33.1n 0)
+Vwr26 wr26 0 PWL(0n 0 31.25n 0 31.35n {vdd} 34n {vdd} 34.1n 0)
+Vwr27 wr27 0 PWL(0n 0 32.25n 0 32.35n {vdd} 35n {vdd} 35.1n 0)
+Vwr28 wr28 0 PWL(0n 0 33.25n 0 33.35n {vdd} 36n {vdd} 36.1n 0)
+Vwr29 wr29 0 PWL(0n 0 34.25n 0 34.35n {vdd} 37n {vdd} 37.1n 0)
+Vwr30 wr30 0 PWL(0n 0 35.25n 0 35.35n {vdd} 38n {vdd} 38.1n 0)
+Vwr31 wr31 0 PWL(0n 0 36.25n 0 36.35n {vdd} 39n {vdd} 39.1n 0)
 
 * read pulses
-Vrd0 rd0 0 PWL(0n 0 63n 0 63.1n {vdd} 141n {vdd} 141.1n 0)
-Vrd1 rd1 0 PWL(0n 0 159n 0 159.1n {vdd} 237n {vdd} 237.1n 0)
-Vrd2 rd2 0 PWL(0n 0 255n 0 255.1n {vdd} 333n {vdd} 333.1n 0)
+Vrd0 rd0 0 PWL(0n 0 114n 0 114.1n {vdd} 192n {vdd} 192.1n 0)
+Vrd1 rd1 0 PWL(0n 0 210n 0 210.1n {vdd} 288n {vdd} 288.1n 0)
+Vrd2 rd2 0 PWL(0n 0 306n 0 306.1n {vdd} 384n {vdd} 384.1n 0)
 Vrd3 rd3 0 0
 Vrd4 rd4 0 0
 Vrd5 rd5 0 0
@@ -111,7 +110,7 @@ Cload vout 0 1p
 .control
 set num_threads=1
 save v(vout) v(vdda) v(rd1) v(rd2)
-tran 50p 334n
+tran 50p 385n
 
 * the worse of a 1.3 V cell read after a 0.5 V cell (rd1) and the reverse (rd2)
 let half = mean(v(vdda)) / 2

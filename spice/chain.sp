@@ -1,19 +1,29 @@
 * chain: gated launch, 36 starved stages, write pulse gates
 .include build/xschem/delay_stage.spice
 
-.subckt chain VDDD VSS CLK LAUNCH_EN REF_EN WR_EN VCTL REF TAP32 WR0 WR1 WR2 WR3 WR4 WR5 WR6 WR7 WR8 WR9 WR10 WR11 WR12 WR13 WR14 WR15 WR16 WR17 WR18 WR19 WR20 WR21 WR22 WR23 WR24 WR25 WR26 WR27 WR28 WR29 WR30 WR31
+.subckt chain VDDD VSS CLK LAUNCH_EN REF_EN WR_EN VCTL REF TAP32
++ WR0 WR1 WR2 WR3 WR4 WR5 WR6 WR7 WR8 WR9 WR10 WR11 WR12 WR13 WR14 WR15
++ WR16 WR17 WR18 WR19 WR20 WR21 WR22 WR23 WR24 WR25 WR26 WR27 WR28 WR29 WR30 WR31
 
 * starving PMOS bias
-* replica of one starving NMOS into a diode PMOS of the starving size, so both edges follow VCTL
-XMBN vp VCTL VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XMBP vp vp VDDD VDDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* A replica of one starving NMOS feeds a diode of the starving PMOS size, so the rising and
+* falling edges both follow VCTL.
+* Four copies settle vp in about 20 ns against the gates of 72 starving PMOS.
+XMBN1 vp VCTL VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMBN2 vp VCTL VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMBN3 vp VCTL VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMBN4 vp VCTL VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMBP1 vp vp VDDD VDDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBP2 vp vp VDDD VDDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBP3 vp vp VDDD VDDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBP4 vp vp VDDD VDDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* wire load vp, VCTL
 Cwvp vp VSS 20f
-* wire load vp
 Cwvctl VCTL VSS 20f
-* wire load VCTL
 
 * launch and reference clock gates
-* REF gets the same cell and a dummy stage input, so the two gate delays cancel at the detector
+* REF gets the same cell and a dummy stage as load, so the two gate delays cancel at the detector.
 XGLAUNCH CLK LAUNCH_EN VSS VSS VDDD VDDD gclk sky130_fd_sc_hd__dlclkp_1
 XGREF CLK REF_EN VSS VSS VDDD VDDD REF sky130_fd_sc_hd__dlclkp_1
 XDREF REF dref_out dref_tap dref_tapb VCTL vp VDDD VSS delay_stage
@@ -57,8 +67,8 @@ XS35 out34 out35 tap35 tapb35 VCTL vp VDDD VSS delay_stage
 XS36 out35 out36 tap36 tapb36 VCTL vp VDDD VSS delay_stage
 
 * write pulse gates
-* WRi is high from tap i+1 rising to tap i+4 rising; the turn-off input comes from tapb, one inverter
-* ahead of tap, so cell i opens before cell i+3 closes
+* WRi is high from tap i+1 rising to tap i+4 rising. The turn-off input is tapb, one inverter
+* ahead of the slow tap output, so cell i opens about 0.2 ns before cell i+3 closes.
 XPG0 tap1 tapb4 WR_EN VSS VSS VDDD VDDD wrb0 sky130_fd_sc_hd__nand3_1
 XPD0 wrb0 VSS VSS VDDD VDDD WR0 sky130_fd_sc_hd__inv_2
 XPG1 tap2 tapb5 WR_EN VSS VSS VDDD VDDD wrb1 sky130_fd_sc_hd__nand3_1

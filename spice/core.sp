@@ -42,23 +42,30 @@ xcell29 BUS VCOM sum WR29 RD29 VSS memory_cell
 xcell30 BUS VCOM sum WR30 RD30 VSS memory_cell
 xcell31 BUS VCOM sum WR31 RD31 VSS memory_cell
 
-* readout amplifier, + input at VBIAS
+* readout amplifier
 xamp VDDA VSS VBIAS sum AOUT IBIAS readout_amp
 
 * compensation
-Xcomp AOUT VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 m=1
+* 0.3 pF: about 70 degrees in reset at ss_cold, where the input gate is most of the bus load
+Xcomp AOUT VSS sky130_fd_pr__cap_mim_m3_1 W=12 L=12 MF=1 m=1
 
 * reset switch
-* 1.5/0.15 like the read switch, so both see the same injection at the summing node
-Xreset sum RST AOUT VSS sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* A transmission gate, because an NMOS alone barely conducts while AOUT is still near 1.4 V
+* after a high read and leaves several mV on the summing node at the end of the reset.
+xrstinv RST VSS VSS VDDA VDDA rst_b sky130_fd_sc_hd__inv_1
+Xresetn sum RST AOUT VSS sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+Xresetp sum rst_b AOUT VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * bus switch
+* 16/0.15 and 48/0.15: at most 1.5 kohm over 0.6 to 1.4 V, at ss_cold
 xbusinv BUSEN VSS VSS VDDA VDDA busen_b sky130_fd_sc_hd__inv_1
-Xbusn AOUT BUSEN BUS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=4 ad=1.74 as=2.32 pd=13.16 ps=17.48
-Xbusp AOUT busen_b BUS VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=48 nf=8 ad=6.96 as=8.7 pd=52.64 ps=65.8
+Xbusn AOUT BUSEN BUS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+Xbusp AOUT busen_b BUS VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=48 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
 
-* VCOM decoupling, about 2 pF
-Xdecap VCOM VSS sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1 m=1
+* reference decoupling
+* VBIAS comes through about 1 kohm, and each read kicks it through the input pair.
+Xvbiascap VBIAS VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
+Xvcomcap VCOM VSS sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1 m=1
 
 * wire load: BUS
 Cwire_bus BUS VSS 100f

@@ -7,7 +7,11 @@
 
 * mode decode
 XIEN EN VSS VSS VDDD VDDD enb sky130_fd_sc_hd__inv_1
-XRST DET_RST PRESET_EN enb VSS VSS VDDD VDDD det_rst sky130_fd_sc_hd__or3_1
+* The detector runs while the preset holds VCTL, so SLOW reads the preset code in TRIM mode.
+* The pump is idle then instead.
+XRST DET_RST enb VSS VSS VDDD VDDD det_rst sky130_fd_sc_hd__or2_1
+XUPG upb PRESET_EN VSS VSS VDDD VDDD pump_upb sky130_fd_sc_hd__or2_1
+XDNG PRESET_EN dn VSS VSS VDDD VDDD pump_dn sky130_fd_sc_hd__and2b_1
 XTIEB EN PRESET_EN VSS VSS VDDD VDDD tieb sky130_fd_sc_hd__nand2_1
 XTIE tieb VSS VSS VDDD VDDD tie sky130_fd_sc_hd__inv_1
 
@@ -25,7 +29,7 @@ XC4 P4 VSS VSS VDDD VDDD p4b sky130_fd_sc_hd__inv_1
 
 * loop
 XDET REF TAP32 det_rst EN up upb dn SLOW VDDD VSS phase_detector
-XPUMP upb dn VCTL VDDA VSS charge_pump
+XPUMP pump_upb pump_dn VCTL VDDA VSS charge_pump
 XDAC pwrb tie tieb P0 P1 P2 P3 P4 p0b p1b p2b p3b p4b VCTL VDDA VSS preset_dac
 
 * discharge when off

@@ -29,7 +29,7 @@ C {lab_pin.sym} 1020 30 0 0 {name=l8 sel=true lab=VSS}
 C {lab_pin.sym} 1020 0 0 0 {name=l9 sel=true lab=VSS}
 T {replica of one starving NMOS} 960 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MPD
-W=8
+W=1.5
 L=1
 nf=1
 mult=1
@@ -45,7 +45,7 @@ C {lab_pin.sym} 1220 30 0 0 {name=l10 sel=true lab=rep}
 C {lab_pin.sym} 1180 0 0 0 {name=l11 sel=true lab=rep}
 C {lab_pin.sym} 1220 -30 0 0 {name=l12 sel=true lab=VDDA}
 C {lab_pin.sym} 1220 0 0 0 {name=l13 sel=true lab=VDDA}
-T {diode, divides the replica current down to the pump current} 1160 50 0 0 0.2 0.2 {}
+T {1.5/1 diode: the pump gets two thirds of the replica current} 1160 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=MPU
 W=1
 L=1
@@ -152,4 +152,4 @@ C {lab_pin.sym} 220 200 0 0 {name=l37 sel=true lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 200 0 0 {name=CLOOP model=cap_mim_m3_1 W=40 L=25 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 170 0 0 {name=l38 sel=true lab=VCTL}
 C {lab_pin.sym} 400 230 0 0 {name=l39 sel=true lab=VSS}
-T {loop capacitor} 360 250 0 0 0.2 0.2 {}
+T {40 x 25 um: 2 pF loop capacitor} 360 250 0 0 0.2 0.2 {}

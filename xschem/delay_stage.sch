@@ -30,7 +30,7 @@ C {lab_pin.sym} 1620 30 0 0 {name=l9 sel=true lab=tp1}
 C {lab_pin.sym} 1580 0 0 0 {name=l10 sel=true lab=VP}
 C {lab_pin.sym} 1620 -30 0 0 {name=l11 sel=true lab=VDDD}
 C {lab_pin.sym} 1620 0 0 0 {name=l12 sel=true lab=VDDD}
-T {starve PMOS, mirrors the replica current} 1560 50 0 0 0.2 0.2 {}
+T {4/2: carries the replica current, so both edges follow VCTL} 1560 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=MP1
 W=2
 L=0.15
@@ -82,7 +82,7 @@ C {lab_pin.sym} 20 170 0 0 {name=l21 sel=true lab=tn1}
 C {lab_pin.sym} -20 200 0 0 {name=l22 sel=true lab=VN}
 C {lab_pin.sym} 20 230 0 0 {name=l23 sel=true lab=VSS}
 C {lab_pin.sym} 20 200 0 0 {name=l24 sel=true lab=VSS}
-T {starve NMOS, gate at VCTL} -40 250 0 0 0.2 0.2 {}
+T {0.6/2: 1 ns per stage near 0.6 VDDA at every corner} -40 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 200 0 0 {name=MPS2
 W=4
 L=2
@@ -168,7 +168,6 @@ C {lab_pin.sym} 1020 230 0 0 {name=l41 sel=true lab=TAPB}
 C {lab_pin.sym} 980 200 0 0 {name=l42 sel=true lab=OUT}
 C {lab_pin.sym} 1020 170 0 0 {name=l43 sel=true lab=VDDD}
 C {lab_pin.sym} 1020 200 0 0 {name=l44 sel=true lab=VDDD}
-T {small first tap inverter to limit crowbar on the slow edge} 960 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=MNT1
 W=0.65
 L=0.15
@@ -186,6 +185,7 @@ C {lab_pin.sym} 1220 170 0 0 {name=l45 sel=true lab=TAPB}
 C {lab_pin.sym} 1180 200 0 0 {name=l46 sel=true lab=OUT}
 C {lab_pin.sym} 1220 230 0 0 {name=l47 sel=true lab=VSS}
 C {lab_pin.sym} 1220 200 0 0 {name=l48 sel=true lab=VSS}
+T {0.65/0.15: fast tapb fall ends the pulse three stages back} 1160 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 200 0 0 {name=MPT2
 W=0.42
 L=0.45
@@ -203,6 +203,7 @@ C {lab_pin.sym} 1420 230 0 0 {name=l49 sel=true lab=TAP}
 C {lab_pin.sym} 1380 200 0 0 {name=l50 sel=true lab=TAPB}
 C {lab_pin.sym} 1420 170 0 0 {name=l51 sel=true lab=VDDD}
 C {lab_pin.sym} 1420 200 0 0 {name=l52 sel=true lab=VDDD}
+T {0.42/0.45: slow tap rise, so the next pulse starts after that one ends} 1360 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 200 0 0 {name=MNT2
 W=0.42
 L=0.15

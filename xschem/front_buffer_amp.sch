@@ -279,7 +279,7 @@ mult=1}
 C {devices/lab_pin.sym} 760 -590 0 0 {name=l57 lab=out1}
 C {devices/lab_pin.sym} 760 -530 0 0 {name=l58 lab=zero}
 C {devices/lab_pin.sym} 740 -560 0 0 {name=l59 lab=VSS}
-T {0.35/1: nulling resistor, a longer one costs 50 deg of margin} 700 -515 0 0 0.2 0.2 {}
+T {0.35/1: nulling resistor, 0.35/2 left only 50 deg at ss_cold} 700 -515 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 -560 0 0 {name=C1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -590 0 0 {name=l60 lab=zero}
 C {devices/lab_pin.sym} 1020 -530 0 0 {name=l61 lab=OUT}

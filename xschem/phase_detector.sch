@@ -29,16 +29,20 @@ C {sky130_stdcells/nand2_1.sym} 200 200 0 0 {name=xboth VGND=VSS VNB=VSS VPB=VDD
 C {lab_pin.sym} 140 180 0 0 {name=l19 sel=true lab=UP}
 C {lab_pin.sym} 140 220 0 0 {name=l20 sel=true lab=DN}
 C {lab_pin.sym} 260 200 0 0 {name=l21 sel=true lab=both_b}
-C {sky130_stdcells/and2b_1.sym} 400 200 0 0 {name=xclear VGND=VSS VNB=VSS VPB=VDDD VPWR=VDDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 340 180 0 0 {name=l22 sel=true lab=RST}
-C {lab_pin.sym} 340 220 0 0 {name=l23 sel=true lab=both_b}
-C {lab_pin.sym} 460 200 0 0 {name=l24 sel=true lab=clear_b}
-C {sky130_stdcells/inv_1.sym} 600 200 0 0 {name=xupb VGND=VSS VNB=VSS VPB=VDDD VPWR=VDDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 560 200 0 0 {name=l25 sel=true lab=UP}
-C {lab_pin.sym} 640 200 0 0 {name=l26 sel=true lab=UPB}
-C {sky130_stdcells/dfrtp_1.sym} 800 200 0 0 {name=xslow VGND=VSS VNB=VSS VPB=VDDD VPWR=VDDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 710 180 0 0 {name=l27 sel=true lab=TAP32}
-C {lab_pin.sym} 710 200 0 0 {name=l28 sel=true lab=UP}
-C {lab_pin.sym} 710 220 0 0 {name=l29 sel=true lab=EN}
-C {lab_pin.sym} 890 180 0 0 {name=l30 sel=true lab=SLOW}
+C {sky130_stdcells/dlygate4sd3_1.sym} 400 200 0 0 {name=xhold VGND=VSS VNB=VSS VPB=VDDD VPWR=VDDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 360 200 0 0 {name=l22 sel=true lab=both_b}
+C {lab_pin.sym} 440 200 0 0 {name=l23 sel=true lab=both_late_b}
+T {clear pulse stretched by a delay cell, a bare loop gave a runt that left UP set} 0 500 0 0 0.2 0.2 {}
+C {sky130_stdcells/and2b_1.sym} 600 200 0 0 {name=xclear VGND=VSS VNB=VSS VPB=VDDD VPWR=VDDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 540 180 0 0 {name=l24 sel=true lab=RST}
+C {lab_pin.sym} 540 220 0 0 {name=l25 sel=true lab=both_late_b}
+C {lab_pin.sym} 660 200 0 0 {name=l26 sel=true lab=clear_b}
+C {sky130_stdcells/inv_1.sym} 800 200 0 0 {name=xupb VGND=VSS VNB=VSS VPB=VDDD VPWR=VDDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 760 200 0 0 {name=l27 sel=true lab=UP}
+C {lab_pin.sym} 840 200 0 0 {name=l28 sel=true lab=UPB}
+C {sky130_stdcells/dfrtp_1.sym} 1000 200 0 0 {name=xslow VGND=VSS VNB=VSS VPB=VDDD VPWR=VDDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 910 180 0 0 {name=l29 sel=true lab=TAP32}
+C {lab_pin.sym} 910 200 0 0 {name=l30 sel=true lab=UP}
+C {lab_pin.sym} 910 220 0 0 {name=l31 sel=true lab=EN}
+C {lab_pin.sym} 1090 180 0 0 {name=l32 sel=true lab=SLOW}
 T {SLOW samples UP on the TAP32 edge, before the clear pulse removes it} 0 700 0 0 0.2 0.2 {}

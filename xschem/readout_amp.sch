@@ -11,7 +11,7 @@ C {devices/ipin.sym} -400 -710 0 0 {name=p_INN lab=INN}
 C {devices/opin.sym} -400 -680 0 0 {name=p_OUT lab=OUT}
 C {devices/ipin.sym} -400 -650 0 0 {name=p_IBIAS lab=IBIAS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -600 0 0 {name=Mbias
-W=16
+W=24
 L=0.5
 nf=2
 mult=1
@@ -28,9 +28,9 @@ C {devices/lab_pin.sym} 20 -630 0 1 {name=l0 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} -20 -600 0 0 {name=l1 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} 20 -570 0 1 {name=l2 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 -600 0 1 {name=l3 sig_type=std_logic lab=VSS}
-T {bias diode} 30 -560 0 0 0.2 0.2 {}
+T {diode, 10 uA in, pin near 0.6 V} 30 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 -600 0 0 {name=Mtail
-W=160
+W=240
 L=0.5
 nf=16
 mult=1
@@ -47,11 +47,11 @@ C {devices/lab_pin.sym} 280 -630 0 1 {name=l4 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 240 -600 0 0 {name=l5 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} 280 -570 0 1 {name=l6 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 280 -600 0 1 {name=l7 sig_type=std_logic lab=VSS}
-T {x10} 290 -560 0 0 0.2 0.2 {}
+T {100 uA, low Vdsat for a 0.1 V tail} 290 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 -600 0 0 {name=Minp
-W=120
-L=0.35
-nf=12
+W=64
+L=0.25
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -66,11 +66,11 @@ C {devices/lab_pin.sym} 540 -630 0 1 {name=l8 sig_type=std_logic lab=x1}
 C {devices/lab_pin.sym} 500 -600 0 0 {name=l9 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 540 -570 0 1 {name=l10 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 540 -600 0 1 {name=l11 sig_type=std_logic lab=VSS}
-T {weak inversion pair} 550 -560 0 0 0.2 0.2 {}
+T {weak inversion, short to keep the summing node small} 550 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 780 -600 0 0 {name=Minn
-W=120
-L=0.35
-nf=12
+W=64
+L=0.25
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -86,7 +86,7 @@ C {devices/lab_pin.sym} 760 -600 0 0 {name=l13 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 800 -570 0 1 {name=l14 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 800 -600 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 -600 0 0 {name=Msource1
-W=300
+W=500.0
 L=0.75
 nf=10
 mult=1
@@ -103,9 +103,9 @@ C {devices/lab_pin.sym} 1060 -630 0 1 {name=l16 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 1020 -600 0 0 {name=l17 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 1060 -570 0 1 {name=l18 sig_type=std_logic lab=x1}
 C {devices/lab_pin.sym} 1060 -600 0 1 {name=l19 sig_type=std_logic lab=VDDA}
-T {x12} 1070 -560 0 0 0.2 0.2 {}
+T {100 uA per side, long for gain} 1070 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 -600 0 0 {name=Msource2
-W=300
+W=500.0
 L=0.75
 nf=10
 mult=1
@@ -123,9 +123,9 @@ C {devices/lab_pin.sym} 1280 -600 0 0 {name=l21 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 1320 -570 0 1 {name=l22 sig_type=std_logic lab=x2}
 C {devices/lab_pin.sym} 1320 -600 0 1 {name=l23 sig_type=std_logic lab=VDDA}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -380 0 0 {name=Mcasp1
-W=128
+W=256.0
 L=0.5
-nf=4
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -140,10 +140,11 @@ C {devices/lab_pin.sym} 20 -410 0 1 {name=l24 sig_type=std_logic lab=x1}
 C {devices/lab_pin.sym} -20 -380 0 0 {name=l25 sig_type=std_logic lab=vbpc}
 C {devices/lab_pin.sym} 20 -350 0 1 {name=l26 sig_type=std_logic lab=y1}
 C {devices/lab_pin.sym} 20 -380 0 1 {name=l27 sig_type=std_logic lab=VDDA}
+T {50 uA branch, wide for headroom at 1.4 V out} 30 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 260 -380 0 0 {name=Mcasp2
-W=128
+W=256.0
 L=0.5
-nf=4
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -195,9 +196,9 @@ C {devices/lab_pin.sym} 760 -380 0 0 {name=l37 sig_type=std_logic lab=vbnc}
 C {devices/lab_pin.sym} 800 -350 0 1 {name=l38 sig_type=std_logic lab=z2}
 C {devices/lab_pin.sym} 800 -380 0 1 {name=l39 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 -380 0 0 {name=Mmirror1
-W=20
-L=0.5
-nf=2
+W=10
+L=1
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -212,11 +213,11 @@ C {devices/lab_pin.sym} 1060 -410 0 1 {name=l40 sig_type=std_logic lab=z1}
 C {devices/lab_pin.sym} 1020 -380 0 0 {name=l41 sig_type=std_logic lab=y1}
 C {devices/lab_pin.sym} 1060 -350 0 1 {name=l42 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1060 -380 0 1 {name=l43 sig_type=std_logic lab=VSS}
-T {wide-swing mirror} 1070 -340 0 0 0.2 0.2 {}
+T {long and narrow: low gm, low noise} 1070 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 -380 0 0 {name=Mmirror2
-W=20
-L=0.5
-nf=2
+W=10
+L=1
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -232,7 +233,7 @@ C {devices/lab_pin.sym} 1280 -380 0 0 {name=l45 sig_type=std_logic lab=y1}
 C {devices/lab_pin.sym} 1320 -350 0 1 {name=l46 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1320 -380 0 1 {name=l47 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -160 0 0 {name=Mbiasp
-W=16
+W=24
 L=0.5
 nf=2
 mult=1
@@ -250,7 +251,7 @@ C {devices/lab_pin.sym} -20 -160 0 0 {name=l49 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} 20 -130 0 1 {name=l50 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 -160 0 1 {name=l51 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 260 -160 0 0 {name=Mdiodep
-W=30
+W=50.0
 L=0.75
 nf=1
 mult=1
@@ -267,8 +268,9 @@ C {devices/lab_pin.sym} 280 -190 0 1 {name=l52 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 240 -160 0 0 {name=l53 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 280 -130 0 1 {name=l54 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 280 -160 0 1 {name=l55 sig_type=std_logic lab=VDDA}
+T {1/10 of the sources} 290 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 -160 0 0 {name=Mbiasn
-W=30
+W=50.0
 L=0.75
 nf=1
 mult=1
@@ -287,7 +289,7 @@ C {devices/lab_pin.sym} 540 -130 0 1 {name=l58 sig_type=std_logic lab=vbnc}
 C {devices/lab_pin.sym} 540 -160 0 1 {name=l59 sig_type=std_logic lab=VDDA}
 C {sky130_fd_pr/nfet_01v8.sym} 780 -160 0 0 {name=Mdiodenc
 W=1
-L=2
+L=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -303,8 +305,9 @@ C {devices/lab_pin.sym} 800 -190 0 1 {name=l60 sig_type=std_logic lab=vbnc}
 C {devices/lab_pin.sym} 760 -160 0 0 {name=l61 sig_type=std_logic lab=vbnc}
 C {devices/lab_pin.sym} 800 -130 0 1 {name=l62 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 800 -160 0 1 {name=l63 sig_type=std_logic lab=VSS}
+T {long diode: mirror Vds near 0.35 V} 810 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 -160 0 0 {name=Mbiaspc
-W=16
+W=24
 L=0.5
 nf=2
 mult=1
@@ -322,7 +325,7 @@ C {devices/lab_pin.sym} 1020 -160 0 0 {name=l65 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} 1060 -130 0 1 {name=l66 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1060 -160 0 1 {name=l67 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 -160 0 0 {name=Mdiodepc
-W=2
+W=4.0
 L=0.5
 nf=1
 mult=1
@@ -339,4 +342,18 @@ C {devices/lab_pin.sym} 1320 -190 0 1 {name=l68 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 1280 -160 0 0 {name=l69 sig_type=std_logic lab=vbpc}
 C {devices/lab_pin.sym} 1320 -130 0 1 {name=l70 sig_type=std_logic lab=vbpc}
 C {devices/lab_pin.sym} 1320 -160 0 1 {name=l71 sig_type=std_logic lab=VDDA}
+T {fold nodes about 0.14 V below VDDA at tt} 1330 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 60 0 0 {name=Cbias model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 30 0 0 {name=l72 sig_type=std_logic lab=IBIAS}
+C {devices/lab_pin.sym} 0 90 0 0 {name=l73 sig_type=std_logic lab=VSS}
+T {bias decoupling against the kick of each read} 30 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 60 0 0 {name=Cvbp model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 260 30 0 0 {name=l74 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 260 90 0 0 {name=l75 sig_type=std_logic lab=VDDA}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 60 0 0 {name=Cvbpc model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 520 30 0 0 {name=l76 sig_type=std_logic lab=vbpc}
+C {devices/lab_pin.sym} 520 90 0 0 {name=l77 sig_type=std_logic lab=VDDA}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 780 60 0 0 {name=Cvbnc model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 780 30 0 0 {name=l78 sig_type=std_logic lab=vbnc}
+C {devices/lab_pin.sym} 780 90 0 0 {name=l79 sig_type=std_logic lab=VSS}
 T {readout amplifier, folded cascode} -400 -900 0 0 0.3 0.3 {}

@@ -1,0 +1,176 @@
+Design review
+=============
+
+The plan of the macro was reviewed before design work by reviewers who had only the
+specification and the plan. They worked concrete cases through it by hand and with
+single-block simulations of their own sizes, and reported the faults below. A second
+reading of the plan added S1 to S3. The plan carries every fix. Each fault is covered by
+a bench or test of this project, and the last column gives the result of that run as it
+stands. Results come from schematic simulations (no layout is drawn yet). A bench that
+has not been run yet is said to be so.
+
+Severity: *blocks* means a row of the specification fails without the fix, *risk* means
+a row is near its limit, *margin* means a figure is degraded but the row holds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 15 15
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - R1
+     - VCOM = VBIAS = 0.75 V at ss_cold: weak write and read switches, a read-switch
+       pole near 18 MHz inside the read loop, a PMOS pair that cannot sit at 0.75 V.
+     - blocks
+     - VCOM 0.65 V, VBIAS 0.75 V, NMOS input pair in weak inversion, read and reset
+       switches at least 1.5 um wide, write switch about 6/0.15.
+     - ``stability`` at every corner, ``levels`` report
+     - see `Results`_
+   * - R2
+     - A waiting cell at 1.3 V has its node b below ground while lower cells are read,
+       so its off switches leak; one high cell after 31 low ones droops by mV at ff_hot.
+     - risk
+     - VBIAS as high as the swing allows, then a longer write switch, then a MIM from b
+       to VSS.
+     - ``droop`` (project row, 1 mV, every corner)
+     - see `Results`_
+   * - R3
+     - Default code 16 put the control voltage where the chain delay is 2.5 to 4
+       periods, so the servo locked on a harmonic.
+     - blocks
+     - Preset string centred on the locked control voltages of all corners, alternate
+       launches until READY.
+     - ``pattern`` (lock error from code 16), ``servo_ends`` (codes 0 and 31)
+     - see `Results`_
+   * - R4
+     - The detector's first comparison paired the previous wave with the next reference
+       edge, and the first launch after READ met a reference with an empty chain.
+     - blocks
+     - Detector held in reset while the servo is open and released on a falling edge
+       after the first launch, no launch during the preset, return from READ through
+       LOCK with READY low.
+     - ``pattern`` second capture
+     - see `Results`_
+   * - R5
+     - 10 uA into 2 pF gave 1 to 3 corrections per error, a limit cycle above 2.
+     - risk
+     - Pump current mirrored from the starving bias, 2 to 3 uA, loop gain 0.1 to 0.5
+       per comparison.
+     - ``wakeup`` prints ``loop_gain``
+     - see `Results`_
+   * - R6
+     - String, tree and tie switch of about 45 kohm into 2 pF left 24% of the preset
+       step after 4 cycles.
+     - risk
+     - Preset source at most about 12 kohm, 8 cycles of preset, loop capacitor
+       discharged while EN is low.
+     - ``wakeup`` prints ``close_error_pct`` from a loop capacitor at 0 V
+     - see `Results`_
+   * - R7
+     - VALID fell on the edge that starts the next reset, so the ADC sampled a moving
+       VOUT.
+     - blocks
+     - Reset for half a cycle from a rising edge, read on the falling edge, VALID falls
+       64 ns later on a falling edge, next reset 16 ns after that.
+     - ``pattern`` samples VOUT 1 ns after VALID falls
+     - see `Results`_
+   * - R8
+     - The cell turning on still holds the previous wave and kicks the bus, so the next
+       sample keeps mV of the previous wave.
+     - margin
+     - VCOM 0.65 V, stiff VCOM with on-macro decoupling, ghost carried in the model.
+     - ``pattern`` prints ``ghost_mv``
+     - see `Results`_
+   * - R9
+     - An lvt gate with its well at VDD nearly turns off at mid-range at ss_cold, so
+       the bus delay moves by about 47 ps with level.
+     - risk
+     - PMOS well on the input side while the gate conducts, 10 ps limit on the bus
+       delay spread.
+     - ``gate_delay`` at every corner
+     - see `Results`_
+   * - R10
+     - Stage mismatch of about 10 ps limits SNDR to about 40 dB without timing
+       correction.
+     - margin
+     - Record the expected figure, carry the gate into the model, add a timing
+       calibration to the tester.
+     - model bench (not built yet)
+     - open, listed in the pending list
+   * - R11
+     - With 31 floating cells on the bus the noise total is 350 to 410 uV against
+       500 uV.
+     - margin
+     - Cc at least 0.8 pF, floating cells counted in the load.
+     - ``noise`` at 85 C with each term printed
+     - see `Results`_
+   * - R12
+     - A wake-up bench of the whole macro and five pattern runs put CI near 45 minutes.
+     - margin
+     - Wake-up holds only the chain side, every bench's CPU time is recorded.
+     - CPU times in the README
+     - see `Results`_
+   * - R13
+     - A launch on every edge makes SLOW wrong outside 0.5 to 1.5 periods, so the trim
+       search lands on a wrong code.
+     - blocks
+     - TRIM keeps the alternate launches, ``wakeup_ns`` only where the final delay is
+       within 2% of 32 ns.
+     - ``tests/test_trim.py``, ``wakeup``
+     - see `Results`_
+   * - R14
+     - Reset and read overlapping, write pulses of the last wave cut at STOP, a STOP
+       right after resume.
+     - blocks
+     - Non-overlapping reset and read phases, write pulses and input gate kept until
+       the falling edge after the last wave, STOP ignored on the first two edges of
+       ACQUIRE.
+     - ``pattern``; the sequencer bench is not built yet
+     - see `Results`_
+   * - R15
+     - Settling timed from the reset never sees a full-scale step, and .noise and
+       loop-gain runs rail in the read configuration.
+     - blocks
+     - Settling from the read switch closing for a 1.3 V cell after a 0.5 V cell and the
+       reverse, DC-only bias path in .noise and loop gain.
+     - ``settling``, ``noise``, ``stability``
+     - see `Results`_
+   * - R16
+     - Sampling instants from nominal timing turn a 0.2 ns offset into 2.4 mV on the ramp.
+     - blocks
+     - Each sampling instant is the simulated crossing of its write gate in the same run.
+     - ``pattern``
+     - see `Results`_
+   * - S1
+     - In READ the bus reaches 1.4 V while VIN may sit at 0.5 V, so a PMOS well tied to
+       the input forward-biases the gate's bus-side junction and clamps the bus.
+     - blocks
+     - The gate's PMOS well is switched to VIN only while it conducts and to VDDA
+       otherwise. The pattern bench returns VIN to 0.5 V before the readout.
+     - ``pattern``, ``gate_delay`` prints ``off_leak_na``
+     - see `Results`_
+   * - S2
+     - The wake-up bench retrimmed the code at every supply and temperature, which the
+       tester cannot do, so a part trimmed at 27 C and woken at 85 C was never shown.
+     - risk
+     - The code is searched at 1.80 V and 27 C at the corner's process, and the wake-up
+       runs at the corner's supply and temperature.
+     - ``wakeup``
+     - see `Results`_
+   * - S3
+     - In LOCK the gated clock has no edge when a correct wave arrives, so the detector
+       calls a correct chain one period late.
+     - blocks
+     - The reference is CLK through a matched copy of the clock gate, enabled for the
+       edge one period after each launch, in LOCK and in ACQUIRE alike.
+     - ``pattern`` lock error, ``servo_ends``
+     - see `Results`_
+
+Results
+-------
+
+To be filled from the runs.

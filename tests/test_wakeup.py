@@ -1,0 +1,57 @@
+import numpy as np
+import pytest
+
+from wavemem import wakeup
+
+
+def test_crossings_of_a_known_ramp():
+    times = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    values = np.array([0.0, 1.0, 0.0, 0.5, 1.5])
+    assert wakeup.crossings(times, values, 0.9) == pytest.approx([0.9, 3.4])
+
+
+def test_falling_edges_are_not_crossings():
+    times = np.linspace(0, 1, 11)
+    assert wakeup.crossings(times, 1 - times, 0.5).size == 0
+
+
+def test_garbled_waveform_fails():
+    with pytest.raises(wakeup.WakeupError):
+        wakeup.crossings([0.0, 1.0], [0.0, float("nan")], 0.5)
+    with pytest.raises(wakeup.WakeupError):
+        wakeup.read_waveform("/nonexistent/waveform.txt")
+
+
+def test_waves_pair_in_order_even_beyond_one_period():
+    launches = np.arange(8) * 32e-9
+    arrivals = launches + 40e-9
+    _, delays = wakeup.wave_delays(launches, arrivals)
+    assert delays == pytest.approx(np.full(8, 40e-9))
+    with pytest.raises(wakeup.WakeupError):
+        wakeup.wave_delays(launches[:3], arrivals[:5])
+
+
+def lock_run(first_error, gain, waves=30, spacing=64e-9, start=10e-9):
+    launches = 384e-9 + np.arange(waves) * spacing
+    errors = first_error * (1 - gain) ** np.arange(waves)
+    return launches, 32e-9 * (1 + errors), start
+
+
+def test_settle_time_of_a_geometric_lock():
+    launches, delays, start = lock_run(0.07, 0.25)
+    settle, final = wakeup.settle_time(launches, delays, start)
+    # 7% falls below 0.5% after 10 comparisons at a gain of 0.25
+    assert settle == pytest.approx(launches[10] - start)
+    assert final == pytest.approx(32e-9, rel=1e-3)
+
+
+def test_settle_time_fails_when_still_moving():
+    launches, delays, start = lock_run(0.07, 0.02, waves=12)
+    with pytest.raises(wakeup.WakeupError):
+        wakeup.settle_time(launches, delays, start)
+
+
+def test_loop_gain_sign_and_size():
+    assert wakeup.loop_gain(lock_run(0.07, 0.25)[1]) == pytest.approx(0.25)
+    assert wakeup.loop_gain(lock_run(-0.07, 0.4)[1]) == pytest.approx(0.4)
+    assert wakeup.loop_gain(lock_run(0.07, 1.5)[1]) == pytest.approx(1.5)
