@@ -15,8 +15,8 @@ PERIOD_NS = 32.0
 SETTLED_PCT = 0.5
 LOCKED_PCT = 2.0
 ENABLE_NS = 10.0
-TRIM_NS = 900.0
-WAKE_NS = 2600.0
+TRIM_NS = 640.0
+WAKE_NS = 2400.0
 
 
 class WakeupError(Exception):
@@ -117,8 +117,8 @@ Vp4 p4 0 {bits.split()[4]}
 xsequencer vddd 0 clk rst_n en 0 trim launch_en ref_en wr_en det_rst preset_en
 + in_en amp_rst bus_en ready valid a4 a3 a2 a1 a0 sequencer
 xbias vdda 0 iref enable ib_amp ib_buf bias
-Mamp ib_amp ib_amp 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Mbuf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMamp ib_amp ib_amp 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMbuf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xchain vddd 0 clk launch_en ref_en wr_en vctl ref tap32 {wires} chain
 {loads}
 xservo vdda vddd 0 enable tap32 ref det_rst preset_en p0 p1 p2 p3 p4 vctl slow servo

@@ -1,4 +1,4 @@
-# Phase margin took the last level, not the worst
+# Worst-case figures kept only the last operating point
 
 The stability testbench keeps the worst phase margin over its loop of operating points. Its
 first form assigned the running minimum inside the loop, after an `ac` analysis.
@@ -9,4 +9,6 @@ have been the margin of the last level (75 degrees at tt) instead of the worst o
 the reset configuration).
 
 Fix: the value is copied into a shell variable, `setplot const` is selected, and the minimum is
-assigned there, for the readout amplifier and the output buffer alike.
+assigned there, for the readout amplifier and the output buffer alike. The levels testbench
+kept its saturation margin, bus-switch resistance, output levels and gains the same way and got
+the same fix; at tt its figures did not move, because the worst margin fell on the last level.
