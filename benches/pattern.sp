@@ -30,9 +30,10 @@ Vp1 preset1 0 0
 Vp0 preset0 0 0
 
 * input: 0.5 V for three waves, a ramp across the window of the wave launched at 1504 ns,
-* back to 0.5 V for the readout, 1.3 V for the waves before the second window at 5792 ns
+* back to 0.5 V for the readout, 1.3 V for the waves before the second window at 5792 ns and
+* the same ramp in that window
 Vin vin_src 0 PWL(0 0.5 1507n 0.5 1541n 1.3 1556n 1.3 1560n 0.5
-+ 4640n 0.5 4644n 1.3 5795n 1.3 5795.1n 0.5 5829n 1.3 5844n 1.3 5848n 0.5)
++ 4640n 0.5 4644n 1.3 5792.5n 1.3 5792.6n 0.5 5795n 0.5 5829n 1.3 5844n 1.3 5848n 0.5)
 Rin vin_src vin 50
 
 * the macro and its loads
@@ -67,12 +68,15 @@ echo > pattern.txt
 let capture = 0
 while capture < 2
   let start = 1504e-9 + capture * 4288e-9
-  let finish = start + 60e-9
   let cell = 0
   while cell < 32
     set name = "$&cell"
     set index = "$&capture"
-    meas tran t_sample WHEN v(xdut.wr$name)=v(half) FALL=1 FROM=$&start TO=$&finish
+
+    * Cell i samples about i + 4 ns after the launch, and the wave before wrote it 32 ns earlier.
+    let early = start + (cell - 12) * 1e-9
+    let late = start + (cell + 20) * 1e-9
+    meas tran t_sample WHEN v(xdut.wr$name)=v(half) FALL=1 FROM=$&early TO=$&late
     meas tran v_sample FIND v(vin) AT=$&t_sample
     echo sample $index $name $&t_sample $&v_sample >> pattern.txt
     let fall = capture * 32 + cell + 1
