@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl test signoff pattern check clean
+.PHONY: all netlists rtl test signoff pattern check long clean
 
 all: netlists rtl
 
@@ -46,3 +46,8 @@ check: all
 pattern: all
 	signoff sim signoff/wavemem.toml pattern --corner tt --out build/signoff/pattern
 	$(PYTHON) -m wavemem.plot_pattern build/signoff/pattern/spec/pattern/tt/pattern.txt doc/pattern_tt.png
+
+# sweeps too long for CI, recorded in doc/runs whether they pass or fail
+long: all
+	@mkdir -p doc/runs
+	signoff sim sweeps/long.toml wakeup servo_ends --out build/signoff/long 2>&1 | tee doc/runs/long-sweeps.txt

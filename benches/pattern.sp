@@ -92,8 +92,11 @@ while capture < 2
     let launch = start - (3 - wave) * 32e-9 - 1e-9
     let launch_end = launch + 16e-9
     meas tran t_launch WHEN v(xdut.xchain.gclk)=v(half) RISE=1 FROM=$&launch TO=$&launch_end
+    * With a launch on every edge the wave before arrives at tap 32 near this launch, so the
+    * arrival of this wave is looked for from half a period on.
+    let tap_start = t_launch + 16e-9
     let tap_end = t_launch + 48e-9
-    meas tran t_tap WHEN v(xdut.tap32)=v(half) RISE=1 FROM=$&t_launch TO=$&tap_end
+    meas tran t_tap WHEN v(xdut.tap32)=v(half) RISE=1 FROM=$&tap_start TO=$&tap_end
     echo delay $index $name $&t_launch $&t_tap >> pattern.txt
     let wave = wave + 1
   end

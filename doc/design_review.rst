@@ -173,4 +173,42 @@ a row is near its limit, *margin* means a figure is degraded but the row holds.
 Results
 -------
 
-To be filled from the runs.
+The results below come from one CI run of the sign-off configuration on a clean clone, on the
+schematics at the five corners of the limits, unless a line says otherwise.
+
+- R1: readout phase margin 65.2 to 71.3 degrees (worst at ss_cold, reset configuration with the
+  read switch and the bus switch in the loop), buffer 74.4 to 90.8 degrees. The ``levels``
+  report gives the write switch 235 to 451 ohm, the read switch 1.1 to 4.5 kohm and the
+  amplifier's smallest saturation margin 6 mV (fs_cold). The gain is 57 to 69 dB over the
+  output range, below the planned 66 dB at its ends, and gain boosting is not built yet.
+- R2: ``droop_mv`` 0.15 (tt) to 0.39 mV (ff_hot), with a 22 fF MIM capacitor from b to VSS,
+  a 3/0.25 read switch and VBIAS at 0.75 V.
+- R3, R4, S3: In the pattern bench from code 16 the chain delay of the first wave of ACQUIRE was 32.14 to 32.54 ns over the corners (+0.4 to +1.7%); the lock error of the later waves was misread in that run and the deck has been corrected since. The end codes 0 and 31 were run only with
+  the sequencer replaced by bench-driven controls at tt (0.33% and 0.17%), because the
+  ``servo_ends`` bench with the sequencer is too slow for CI and now runs as ``make long``,
+  which has not been run yet.
+- R5: the pump current is two thirds of a replica of one starving device (about 5.8 uA at tt),
+  because 2.9 uA gave a gain of only 0.12. A bench with bench-driven controls measured a loop
+  gain of 0.21 per comparison at tt and 0.27 at fs_cold. The ``wakeup`` bench, which prints
+  ``loop_gain``, did not finish in CI.
+- R6: the preset source is 5.4 to 8.0 kohm at tt. ``close_error_pct`` of the ``wakeup`` bench
+  has no figure yet, for the same reason.
+- R7, R14: the sequencer's reset rises on a rising edge, the read switch closes about 1 ns after
+  the reset opens (measured 1.01 ns at tt in a run of the sequencer with its read drivers), and
+  VALID falls 64 ns after the read switch closes. The pattern bench reads VOUT 1 ns after VALID falls, and all 32 cells read back within 10 mV at every corner.
+- R8: ``ghost_mv`` 1.2 (ff_hot) to 6.2 mV (ss_cold), 2.3 mV at tt.
+- R9, S1: ``delay_spread_ps`` 1.0 to 7.6 ps (worst ss_cold). ``off_leak_na``, the current into
+  VIN of the open gate with the bus at 1.4 V and VIN at 0.5 V, is 0.3 nA at most (sf_hot).
+- R10: not covered yet, the model is not built.
+- R11: ``total_uv`` 511 to 541 uV at 85 C, over the 500 uV limit at every corner. The output
+  buffer's transistors give about 356 uV of the read term at tt.
+- R12: the CPU time of each bench is listed in the README. The whole CI still takes more than
+  the planned 200 CPU-minutes, mostly the five pattern runs.
+- R13: ``tests/test_trim.py`` passes, with delay tables that reach below 0.5 and up to
+  two periods. The ``wakeup`` bench did not finish in CI.
+- R15: ``settle_ns`` 38.8 ns at ss_cold, the worse of a 1.3 V cell after a 0.5 V cell and the
+  reverse, timed from the read switch closing.
+- R16: every sampling instant comes from the falling crossing of its write gate in the same run. The readback error at tt is 2.89 and 3.66 mV against 2 mV, set by cells 29 and 31, whose pulses end just after the stop edge, and by a bow of about 1 mV from the amplifier's gain over the range.
+- S2: the ``wakeup`` bench searches the code at 1.80 V and 27 C at the corner's process and
+  wakes at the corner's supply and temperature, but it needs far more than its 30 minutes per
+  corner, so it runs only as ``make long`` and the row ``wakeup`` is open.
