@@ -33,7 +33,7 @@ VBIAS --------------------->+----------------------------------------------+
 
 ## Results
 
-All figures are from schematic simulations (no layout is drawn yet) of one CI run of
+All figures are from schematic simulations (no layout is drawn yet) of one CI run (commit 7c1b819) of
 `signoff run signoff/wavemem.toml` on a clean clone, at the five corners of the limits (tt,
 ss_cold, ff_hot, sf_hot, fs_cold). Worst means the worst corner or sample. Rows not met stand in
 `signoff/pending` with their reason.
