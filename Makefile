@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl test signoff pattern check long clean
+.PHONY: all netlists rtl test signoff pattern check accuracy crossed en_pulse clean
 
 all: netlists rtl
 
@@ -47,7 +47,27 @@ pattern: all
 	signoff sim signoff/wavemem.toml pattern --corner tt --out build/signoff/pattern
 	$(PYTHON) -m wavemem.plot_pattern build/signoff/pattern/spec/pattern/tt/pattern.txt doc/pattern_tt.png
 
-# sweeps too long for CI, recorded in doc/runs whether they pass or fail
-long: all
+# time-step settings of the whole-macro decks against a tight reference, recorded in doc/runs
+accuracy: all
+	@mkdir -p doc/runs build/accuracy
+	$(PYTHON) -m wavemem.accuracy deck benches/pattern.sp build/accuracy/pattern_reference.sp
+	signoff sim sweeps/accuracy.toml pattern pattern_reference --corner tt --out build/accuracy/run
+	$(PYTHON) -m wavemem.accuracy compare build/accuracy/run/spec/pattern/tt/run.log \
+	  build/accuracy/run/spec/pattern_reference/tt/run.log doc/runs/accuracy.md
+
+# each block's shortest bench at the crossed corners, recorded in doc/runs whether it passes or fails
+CROSSED_CORNERS := ss_cold_high ss_hot ff_hot_low ff_cold sf_cold fs_hot ff_rc_high ss_rc_low
+CROSSED_BENCHES := gate_delay settling stability levels droop servo_offset
+crossed: all
+	@mkdir -p doc/runs build/crossed
+	@for corner in $(CROSSED_CORNERS); do for bench in $(CROSSED_BENCHES); do \
+	  echo "$$bench $$corner"; done; done | xargs -P $$(nproc) -n 2 sh -c \
+	  'signoff sim sweeps/crossed.toml $$0 --corner $$1 --out build/crossed/$$0-$$1 > build/crossed/$$0-$$1.log 2>&1; true'
+	$(PYTHON) -m wavemem.crossed build/crossed doc/runs/crossed.md $(CROSSED_BENCHES) -- $(CROSSED_CORNERS)
+
+# EN pulses of 20 ns and 0.3 ns during ACQUIRE on the whole macro, recorded in doc/runs
+en_pulse: all
 	@mkdir -p doc/runs
-	signoff sim sweeps/long.toml wakeup servo_ends --out build/signoff/long 2>&1 | tee doc/runs/long-sweeps.txt
+	signoff sim sweeps/en_pulse.toml en_pulse --corner tt_pulse_20ns --out build/en_pulse/long > build/en_pulse-long.log 2>&1 & \
+	signoff sim sweeps/en_pulse.toml en_pulse --corner tt_pulse_300ps --out build/en_pulse/short > build/en_pulse-short.log 2>&1; \
+	wait; cat build/en_pulse-long.log build/en_pulse-short.log | tee doc/runs/en_pulse.txt

@@ -1,6 +1,6 @@
-* pattern: whole macro writes and reads a ramp twice, from EN with preset code 16
+* pattern: whole macro from EN with preset code 16 captures a ramp and reads it back while the input moves
 .include spice/wavemem.sp
-.options klu
+.options klu method=gear
 
 * supplies and references
 Vdda vdda 0 {vdd}
@@ -19,8 +19,7 @@ Vrst rst_src 0 PWL(0 0 5n 0 5.1n {vdd})
 Rrst rst_src rst_n 50
 Ven en_src 0 PWL(0 0 10n 0 10.1n {vdd})
 Ren en_src en 50
-Vstop stop_src 0 PWL(0 0 1490n 0 1490.1n {vdd} 1520n {vdd} 1520.1n 0
-+ 5778n 0 5778.1n {vdd} 5808n {vdd} 5808.1n 0)
+Vstop stop_src 0 PWL(0 0 1075n 0 1075.1n {vdd} 1170n {vdd} 1170.1n 0)
 Rstop stop_src stop 50
 Vtrim trim 0 0
 Vp4 preset4 0 {vdd}
@@ -29,11 +28,11 @@ Vp2 preset2 0 0
 Vp1 preset1 0 0
 Vp0 preset0 0 0
 
-* input: 0.5 V for three waves, a ramp across the window of the wave launched at 1504 ns,
-* back to 0.5 V for the readout, 1.3 V for the waves before the second window at 5792 ns and
-* the same ramp in that window
-Vin vin_src 0 PWL(0 0.5 1507n 0.5 1541n 1.3 1556n 1.3 1560n 0.5
-+ 4640n 0.5 4644n 1.3 5792.5n 1.3 5792.6n 0.5 5795n 0.5 5829n 1.3 5844n 1.3 5848n 0.5)
+* input
+* The last wave before STOP is launched at 1152 ns and samples from 1156 to 1187 ns. The ramp
+* spans that window, and a full-scale 25 MHz sine keeps the input moving through the readout.
+Vramp ramp 0 PWL(0 0.5 1150n 0.5 1192n 1.3 1200n 1.3 1215n 0.9)
+Vsine vin_src ramp SIN(0 0.4 25e6 1220n)
 Rin vin_src vin 50
 
 * the macro and its loads
@@ -50,57 +49,47 @@ Caddr0 addr0 0 5f
 Cslow slow 0 5f
 
 .control
-save v(vin) v(vout) v(valid) v(half) v(xdut.xchain.gclk) v(xdut.tap32) i(Vdda) i(Vddd)
+save v(vin) v(vout) v(valid) v(half) v(xdut.xchain.gclk) v(xdut.xchain.tap4) v(xdut.tap36) i(Vdda) i(Vddd)
 + v(xdut.wr0) v(xdut.wr1) v(xdut.wr2) v(xdut.wr3) v(xdut.wr4) v(xdut.wr5) v(xdut.wr6) v(xdut.wr7)
 + v(xdut.wr8) v(xdut.wr9) v(xdut.wr10) v(xdut.wr11) v(xdut.wr12) v(xdut.wr13) v(xdut.wr14) v(xdut.wr15)
 + v(xdut.wr16) v(xdut.wr17) v(xdut.wr18) v(xdut.wr19) v(xdut.wr20) v(xdut.wr21) v(xdut.wr22) v(xdut.wr23)
 + v(xdut.wr24) v(xdut.wr25) v(xdut.wr26) v(xdut.wr27) v(xdut.wr28) v(xdut.wr29) v(xdut.wr30) v(xdut.wr31)
-tran 1n 8920n 0 0.5n
+set xtrtol=7
+tran 1n 4280n 0 2n
 
-* acquisition power over the last four waves of the first capture
-meas tran idda AVG i(Vdda) FROM=1408n TO=1536n
-meas tran iddd AVG i(Vddd) FROM=1408n TO=1536n
+* last launch, lock span and acquisition power over the last four waves
+meas tran t_launch WHEN v(xdut.xchain.gclk)=v(half) RISE=LAST
+let first_wave = t_launch - 128e-9
+meas tran idda AVG i(Vdda) FROM=$&first_wave TO=$&t_launch
+meas tran iddd AVG i(Vddd) FROM=$&first_wave TO=$&t_launch
 let acq_power_mw = -(idda + iddd) * v(half)[0] * 2e3
 print acq_power_mw
-
-* sampling instants, inputs and reads of both captures
 echo > pattern.txt
-let capture = 0
-while capture < 2
-  let start = 1504e-9 + capture * 4288e-9
-  let cell = 0
-  while cell < 32
-    set name = "$&cell"
-    set index = "$&capture"
+let wave = 0
+while wave < 4
+  set name = "$&wave"
+  let launch = t_launch - wave * 32e-9
+  let arrival = launch + 20e-9
+  meas tran span$name TRIG v(xdut.xchain.tap4) VAL=v(half) RISE=1 TD=$&launch TARG v(xdut.tap36) VAL=v(half) RISE=1 TD=$&arrival
+  echo span 0 $name $&launch $&span$name >> pattern.txt
+  let wave = wave + 1
+end
 
-    * Cell i samples about i + 4 ns after the launch, and the wave before wrote it 32 ns earlier.
-    let early = start + (cell - 12) * 1e-9
-    let late = start + (cell + 20) * 1e-9
-    meas tran t_sample WHEN v(xdut.wr$name)=v(half) FALL=1 FROM=$&early TO=$&late
-    meas tran v_sample FIND v(vin) AT=$&t_sample
-    echo sample $index $name $&t_sample $&v_sample >> pattern.txt
-    let fall = capture * 32 + cell + 1
-    meas tran t_valid WHEN v(valid)=v(half) FALL=$&fall
-    let t_read = t_valid + 1e-9
-    meas tran v_read FIND v(vout) AT=$&t_read
-    echo read $index $name $&t_read $&v_read >> pattern.txt
-    let cell = cell + 1
-  end
-  let wave = 0
-  while wave < 4
-    set name = "$&wave"
-    let launch = start - (3 - wave) * 32e-9 - 1e-9
-    let launch_end = launch + 16e-9
-    meas tran t_launch WHEN v(xdut.xchain.gclk)=v(half) RISE=1 FROM=$&launch TO=$&launch_end
-    * With a launch on every edge the wave before arrives at tap 32 near this launch, so the
-    * arrival of this wave is looked for from half a period on.
-    let tap_start = t_launch + 16e-9
-    let tap_end = t_launch + 48e-9
-    meas tran t_tap WHEN v(xdut.tap32)=v(half) RISE=1 FROM=$&tap_start TO=$&tap_end
-    echo delay $index $name $&t_launch $&t_tap >> pattern.txt
-    let wave = wave + 1
-  end
-  let capture = capture + 1
+* sampling instants, input at each instant and the reads
+* Each cell keeps the value of its last write pulse, and VALID falls once per cell in address order.
+meas tran t_held WHEN v(xdut.wr31)=v(half) FALL=LAST
+let cell = 0
+while cell < 32
+  set name = "$&cell"
+  meas tran t_sample$name WHEN v(xdut.wr$name)=v(half) FALL=LAST
+  meas tran v_sample$name FIND v(vin) WHEN v(xdut.wr$name)=v(half) FALL=LAST
+  echo sample 0 $name $&t_sample$name $&v_sample$name >> pattern.txt
+  let fall = cell + 1
+  meas tran t_valid$name WHEN v(valid)=v(half) FALL=$&fall FROM=$&t_held
+  let t_read = t_valid$name + 1e-9
+  meas tran v_read$name FIND v(vout) AT=$&t_read
+  echo read 0 $name $&t_read $&v_read$name >> pattern.txt
+  let cell = cell + 1
 end
 .endc
 .end

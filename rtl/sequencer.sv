@@ -5,6 +5,8 @@
 // then reads the 32 cells one at a time by address and returns through LOCK. The rising edge runs the
 // states, and the falling edge times the detector release, the reset-to-read hand-over and
 // VALID, so that no reset starts near the falling edge on which the host samples VOUT.
+// The enable comes from the macro's power-down latch, which clears the synchroniser at once
+// and is released only by the OFF output, so every low pulse on EN ends in a new WAKE.
 module sequencer (
     input  logic        clk,
     input  logic        rst_n,
@@ -21,11 +23,12 @@ module sequencer (
     output logic        bus_en,
     output logic        ready,
     output logic        valid,
-    output logic [4:0]  addr
+    output logic [4:0]  addr,
+    output logic        off
 );
 
   localparam int WAKE_CYCLES = 8;
-  localparam int LOCK_CYCLES = 32;
+  localparam int LOCK_CYCLES = 24;
   localparam int CELLS = 32;
 
   typedef enum logic [2:0] {
@@ -50,10 +53,18 @@ module sequencer (
   // (reset_hold), and the two never change together.
   assign amp_reset = reset_rise & reset_hold;
 
-  // enable synchroniser
+  // enable synchroniser, cleared while the latch holds the macro down
+  logic sync_clear_n;
+  assign sync_clear_n = rst_n & en;
+
+  always_ff @(posedge clk or negedge sync_clear_n)
+    if (!sync_clear_n) en_sync <= '0;
+    else en_sync <= {en_sync[0], 1'b1};
+
+  // latch release
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) en_sync <= '0;
-    else en_sync <= {en_sync[0], en};
+    if (!rst_n) off <= 1'b1;
+    else off <= !en_sync[1];
 
   // states, launches and references
   always_ff @(posedge clk or negedge rst_n) begin
@@ -100,9 +111,10 @@ module sequencer (
           end
         end
 
+        // TRIM keeps the servo open, so the count starts again when it is dropped.
         LOCK: begin
           launch_en <= !launch_en;
-          if (!trim) count <= count + 1'b1;
+          count     <= trim ? '0 : count + 1'b1;
           if (!trim && count == LOCK_CYCLES - 1) begin
             state     <= ACQUIRE;
             count     <= '0;

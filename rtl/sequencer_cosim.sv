@@ -4,15 +4,22 @@
 // its node list, and a port holds at most 32 bits, so the node lists read left to right.
 module sequencer_cosim (
     input  logic [4:0]  pins_in,
-    output logic [14:0] pins_out
+    output logic [15:0] pins_out
 );
 
   // Each input keeps its last known level. The Icarus shim of ngspice 45 can turn an
   // unchanged input bit into x when an output changes, which Verilog would take as an edge.
+  // The held levels start unknown and take the first known input 1 ps in, so a reset that
+  // is low from time zero still makes the falling edge that the asynchronous reset needs.
   logic [4:0] pins;
 
   for (genvar bit_index = 0; bit_index < 5; bit_index++) begin : hold
-    initial pins[bit_index] = 1'b0;
+    initial begin
+      pins[bit_index] = 1'bx;
+      #0.001;
+      if (pins[bit_index] === 1'bx && (pins_in[bit_index] === 1'b0 || pins_in[bit_index] === 1'b1))
+        pins[bit_index] = pins_in[bit_index];
+    end
     always @(pins_in[bit_index])
       if (pins_in[bit_index] === 1'b0 || pins_in[bit_index] === 1'b1) pins[bit_index] = pins_in[bit_index];
   end
@@ -23,17 +30,18 @@ module sequencer_cosim (
       .en            (pins[2]),
       .stop          (pins[1]),
       .trim          (pins[0]),
-      .launch_en     (pins_out[14]),
-      .ref_en        (pins_out[13]),
-      .write_en      (pins_out[12]),
-      .detector_reset(pins_out[11]),
-      .preset_en     (pins_out[10]),
-      .input_en      (pins_out[9]),
-      .amp_reset     (pins_out[8]),
-      .bus_en        (pins_out[7]),
-      .ready         (pins_out[6]),
-      .valid         (pins_out[5]),
-      .addr          (pins_out[4:0])
+      .launch_en     (pins_out[15]),
+      .ref_en        (pins_out[14]),
+      .write_en      (pins_out[13]),
+      .detector_reset(pins_out[12]),
+      .preset_en     (pins_out[11]),
+      .input_en      (pins_out[10]),
+      .amp_reset     (pins_out[9]),
+      .bus_en        (pins_out[8]),
+      .ready         (pins_out[7]),
+      .valid         (pins_out[6]),
+      .addr          (pins_out[5:1]),
+      .off           (pins_out[0])
   );
 
 endmodule

@@ -4,19 +4,19 @@
 .model sequencer_out dac_bridge(out_low=0 out_high=1.8 t_rise=150p t_fall=150p)
 
 .subckt sequencer VDDD VSS CLK RST_N EN STOP TRIM LAUNCH_EN REF_EN WR_EN DET_RST PRESET_EN
-+ IN_EN AMP_RST BUSEN READY VALID ADDR4 ADDR3 ADDR2 ADDR1 ADDR0
++ IN_EN AMP_RST BUSEN READY VALID ADDR4 ADDR3 ADDR2 ADDR1 ADDR0 OFF
 
 * input bridges
 abridge_in [CLK RST_N EN STOP TRIM] [d_clk d_rst_n d_en d_stop d_trim] sequencer_in
 
 * logic
 alogic [d_clk d_rst_n d_en d_stop d_trim]
-+ [d_launch d_ref d_write d_detector d_preset d_input d_reset d_bus d_ready d_valid d_a4 d_a3 d_a2 d_a1 d_a0]
++ [d_launch d_ref d_write d_detector d_preset d_input d_reset d_bus d_ready d_valid d_a4 d_a3 d_a2 d_a1 d_a0 d_off]
 + sequencer_logic
 
 * output bridges
-abridge_out [d_launch d_ref d_write d_detector d_preset d_input d_reset d_bus d_ready d_valid d_a4 d_a3 d_a2 d_a1 d_a0]
-+ [b_launch b_ref b_write b_detector b_preset b_input b_reset b_bus b_ready b_valid b_a4 b_a3 b_a2 b_a1 b_a0]
+abridge_out [d_launch d_ref d_write d_detector d_preset d_input d_reset d_bus d_ready d_valid d_a4 d_a3 d_a2 d_a1 d_a0 d_off]
++ [b_launch b_ref b_write b_detector b_preset b_input b_reset b_bus b_ready b_valid b_a4 b_a3 b_a2 b_a1 b_a0 b_off]
 + sequencer_out
 
 * output buffers
@@ -35,4 +35,5 @@ xa3 b_a3 VSS VSS VDDD VDDD ADDR3 sky130_fd_sc_hd__buf_4
 xa2 b_a2 VSS VSS VDDD VDDD ADDR2 sky130_fd_sc_hd__buf_4
 xa1 b_a1 VSS VSS VDDD VDDD ADDR1 sky130_fd_sc_hd__buf_4
 xa0 b_a0 VSS VSS VDDD VDDD ADDR0 sky130_fd_sc_hd__buf_4
+xoff b_off VSS VSS VDDD VDDD OFF sky130_fd_sc_hd__buf_2
 .ends sequencer

@@ -55,3 +55,40 @@ def test_loop_gain_sign_and_size():
     assert wakeup.loop_gain(lock_run(0.07, 0.25)[1]) == pytest.approx(0.25)
     assert wakeup.loop_gain(lock_run(-0.07, 0.4)[1]) == pytest.approx(0.4)
     assert wakeup.loop_gain(lock_run(0.07, 1.5)[1]) == pytest.approx(1.5)
+
+
+def test_cycle_counts_come_from_the_sequencer(tmp_path):
+    assert wakeup.sequencer_cycles() == (8, 24)
+    source = tmp_path / "sequencer.sv"
+    source.write_text("localparam int WAKE_CYCLES = 4;\n")
+    with pytest.raises(wakeup.WakeupError, match="LOCK_CYCLES"):
+        wakeup.sequencer_cycles(source)
+    source.write_text("localparam int WAKE_CYCLES = 4;\nlocalparam int WAKE_CYCLES = 5;\nlocalparam int LOCK_CYCLES = 2;\n")
+    with pytest.raises(wakeup.WakeupError, match="WAKE_CYCLES"):
+        wakeup.sequencer_cycles(source)
+
+
+def test_control_waveforms_follow_the_sequencer_order():
+    controls = wakeup.control_waveforms(8, 24)
+    # preset from the falling edge after WAKE is entered until the falling edge after LOCK is entered
+    assert controls["preset_en"] == [(wakeup.fall(2), "vdd"), (wakeup.fall(10), "vdd*trim")]
+    launch = controls["launch_en"]
+    assert launch[0] == (wakeup.rise(10), "vdd")
+    assert launch[1] == (wakeup.rise(11), "0")
+    # after READY the launches run on every edge unless TRIM holds the servo open
+    assert launch[24 + 1] == (wakeup.rise(35), "vdd*(1-trim)")
+    reference = controls["ref_en"]
+    assert all(ref[0] == pytest.approx(own[0] + 32) and ref[1] == own[1] for own, ref in zip(launch, reference))
+    # the detector is released on the falling edge after the first launch
+    assert controls["det_rst"] == [(wakeup.fall(11), "0")]
+
+
+def test_probes_read_slow_once_per_two_launches():
+    edges = wakeup.probe_edges(8, 3)
+    assert edges == [12, 16, 20]
+    assert wakeup.fall(edges[0]) == pytest.approx(416.0)
+
+
+def test_pwl_holds_each_level_until_the_next_step():
+    text = wakeup.pwl([(10.0, "vdd"), (20.0, "0")], initial="0")
+    assert text == "PWL(0 {0} 10.25n {0} 10.35n {vdd} 20.25n {vdd} 20.35n {0})"

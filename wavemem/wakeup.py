@@ -1,4 +1,9 @@
-"""Wake-up bench: the tester's code search in TRIM mode, then a wake with that code."""
+"""Wake-up bench: the tester's code search in TRIM at 1.80 V and 27 C, then a wake at the corner.
+
+Chain, servo and bias are simulated with the sequencer's control waveforms from piecewise-linear
+sources through kit buffers, in one ngspice session that this script drives through a pipe, as a
+tester would drive the part: it sets the code pins, lets one comparison run and reads SLOW.
+"""
 
 import os
 import re
@@ -12,15 +17,199 @@ from wavemem import trim
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD_NS = 32.0
+FIRST_EDGE_NS = 16.0
+OUTPUT_DELAY_NS = 0.25
+ENABLE_NS = 10.0
+WAKE_EDGE = 2
 SETTLED_PCT = 0.5
 LOCKED_PCT = 2.0
-ENABLE_NS = 10.0
-TRIM_NS = 640.0
-WAKE_NS = 2400.0
+LAST_EDGE = 80
+CHUNK_CYCLES = 4
+TRIM_VDD = 1.8
+TRIM_TEMP = 27
 
 
 class WakeupError(Exception):
     pass
+
+
+def sequencer_cycles(path=ROOT / "rtl" / "sequencer.sv"):
+    """WAKE and LOCK cycle counts, read from the sequencer's own source."""
+    text = Path(path).read_text()
+    counts = {}
+    for name in ("WAKE_CYCLES", "LOCK_CYCLES"):
+        found = re.findall(rf"localparam\s+int\s+{name}\s*=\s*(\d+)\s*;", text)
+        if len(found) != 1:
+            raise WakeupError(f"{path} does not define {name} exactly once")
+        counts[name] = int(found[0])
+    return counts["WAKE_CYCLES"], counts["LOCK_CYCLES"]
+
+
+def rise(edge):
+    return FIRST_EDGE_NS + edge * PERIOD_NS
+
+
+def fall(edge):
+    return rise(edge) + PERIOD_NS / 2
+
+
+def pwl(levels, initial="0"):
+    """PWL text for a control that takes each (time in ns, level) after the sequencer's output delay."""
+    points = [f"0 {{{initial}}}"]
+    previous = initial
+    for time, level in levels:
+        start = time + OUTPUT_DELAY_NS
+        points.append(f"{start:.2f}n {{{previous}}}")
+        points.append(f"{start + 0.1:.2f}n {{{level}}}")
+        previous = level
+    return "PWL(" + " ".join(points) + ")"
+
+
+def control_waveforms(wake_cycles, lock_cycles):
+    """Sequencer outputs from EN high at ENABLE_NS, as the RTL drives them.
+
+    WAKE is entered on the third rising edge after EN. The levels are written with the
+    parameter trim: in TRIM the preset stays on and the launches alternate for ever, and
+    otherwise the launches run on every edge once READY rises.
+    """
+    lock_edge = WAKE_EDGE + wake_cycles
+    ready_edge = lock_edge + lock_cycles
+    launch = []
+    reference = []
+    for edge in range(lock_edge, LAST_EDGE):
+        alternate = (edge - lock_edge) % 2 == 0
+        level = "vdd" if alternate else ("0" if edge < ready_edge else "vdd*(1-trim)")
+        launch.append((rise(edge), level))
+        reference.append((rise(edge + 1), level))
+    return {
+        "preset_en": [(fall(WAKE_EDGE), "vdd"), (fall(lock_edge), "vdd*trim")],
+        "launch_en": launch,
+        "ref_en": reference,
+        "det_rst": [(fall(lock_edge + 1), "0")],
+        "wr_en": [(fall(lock_edge), "vdd")],
+    }
+
+
+def probe_edges(wake_cycles, probes):
+    """Falling edges at which SLOW is read in TRIM: each probe lets one wave settle VCTL, then compares."""
+    first = WAKE_EDGE + wake_cycles + 2
+    return [first + 4 * probe for probe in range(probes)]
+
+
+def deck(wake_cycles, lock_cycles, code):
+    bits = "\n".join(
+        f"Vp{bit} p{bit}_src 0 {{vdd * (floor(code / {1 << bit}) - 2 * floor(code / {2 << bit}))}}\n"
+        f"xbp{bit} p{bit}_src 0 0 vddd vddd p{bit} sky130_fd_sc_hd__buf_2"
+        for bit in range(5)
+    )
+    controls = "\n".join(
+        f"V{name} {name}_src 0 {pwl(levels, 'vdd' if name == 'det_rst' else '0')}\n"
+        f"xb{name} {name}_src 0 0 vddd vddd {name} sky130_fd_sc_hd__buf_2"
+        for name, levels in control_waveforms(wake_cycles, lock_cycles).items()
+    )
+    wires = " ".join(f"wr{index}" for index in range(32))
+    loads = "\n".join(f"Cwr{index} wr{index} 0 20f" for index in range(32))
+    return f"""* wake-up bench: chain, servo and bias with the sequencer's waveforms
+.include {os.environ['SIGNOFF_HEADER']}
+.include {os.environ['SIGNOFF_NETLIST']}
+.param trim=1
+.param code={code}
+.options klu method=gear
+
+* supplies and pins
+Vdda vdda 0 {{vdd}}
+Vddd vddd 0 {{vdd}}
+Iref vdda iref 10u
+Vclk clk_src 0 PULSE(0 {{vdd}} {FIRST_EDGE_NS}n 100p 100p 15.9n 32n)
+Rclk clk_src clk_pin 50
+xclk clk_pin 0 0 vddd vddd clk sky130_fd_sc_hd__clkbuf_4
+Ven en_src 0 PWL(0 0 {ENABLE_NS}n 0 {ENABLE_NS + 0.1}n {{vdd}})
+xen en_src 0 0 vddd vddd enable sky130_fd_sc_hd__buf_2
+
+* preset code
+{bits}
+
+* sequencer outputs
+{controls}
+
+* blocks and their loads
+* Each WR line carries a write-switch gate and its wire, about 20 fF.
+xbias vdda 0 iref enable ib_amp ib_buf bias
+XMamp ib_amp ib_amp 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMbuf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xchain vddd 0 clk launch_en ref_en wr_en vctl ref tap36 {wires} chain
+{loads}
+xservo vdda vddd 0 enable tap36 ref det_rst preset_en p0 p1 p2 p3 p4 vctl slow servo
+Cslow slow 0 5f
+
+.control
+set num_threads=1
+save v(xchain.gclk) v(xchain.tap4) v(tap36) v(slow)
+.endc
+.end
+"""
+
+
+class Session:
+    """One interactive ngspice run, fed through its pipe."""
+
+    def __init__(self, folder, text):
+        self.folder = Path(folder)
+        path = self.folder / "wakeup.sp"
+        path.write_text(text)
+        self.log = open(self.folder / "wakeup.log", "w")
+        self.process = subprocess.Popen(
+            ["stdbuf", "-oL", "ngspice", "-p", path.name], cwd=self.folder, text=True,
+            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self.marks = 0
+        self.command("set num_threads=1")
+
+    def command(self, *lines):
+        """Send the lines and return what ngspice printed for them; any error line fails."""
+        self.marks += 1
+        mark = f"@@done {self.marks}"
+        self.process.stdin.write("\n".join(lines) + f"\necho {mark}\n")
+        self.process.stdin.flush()
+        output = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                raise WakeupError("ngspice ended in the middle of the session; see wakeup.log")
+            self.log.write(line)
+            if line.strip() == mark:
+                break
+            output.append(line)
+        text = "".join(output)
+        if re.search(r"(?m)^\s*(Error|error)\b|[Ee]rror:", text):
+            raise WakeupError(f"ngspice reported an error; see wakeup.log: {text.strip()[-300:]}")
+        return text
+
+    def value(self, expression):
+        text = self.command(f"print {expression}")
+        found = re.findall(r"=\s*([-+0-9.eE]+)\s*$", text, re.M)
+        if len(found) != 1:
+            raise WakeupError(f"no single value printed for {expression}")
+        return float(found[0])
+
+    def run_until(self, time_ns, first=False):
+        self.command("delete all", f"stop when time > {time_ns}n",
+                     f"tran 0.1n {rise(LAST_EDGE)}n 0 1n" if first else "resume")
+        now = self.value("time[length(time)-1]") / 1e-9
+        if now < time_ns - 1e-3:
+            raise WakeupError(f"the transient stopped at {now:.3f} ns, before {time_ns} ns")
+
+    def waveform(self):
+        self.command("wrdata waveform.txt v(xchain.gclk) v(xchain.tap4) v(tap36) v(slow)")
+        return read_waveform(self.folder / "waveform.txt")
+
+    def close(self):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except OSError:
+            pass
+        self.process.wait()
+        self.log.close()
 
 
 def crossings(times, values, level):
@@ -35,25 +224,25 @@ def crossings(times, values, level):
     return times[index] + fraction * (times[index + 1] - times[index])
 
 
-def wave_delays(launches, arrivals):
-    """Launch time and launch-to-tap-32 delay of each wave, the k-th arrival paired with the k-th launch.
+def wave_delays(starts, arrivals):
+    """Start time and start-to-arrival delay of each wave, the k-th arrival paired with the k-th start.
 
-    Waves leave the chain in the order they entered it, and only a launched wave makes tap 32 rise.
+    Waves leave the chain in the order they entered it, and only a launched wave makes a tap rise.
     """
-    count = min(len(launches), len(arrivals))
+    count = min(len(starts), len(arrivals))
     if count < 4:
-        raise WakeupError(f"only {count} waves reached tap 32")
-    if len(arrivals) > len(launches):
-        raise WakeupError("tap 32 rose more often than the chain was launched")
-    launches = np.asarray(launches[:count])
-    delays = np.asarray(arrivals[:count]) - launches
+        raise WakeupError(f"only {count} waves reached the last tap")
+    if len(arrivals) > len(starts):
+        raise WakeupError("the last tap rose more often than the first")
+    starts = np.asarray(starts[:count])
+    delays = np.asarray(arrivals[:count]) - starts
     if np.any(delays <= 0):
-        raise WakeupError("a tap-32 edge came before its launch")
-    return launches, delays
+        raise WakeupError("a wave arrived before it started")
+    return starts, delays
 
 
 def settle_time(launches, delays, start, tail=4):
-    """Time from start to the launch after which every delay stays within SETTLED_PCT of the final delay."""
+    """Time from start to the wave after which every delay stays within SETTLED_PCT of the final delay."""
     final = float(np.mean(delays[-tail:]))
     if np.ptp(delays[-tail:]) > final * SETTLED_PCT / 500:
         raise WakeupError("the delay still moves at the end of the run")
@@ -79,105 +268,121 @@ def read_waveform(path):
         data = np.loadtxt(path)
     except (OSError, ValueError) as error:
         raise WakeupError(f"cannot read {path}: {error}") from None
-    if data.ndim != 2 or data.shape[1] < 6:
-        raise WakeupError(f"{path} does not hold time, launch, tap-32 and SLOW columns")
-    return data[:, 0], data[:, 1], data[:, 3], data[:, 5]
+    if data.ndim != 2 or data.shape[1] < 8:
+        raise WakeupError(f"{path} does not hold time, launch, tap-4, tap-36 and SLOW columns")
+    return data[:, 0], data[:, 1], data[:, 3], data[:, 5], data[:, 7]
 
 
-def deck(folder, code, trim_mode, stop_ns, vdd, temperature):
-    """One ngspice deck of the sequencer, chain, servo and bias, at the preset code."""
-    sequencer = (ROOT / "spice" / "sequencer.sp").read_text().replace("$ROOT/build/rtl/sequencer.vvp", "./sequencer.vvp")
-    bits = " ".join("{vdd}" if code >> bit & 1 else "0" for bit in range(5))
-    wires = " ".join(f"wr{index}" for index in range(32))
-    loads = "\n".join(f"Cwr{index} wr{index} 0 10f" for index in range(32))
-    return f"""* wake-up bench, code {code}
-.include {os.environ['SIGNOFF_HEADER']}
-.param vdd={vdd}
-.temp {temperature}
-.include {os.environ['SIGNOFF_NETLIST']}
-{sequencer}
-
-Vdda vdda 0 {{vdd}}
-Vddd vddd 0 {{vdd}}
-Iref vdda iref 10u
-Vclk clk_src 0 PULSE(0 {{vdd}} 0 100p 100p 15.9n 32n)
-Rclk clk_src clk_pin 50
-xclk clk_pin 0 0 vddd vddd clk sky130_fd_sc_hd__clkbuf_4
-Vrst rst_n 0 PWL(0 0 5n 0 5.1n {{vdd}})
-Ven en_src 0 PWL(0 0 {ENABLE_NS}n 0 {ENABLE_NS + 0.1}n {{vdd}})
-Ren en_src en 50
-xen en 0 0 vddd vddd enable sky130_fd_sc_hd__buf_2
-Vtrim trim 0 {"{vdd}" if trim_mode else 0}
-Vp0 p0 0 {bits.split()[0]}
-Vp1 p1 0 {bits.split()[1]}
-Vp2 p2 0 {bits.split()[2]}
-Vp3 p3 0 {bits.split()[3]}
-Vp4 p4 0 {bits.split()[4]}
-
-xsequencer vddd 0 clk rst_n en 0 trim launch_en ref_en wr_en det_rst preset_en
-+ in_en amp_rst bus_en ready valid a4 a3 a2 a1 a0 sequencer
-xbias vdda 0 iref enable ib_amp ib_buf bias
-XMamp ib_amp ib_amp 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMbuf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xchain vddd 0 clk launch_en ref_en wr_en vctl ref tap32 {wires} chain
-{loads}
-xservo vdda vddd 0 enable tap32 ref det_rst preset_en p0 p1 p2 p3 p4 vctl slow servo
-Cslow slow 0 5f
-
-.control
-save v(xchain.gclk) v(tap32) v(slow)
-tran 1n {stop_ns}n 0 0.2n
-wrdata waveform.txt v(xchain.gclk) v(tap32) v(slow)
-.endc
-.end
-"""
+def spans(session, vdd):
+    time, _, first, last, _ = session.waveform()
+    return wave_delays(crossings(time, first, vdd / 2), crossings(time, last, vdd / 2))
 
 
-def simulate(folder, name, text):
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?m)^\s*error", done.stdout + done.stderr, re.I):
-        raise WakeupError(f"ngspice failed on {path}; see {name}.log")
-    waveform = folder / "waveform.txt"
-    target = folder / f"{name}.txt"
-    waveform.replace(target)
-    return read_waveform(target)
+def search_code(session, wake_cycles):
+    """The tester's search in TRIM at 1.80 V and 27 C, one comparison per probe."""
+    session.command(f"alterparam vdd={TRIM_VDD}", "alterparam trim=1", "reset", f"option temp={TRIM_TEMP}")
+    reads = iter(probe_edges(wake_cycles, 8))
+    started = []
+
+    def slow_of_code(code):
+        set_code(session, code, TRIM_VDD)
+        session.run_until(fall(next(reads)), first=not started)
+        started.append(code)
+        return session.value("v(slow)[length(v(slow))-1]") > TRIM_VDD / 2
+
+    return trim.search(slow_of_code)
 
 
-def main():
+def set_code(session, code, vdd):
+    for bit in range(5):
+        session.command(f"alter vp{bit} dc={vdd if code >> bit & 1 else 0}")
+
+
+def wake(session, code, vdd, temperature, wake_cycles, last_edge=None):
+    """Wake from a discharged loop capacitor with the code, up to last_edge or until the span has settled.
+
+    Returns the wave start times and spans, the settling result or None, and the last edge run.
+    """
+    session.command(f"alterparam vdd={vdd}", "alterparam trim=0", f"alterparam code={code}", "reset",
+                    f"option temp={temperature}")
+    set_code(session, code, vdd)
+    edge = WAKE_EDGE + wake_cycles + 8
+    session.run_until(fall(edge), first=True)
+    settled = None
+    while edge + CHUNK_CYCLES < (last_edge or LAST_EDGE):
+        edge += CHUNK_CYCLES
+        session.run_until(fall(edge))
+        starts, delays = spans(session, vdd)
+        if last_edge is None and len(delays) > 8:
+            try:
+                settled = settle_time(starts, delays, ENABLE_NS * 1e-9)
+                break
+            except WakeupError:
+                pass
+    starts, delays = spans(session, vdd)
+    return starts, delays, settled, edge
+
+
+def error_pct(span):
+    return (span / 1e-9 - PERIOD_NS) / PERIOD_NS * 100
+
+
+def wakeup_figures(session, vdd, temperature, wake_cycles):
+    code = search_code(session, wake_cycles)
+    starts, delays, settled, edge = wake(session, code, vdd, temperature, wake_cycles)
+    print(f"trim_code = {code}")
+    print(f"close_error_pct = {error_pct(delays[0]):.4g}")
+    print(f"loop_gain = {loop_gain(delays):.4g}")
+    print(f"simulated_ns = {fall(edge):.5g}")
+    if settled is None:
+        print(f"wakeup: the span did not hold its {SETTLED_PCT}% band by {fall(edge):.0f} ns", file=sys.stderr)
+        return
+    settle, final = settled
+    print(f"final_error_pct = {error_pct(final):.4g}")
+    if abs(error_pct(final)) <= LOCKED_PCT:
+        print(f"wakeup_ns = {settle / 1e-9:.5g}")
+    else:
+        print(f"wakeup: final span {final / 1e-9:.3f} ns is not within {LOCKED_PCT}% of one period", file=sys.stderr)
+
+
+def ends_figures(session, vdd, temperature, wake_cycles, lock_cycles):
+    """Lock error of the first four waves after READY, woken from the end codes of the string."""
+    ready = rise(WAKE_EDGE + wake_cycles + lock_cycles)
+    worst = []
+    for code in (0, 31):
+        starts, delays, _, _ = wake(session, code, vdd, temperature, wake_cycles,
+                                    last_edge=WAKE_EDGE + wake_cycles + lock_cycles + 6)
+        after = delays[starts > ready * 1e-9][:4]
+        if len(after) < 4:
+            raise WakeupError(f"only {len(after)} waves after READY from code {code}")
+        errors = [error_pct(span) for span in after]
+        print(f"lock_error_code{code}_signed_pct = {max(errors, key=abs):.4g}")
+        worst.append(max(abs(error) for error in errors))
+    print(f"worst_lock_error_pct = {max(worst):.4g}")
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
     temperature = float(os.environ["SIGNOFF_TEMP"])
-    model = folder / "sequencer.vvp"
-    if not model.exists():
-        model.symlink_to(ROOT / "build" / "rtl" / "sequencer.vvp")
-
-    # code search at 1.80 V and 27 C, as on the tester
-    def slow_of_code(code):
-        time, _, _, slow = simulate(folder, f"trim{code}", deck(folder, code, True, TRIM_NS, 1.8, 27))
-        return bool(slow[-1] > 0.9)
-
     try:
-        code = trim.search(slow_of_code)
-        time, launch, tap, _ = simulate(folder, "wake", deck(folder, code, False, WAKE_NS, vdd, temperature))
-        launches, delays = wave_delays(crossings(time, launch, vdd / 2), crossings(time, tap, vdd / 2))
-        settle, final = settle_time(launches, delays, ENABLE_NS * 1e-9)
-        gain = loop_gain(delays)
-    except (WakeupError, trim.TrimError) as error:
+        wake_cycles, lock_cycles = sequencer_cycles()
+        session = Session(folder, deck(wake_cycles, lock_cycles, 16))
+    except (WakeupError, OSError) as error:
         print(f"wakeup: {error}", file=sys.stderr)
         return 1
 
-    final_error = (final / 1e-9 - PERIOD_NS) / PERIOD_NS * 100
-    print(f"trim_code = {code}")
-    print(f"close_error_pct = {(delays[0] / 1e-9 - PERIOD_NS) / PERIOD_NS * 100:.4g}")
-    print(f"loop_gain = {gain:.4g}")
-    print(f"final_error_pct = {final_error:.4g}")
-    if abs(final_error) <= LOCKED_PCT:
-        print(f"wakeup_ns = {settle / 1e-9:.5g}")
-    else:
-        print(f"wakeup: final delay {final / 1e-9:.3f} ns is not within {LOCKED_PCT}% of one period", file=sys.stderr)
+    try:
+        if argv == ["ends"]:
+            ends_figures(session, vdd, temperature, wake_cycles, lock_cycles)
+        else:
+            wakeup_figures(session, vdd, temperature, wake_cycles)
+    except (WakeupError, trim.TrimError) as error:
+        print(f"wakeup: {error}", file=sys.stderr)
+        return 1
+    finally:
+        session.close()
     return 0
 
 

@@ -1,0 +1,83 @@
+* en_pulse: a low pulse on EN during ACQUIRE must take the whole macro through WAKE to a new lock
+.include spice/wavemem.sp
+.options klu method=gear
+
+* supplies and references
+Vdda vdda 0 {vdd}
+Vddd vddd 0 {vdd}
+Vhalf half 0 {vdd/2}
+Vcom vcom_src 0 0.65
+Rcom vcom_src vcom 10
+Vbias vbias_src 0 0.75
+Rbias vbias_src vbias 100
+Iref vdda iref 10u
+
+* clock and controls
+* EN drops between two clock edges, 130 ns after READY, for the corner's pulse width.
+Vclk clk_src 0 PULSE(0 {vdd} 0 100p 100p 15.9n 32n)
+Rclk clk_src clk 50
+Vrst rst_src 0 PWL(0 0 5n 0 5.1n {vdd})
+Rrst rst_src rst_n 50
+Ven en_src 0 PWL(0 0 10n 0 10.1n {vdd} 1190n {vdd} 1190.05n 0 {1190.05n + pulse} 0 {1190.1n + pulse} {vdd})
+Ren en_src en 50
+Vstop stop 0 0
+Vtrim trim 0 0
+Vp4 preset4 0 {vdd}
+Vp3 preset3 0 0
+Vp2 preset2 0 0
+Vp1 preset1 0 0
+Vp0 preset0 0 0
+Vin vin_src 0 SIN(0.9 0.4 23e6)
+Rin vin_src vin 50
+
+* the macro and its loads
+xdut vdda vddd 0 vin vcom vbias iref vout clk rst_n en stop trim
++ preset4 preset3 preset2 preset1 preset0 ready valid addr4 addr3 addr2 addr1 addr0 slow wavemem
+Cout vout 0 1p
+Cready ready 0 5f
+Cvalid valid 0 5f
+Caddr4 addr4 0 5f
+Caddr3 addr3 0 5f
+Caddr2 addr2 0 5f
+Caddr1 addr1 0 5f
+Caddr0 addr0 0 5f
+Cslow slow 0 5f
+
+.control
+save v(ready) v(half) v(xdut.preset_en) v(xdut.enable) v(xdut.xchain.tap4) v(xdut.tap36)
+set xtrtol=7
+tran 1n 2560n 0 2n
+
+* the pulse must take READY low, pass through WAKE and raise READY again
+meas tran t_down WHEN v(ready)=v(half) FALL=1 FROM=1190n
+meas tran t_wake WHEN v(xdut.preset_en)=v(half) RISE=1 FROM=1190n
+meas tran t_ready WHEN v(ready)=v(half) RISE=1 FROM=1190n
+let relock_ns = (t_ready - 1190e-9) * 1e9
+print relock_ns
+
+* lock span of the four waves launched after READY
+let launch = t_ready + 40e-9
+let arrival = launch + 20e-9
+meas tran span0 TRIG v(xdut.xchain.tap4) VAL=v(half) RISE=1 TD=$&launch TARG v(xdut.tap36) VAL=v(half) RISE=1 TD=$&arrival
+let launch = launch + 32e-9
+let arrival = launch + 20e-9
+meas tran span1 TRIG v(xdut.xchain.tap4) VAL=v(half) RISE=1 TD=$&launch TARG v(xdut.tap36) VAL=v(half) RISE=1 TD=$&arrival
+let launch = launch + 32e-9
+let arrival = launch + 20e-9
+meas tran span2 TRIG v(xdut.xchain.tap4) VAL=v(half) RISE=1 TD=$&launch TARG v(xdut.tap36) VAL=v(half) RISE=1 TD=$&arrival
+let launch = launch + 32e-9
+let arrival = launch + 20e-9
+meas tran span3 TRIG v(xdut.xchain.tap4) VAL=v(half) RISE=1 TD=$&launch TARG v(xdut.tap36) VAL=v(half) RISE=1 TD=$&arrival
+let error0 = abs(span0 / 32e-9 - 1) * 100
+let error1 = abs(span1 / 32e-9 - 1) * 100
+let error2 = abs(span2 / 32e-9 - 1) * 100
+let error3 = abs(span3 / 32e-9 - 1) * 100
+let errors = vector(4)
+let errors[0] = error0
+let errors[1] = error1
+let errors[2] = error2
+let errors[3] = error3
+let relock_error_pct = vecmax(errors)
+print relock_error_pct
+.endc
+.end
