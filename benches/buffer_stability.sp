@@ -26,7 +26,7 @@ save out inn stepout vddstep vddstep#branch
 let pm_worst = 999
 
 * phase margin at the bottom, middle and top of the range
-foreach level 0.6 1.0 1.4
+foreach level 0.6 1.0 1.4 1.45
   alter vin dc = $level
   ac dec 40 10k 2g
   let loopgain = -v(out)/v(inn)
@@ -43,6 +43,10 @@ end
 echo "buffer_pm_deg = $&pm_worst"
 
 * step up and down, 0.8 V each, settled within 0.5 mV
+* The loop-break elements are made ordinary before the transient, because a 1 GH inductor
+* and a 1 F capacitor leave the transient matrix too ill-conditioned to start at some corners.
+alter lbreak = 1n
+alter cbreak = 1f
 tran 10p 130n
 meas tran high find v(stepout) at=69n
 meas tran low find v(stepout) at=129n

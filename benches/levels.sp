@@ -69,10 +69,10 @@ print core_power_uw
 setplot const
 let ron_bus_ohm = 0
 let sat_margin_mv = 1e3
-let gains = vector(3)
-let outs = vector(3)
+let gains = vector(4)
+let outs = vector(4)
 let k = 0
-foreach lvl 0.6 1.0 1.4
+foreach lvl 0.6 1.0 1.4 1.45
   alterparam reset=0
   alterparam level=$lvl
   reset
@@ -116,8 +116,9 @@ setplot const
 let amp_gain_db_0p6 = gains[0]
 let amp_gain_db_1p0 = gains[1]
 let amp_gain_db_1p4 = gains[2]
+let amp_gain_db_1p45 = gains[3]
 print outs
-print amp_gain_db_0p6 amp_gain_db_1p0 amp_gain_db_1p4
+print amp_gain_db_0p6 amp_gain_db_1p0 amp_gain_db_1p4 amp_gain_db_1p45
 print sat_margin_mv ron_bus_ohm
 .endc
 .end

@@ -11,21 +11,22 @@ Ibuf vdda ibias_buf 10u
 Rbuf vdda ibias_buf 1meg
 Vbias vbias_src 0 dc 0.75 ac 1
 Rvbias vbias_src vbias 1k
+Vcom vcom_src 0 0.65
+Rcom vcom_src vcom 10
 
-.param reset=0 level=1.0
+.param reset=0 level=1.0 lpath=1e9
 
-* DC-only bias path for the read configuration, output held at 1.0 V
-* The servo drives VCOM through an inductor, and cell 0 passes that level to the summing
-* node through its write switch held in subthreshold (gate at 1.2 V, about 30 Mohm).
-* Noise is integrated from 1 MHz, far above that path's corner, so its own noise stays out.
-* Below 1 MHz the reset before every read removes the amplifier's slow noise.
-Bservo vservo 0 V = {reset} > 0.5 ? 0.65 : max(0.45, min(1.05, 0.75 + v(aout) - {level}))
-Lservo vservo vcom 1e9
+* DC-only bias path, read configuration with the output held at 1.0 V
+* A servo sets the summing node through a noiseless resistor and an inductor, so the path
+* makes no noise and is open above a few hertz. In the reset configuration the servo follows
+* the summing node, so the path carries no current at all.
+Bservo vservo 0 V = {reset} > 0.5 ? v(xdut.sum) : max(0.45, min(1.05, 0.75 + v(aout) - {level}))
+Rpath vservo path 1k noisy=0
+Lpath path xdut.sum {lpath}
 
 * controls
 Vrst rst 0 {reset*vdd}
 Vbusen busen 0 {vdd}
-Vwr0 wr0 0 {1.2*(1-reset)}
 Vrd0 rd0 0 {(1-reset)*vdd}
 Voff off 0 0
 
@@ -36,7 +37,7 @@ xgate vdda 0 vin_off bus off input_gate
 
 * core and output buffer into 1 pF, current probe for the feedback factor
 xdut vdda 0 vcom vbias bus aout ibias_amp rst busen
-+ wr0 off off off off off off off off off off off off off off off
++ off off off off off off off off off off off off off off off off
 + off off off off off off off off off off off off off off off off
 + rd0 off off off off off off off off off off off off off off off
 + off off off off off off off off off off off off off off off off
@@ -50,29 +51,55 @@ Btemp celsius 0 V=temper
 
 .control
 set num_threads=1
-setplot const
-let cell_cap = 200e-15
-let kelvin = 0
-let sum_ratio = 0
-let noise_write_uv = 0
-let noise_read_uv = 0
-let noise_reset_uv = 0
-let total_uv = 0
 
-* write kT/C, frozen on node b when the write switch opens
+* simulation temperature
 op
 let kelvin = v(celsius) + 273.15
-let noise_write_uv = 1e6 * sqrt(boltz * kelvin / cell_cap)
+set kelvin = "$&kelvin"
 
 * read configuration: amplifier, switches and buffer at VOUT
+noise v(vout) vbias dec 20 1e6 1e10 1
+let buffer_fets = 0
+foreach dev xm1 xm2 xm9 xm10 xm11 xm12 xm14 xm15 xm17 xm20 xm22
+  let buffer_fets = buffer_fets + onoise_total.m.xbuf.x1.{$dev}.msky130_fd_pr__nfet_01v8^2
+end
+foreach dev xm5 xm6 xm7 xm8 xm13 xm16 xm18 xm19 xm21
+  let buffer_fets = buffer_fets + onoise_total.m.xbuf.x1.{$dev}.msky130_fd_pr__pfet_01v8^2
+end
+foreach dev xm3 xm4
+  let buffer_fets = buffer_fets + onoise_total.m.xbuf.x1.{$dev}.msky130_fd_pr__nfet_03v3_nvt^2
+end
+let buffer_res = onoise_total_r.xbuf.x1.xr1.rbody^2 + onoise_total_r.xbuf.x1.xr1.rhead^2
+let buffer_res = buffer_res + onoise_total_r.xbuf.x1.xr2.rbody^2 + onoise_total_r.xbuf.x1.xr2.rhead^2
+let amp_fets = 0
+foreach dev xmbias xmtail xminp xminn xmcasn1 xmcasn2 xmmirror1 xmmirror2 xmbiasp xmdiodenc xmbiaspc
+  let amp_fets = amp_fets + onoise_total.m.xdut.xamp.{$dev}.msky130_fd_pr__nfet_01v8^2
+end
+foreach dev xmsource1 xmsource2 xmcasp1 xmcasp2 xmdiodep xmbiasn xmdiodepc
+  let amp_fets = amp_fets + onoise_total.m.xdut.xamp.{$dev}.msky130_fd_pr__pfet_01v8^2
+end
+let read_rest = onoise_total^2 - buffer_fets - buffer_res - amp_fets - onoise_total_rvbias^2
+set read_total = "$&onoise_total"
+set read_buffer = "$&buffer_fets"
+set read_zero = "$&buffer_res"
+set read_amp = "$&amp_fets"
+set read_vbias = "$&onoise_total_rvbias"
+set read_rest = "$&read_rest"
+
+* The bias path's share: the same run with a hundred times the path inductance.
+alterparam lpath=1e11
+reset
 noise v(vout) vbias dec 20 1e6 1e10
-let noise_read_uv = 1e6 * onoise_total
+set read_open = "$&onoise_total"
+alterparam lpath=1e9
 
 * summing-node capacitance from the read-loop feedback factor at 1 MHz
+reset
 alter vbias acmag=0
 alter iprobe acmag=1e-6
 ac lin 1 1e6 1e6
-let sum_ratio = real(v(aout) / v(xdut.sum)) - 1
+let ratio = real(v(aout) / v(xdut.sum)) - 1
+set ratio = "$&ratio"
 
 * In the reset configuration the summing-node noise freezes when the reset opens, and that
 * charge reaches the output scaled by the ratio of summing-node to cell capacitance.
@@ -80,12 +107,40 @@ alterparam reset=1
 reset
 alter vbias acmag=1
 alter iprobe acmag=0
-noise v(xdut.sum) vbias dec 20 1e6 1e10
-let noise_reset_uv = 1e6 * onoise_total * sum_ratio
+noise v(xdut.sum) vbias dec 20 1e6 1e10 1
+let amp_fets = 0
+foreach dev xmbias xmtail xminp xminn xmcasn1 xmcasn2 xmmirror1 xmmirror2 xmbiasp xmdiodenc xmbiaspc
+  let amp_fets = amp_fets + onoise_total.m.xdut.xamp.{$dev}.msky130_fd_pr__nfet_01v8^2
+end
+foreach dev xmsource1 xmsource2 xmcasp1 xmcasp2 xmdiodep xmbiasn xmdiodepc
+  let amp_fets = amp_fets + onoise_total.m.xdut.xamp.{$dev}.msky130_fd_pr__pfet_01v8^2
+end
+let switch = onoise_total.m.xdut.xresetn.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xdut.xresetp.msky130_fd_pr__pfet_01v8^2
+set reset_total = "$&onoise_total"
+set reset_amp = "$&amp_fets"
+set reset_switch = "$&switch"
 
-let total_uv = sqrt(noise_write_uv^2 + noise_read_uv^2 + noise_reset_uv^2)
+* terms in uV rms at VOUT
 setplot const
+let kelvin = $kelvin
+let sum_ratio = $ratio
+
+* write kT/C on the 200 fF cell, frozen on node b when the write switch opens
+let noise_write_uv = 1e6 * sqrt(boltz * kelvin / 200e-15)
+let noise_read_uv = 1e6 * $read_total
+let noise_read_buffer_uv = 1e6 * sqrt($read_buffer)
+let noise_read_zero_uv = 1e6 * sqrt($read_zero)
+let noise_read_amp_uv = 1e6 * sqrt($read_amp)
+let noise_read_vbias_uv = 1e6 * $read_vbias
+let noise_read_rest_uv = 1e6 * sqrt(abs($read_rest))
+let noise_path_uv = 1e6 * sqrt(abs($read_total^2 - $read_open^2))
+let noise_reset_uv = 1e6 * $reset_total * sum_ratio
+let noise_reset_amp_uv = 1e6 * sqrt($reset_amp) * sum_ratio
+let noise_reset_switch_uv = 1e6 * sqrt($reset_switch) * sum_ratio
+let total_uv = sqrt(noise_write_uv^2 + noise_read_uv^2 + noise_reset_uv^2)
 print kelvin sum_ratio
+print noise_read_buffer_uv noise_read_zero_uv noise_read_amp_uv noise_read_vbias_uv noise_read_rest_uv noise_path_uv
+print noise_reset_amp_uv noise_reset_switch_uv
 print noise_write_uv noise_read_uv noise_reset_uv total_uv
 .endc
 .end

@@ -1,4 +1,4 @@
-* wavemem core: readout settling after a full-range step
+* wavemem core: readout settling against the history-free read of the same cell
 .include spice/core.sp
 .include build/xschem/input_gate.spice
 .include build/xschem/output_buffer.spice
@@ -14,6 +14,12 @@ Rcom vcom_src vcom 10
 Vbias vbias_src 0 0.75
 Rvbias vbias_src vbias 1k
 
+* First read of the run: 0 reads cell 0 (0.5 V), cell 1 (1.3 V) and cell 2 (0.5 V) in turn.
+* 1 and 2 hold the reset through the reads before cell 1 or cell 2, so that cell is read
+* after a long reset with the same write and the same hold time.
+.param first=0
+.param skip0={first > 0.5 ? 1 : 0} skip1={first > 1.5 ? 1 : 0}
+
 * input: every cell at 0.9 V, then cell 0 at 0.5 V, cell 1 at 1.3 V and cell 2 at 0.5 V
 Vin vin_src 0 PWL(0n 0.9 44.9n 0.9 45n 0.5 54.9n 0.5 55n 1.3 64.9n 1.3 65n 0.5)
 
@@ -25,8 +31,9 @@ xgate vdda 0 vin bus gate_on input_gate
 Vgate_on gate_on 0 PWL(0n 0 0.1n {vdd} 76n {vdd} 76.1n 0)
 
 * reset and bus switch
-Vrst rst 0 PWL(0n {vdd} 113n {vdd} 113.1n 0 193n 0 193.1n {vdd} 209n {vdd} 209.1n 0 289n 0 289.1n {vdd}
-+ 305n {vdd} 305.1n 0 385n 0 385.1n {vdd})
+* Reads are 96 ns apart: reset for 16 ns from a rising edge, read switch 1 ns after it opens.
+Vrst rst 0 PWL(0n {vdd} 113n {vdd} 113.1n {vdd*skip0} 193n {vdd*skip0} 193.1n {vdd}
++ 209n {vdd} 209.1n {vdd*skip1} 289n {vdd*skip1} 289.1n {vdd} 305n {vdd} 305.1n 0 385n 0 385.1n {vdd})
 Vbusen busen 0 PWL(0n 0 78n 0 78.1n {vdd} 435n {vdd} 435.1n 0)
 
 * write pulses
@@ -64,8 +71,8 @@ Vwr30 wr30 0 PWL(0n 0 35.25n 0 35.35n {vdd} 38n {vdd} 38.1n 0)
 Vwr31 wr31 0 PWL(0n 0 36.25n 0 36.35n {vdd} 39n {vdd} 39.1n 0)
 
 * read pulses
-Vrd0 rd0 0 PWL(0n 0 114n 0 114.1n {vdd} 192n {vdd} 192.1n 0)
-Vrd1 rd1 0 PWL(0n 0 210n 0 210.1n {vdd} 288n {vdd} 288.1n 0)
+Vrd0 rd0 0 PWL(0n 0 114n 0 114.1n {vdd*(1-skip0)} 192n {vdd*(1-skip0)} 192.1n 0)
+Vrd1 rd1 0 PWL(0n 0 210n 0 210.1n {vdd*(1-skip1)} 288n {vdd*(1-skip1)} 288.1n 0)
 Vrd2 rd2 0 PWL(0n 0 306n 0 306.1n {vdd} 384n {vdd} 384.1n 0)
 Vrd3 rd3 0 0
 Vrd4 rd4 0 0
@@ -109,23 +116,44 @@ Cload vout 0 1p
 
 .control
 set num_threads=1
-save v(vout) v(vdda) v(rd1) v(rd2)
-tran 50p 385n
+save v(vout)
 
-* the worse of a 1.3 V cell read after a 0.5 V cell (rd1) and the reverse (rd2)
-let half = mean(v(vdda)) / 2
-let settle_ns = 0
-foreach line rd1 rd2
-  meas tran t_close when v({$line})=$&half rise=1
-  let t_final = t_close + 77e-9
-  meas tran v_final find v(vout) at=$&t_final
-  let outside = (time gt t_close) * (time lt t_final) * (abs(v(vout) - v_final) gt 0.5e-3)
-  let settle = 1e9 * (vecmax(time * outside) - t_close)
-  print settle
-  if settle > settle_ns
-    let settle_ns = settle
-  end
+* history-free values: cell 2 and cell 1 after a long reset, where the ADC samples them
+* (1 ns after VALID falls, 65 ns after the reset opens)
+alterparam first=2
+reset
+tran 50p 371n
+meas tran v_free_down find v(vout) at=370n
+set free_down = "$&v_free_down"
+
+alterparam first=1
+reset
+tran 50p 275n
+meas tran v_free_up find v(vout) at=274n
+set free_up = "$&v_free_up"
+
+* Reads in turn. settle is the time from the read switch closing (RD at half swing) to
+* the last instant before the sample that VOUT lies more than 0.5 mV from the history-free value.
+alterparam first=0
+reset
+tran 50p 371n
+let t_close_up = 210.05e-9
+let t_close_down = 306.05e-9
+let window_up = (time gt t_close_up) * (time lt 274e-9)
+let window_down = (time gt t_close_down) * (time lt 370e-9)
+let outside_up = window_up * (abs(v(vout) - $free_up) gt 0.5e-3)
+let outside_down = window_down * (abs(v(vout) - $free_down) gt 0.5e-3)
+let settle_up_ns = 1e9 * (vecmax(time * outside_up) - t_close_up)
+let settle_down_ns = 1e9 * (vecmax(time * outside_down) - t_close_down)
+meas tran v_read_up find v(vout) at=274n
+meas tran v_read_down find v(vout) at=370n
+let history_up_mv = 1e3 * (v_read_up - $free_up)
+let history_down_mv = 1e3 * (v_read_down - $free_down)
+let settle_ns = settle_up_ns
+if settle_down_ns > settle_ns
+  let settle_ns = settle_down_ns
 end
-print settle_ns
+print history_up_mv history_down_mv
+print settle_up_ns settle_down_ns settle_ns
 .endc
 .end

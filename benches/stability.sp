@@ -64,7 +64,7 @@ let pm_worst = 180
 * A: AC on VBIAS, A = v(aout) / (v(vbias) - v(sum)).
 * beta: VBIAS quiet, AC current into AOUT, beta = v(sum) / v(aout).
 * level 0 stands for the reset configuration
-foreach lvl 0.0 0.6 1.0 1.2 1.4
+foreach lvl 0.0 0.6 1.0 1.2 1.4 1.45
   if $lvl = 0.0
     alterparam reset=1
   else
@@ -107,7 +107,7 @@ alter iprobe acmag=0
 alter vbuf_ac acmag=1
 setplot const
 let buffer_worst = 180
-foreach level 0.6 1.0 1.4
+foreach level 0.6 1.0 1.4 1.45
   alter vbuf_in dc = $level
   ac dec 40 10k 2g
   let buffer_loop = -v(buf_out) / v(buf_inn)

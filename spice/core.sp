@@ -56,11 +56,24 @@ xrstinv RST VSS VSS VDDA VDDA rst_b sky130_fd_sc_hd__inv_1
 Xresetn sum RST AOUT VSS sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 Xresetp sum rst_b AOUT VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
+* reset load
+* 1.46 pF joins AOUT only while the reset is closed. It keeps the reset loop stable with the bus
+* switch open, and since it holds VBIAS between resets it also pulls AOUT most of the way back
+* by charge sharing when the next reset starts.
+* 16/0.15 each, so the switch resistance stays well above the loop bandwidth with 1.46 pF
+Xrloadn AOUT RST rload VSS sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+Xrloadp AOUT rst_b rload VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+Xrloadcap rload VSS sky130_fd_pr__cap_mim_m3_1 W=27 L=27 MF=1 m=1
+
 * bus switch
-* 16/0.15 and 48/0.15: at most 1.5 kohm over 0.6 to 1.4 V, at ss_cold
+* Open during every reset, so that the reset settles AOUT and the summing node alone
+* and leaves the bus at the previous read until the next read drives it.
 xbusinv BUSEN VSS VSS VDDA VDDA busen_b sky130_fd_sc_hd__inv_1
-Xbusn AOUT BUSEN BUS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-Xbusp AOUT busen_b BUS VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=48 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+xbusgate RST busen_b VSS VSS VDDA VDDA bus_on sky130_fd_sc_hd__nor2_1
+xbusoff bus_on VSS VSS VDDA VDDA bus_off sky130_fd_sc_hd__inv_1
+* 16/0.15 and 48/0.15: at most 1.5 kohm over 0.6 to 1.4 V, at ss_cold
+Xbusn AOUT bus_on BUS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+Xbusp AOUT bus_off BUS VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=48 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
 
 * reference decoupling
 * VBIAS comes through about 1 kohm, and each read kicks it through the input pair.
@@ -75,6 +88,8 @@ Cwire_sum sum VSS 30f
 Cwire_vcom VCOM VSS 50f
 * wire load: AOUT
 Cwire_aout AOUT VSS 20f
+* wire load: reset load
+Cwire_rload rload VSS 10f
 * wire load: WR lines
 Cwire_wr0 WR0 VSS 10f
 Cwire_wr1 WR1 VSS 10f

@@ -31,7 +31,7 @@ C {devices/lab_pin.sym} 260 -160 0 1 {name=l4 lab=VSS}
 T {2/1: IBIAS diode, pin near 0.8 V} 180 -115 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -160 0 0 {name=M2
 L=1
-W=12
+W=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -47,10 +47,10 @@ C {devices/lab_pin.sym} 520 -190 0 1 {name=l5 lab=tail}
 C {devices/lab_pin.sym} 480 -160 0 0 {name=l6 lab=IBIAS}
 C {devices/lab_pin.sym} 520 -130 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 520 -160 0 1 {name=l8 lab=VSS}
-T {12/1: 60 uA tail, 75 V/us into Cc} 440 -115 0 0 0.2 0.2 {}
+T {20/1: 100 uA tail, 60 V/us into Cc} 440 -115 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 760 -160 0 0 {name=M3
 L=0.9
-W=20
+W=40
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -66,10 +66,10 @@ C {devices/lab_pin.sym} 780 -190 0 1 {name=l9 lab=fold1}
 C {devices/lab_pin.sym} 740 -160 0 0 {name=l10 lab=INP}
 C {devices/lab_pin.sym} 780 -130 0 1 {name=l11 lab=tail}
 C {devices/lab_pin.sym} 780 -160 0 1 {name=l12 lab=VSS}
-T {20/0.9: native pair, 0.9 is the longest nvt model bin} 700 -115 0 0 0.2 0.2 {}
+T {40/0.9: native pair, 0.9 is the longest nvt model bin} 700 -115 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 1020 -160 0 0 {name=M4
 L=0.9
-W=20
+W=40
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -87,7 +87,7 @@ C {devices/lab_pin.sym} 1040 -130 0 1 {name=l15 lab=tail}
 C {devices/lab_pin.sym} 1040 -160 0 1 {name=l16 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1280 -160 0 0 {name=M5
 L=1
-W=64
+W=96
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -103,10 +103,10 @@ C {devices/lab_pin.sym} 1300 -130 0 1 {name=l17 lab=fold1}
 C {devices/lab_pin.sym} 1260 -160 0 0 {name=l18 lab=vbp}
 C {devices/lab_pin.sym} 1300 -190 0 1 {name=l19 lab=VDDA}
 C {devices/lab_pin.sym} 1300 -160 0 1 {name=l20 lab=VDDA}
-T {64/1: 80 uA, above the tail so slewing never empties the fold} 1220 -115 0 0 0.2 0.2 {}
+T {96/1: 120 uA, above the tail so slewing never empties the fold} 1220 -115 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1540 -160 0 0 {name=M6
 L=1
-W=64
+W=96
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -196,8 +196,8 @@ C {devices/lab_pin.sym} 1000 -360 0 0 {name=l38 lab=vbnc}
 C {devices/lab_pin.sym} 1040 -330 0 1 {name=l39 lab=sink2}
 C {devices/lab_pin.sym} 1040 -360 0 1 {name=l40 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 -360 0 0 {name=M11
-L=1
-W=10
+L=2
+W=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -213,10 +213,10 @@ C {devices/lab_pin.sym} 1300 -390 0 1 {name=l41 lab=sink1}
 C {devices/lab_pin.sym} 1260 -360 0 0 {name=l42 lab=mirror}
 C {devices/lab_pin.sym} 1300 -330 0 1 {name=l43 lab=VSS}
 C {devices/lab_pin.sym} 1300 -360 0 1 {name=l44 lab=VSS}
-T {10/1: stays saturated at the 80 uA slew current} 1220 -315 0 0 0.2 0.2 {}
+T {6/2: 0.4 V overdrive keeps its noise low against the pair} 1220 -315 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1540 -360 0 0 {name=M12
-L=1
-W=10
+L=2
+W=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -252,7 +252,7 @@ C {devices/lab_pin.sym} 260 -590 0 1 {name=l51 lab=VDDA}
 C {devices/lab_pin.sym} 260 -560 0 1 {name=l52 lab=VDDA}
 T {60/0.3: 160 uA, OUT to 1.4 V at 1.71 V} 180 -515 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -560 0 0 {name=M14
-L=1
+L=4
 W=32
 nf=1
 mult=1
@@ -266,24 +266,24 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 520 -590 0 1 {name=l53 lab=OUT}
-C {devices/lab_pin.sym} 480 -560 0 0 {name=l54 lab=IBIAS}
+C {devices/lab_pin.sym} 480 -560 0 0 {name=l54 lab=vbo}
 C {devices/lab_pin.sym} 520 -530 0 1 {name=l55 lab=VSS}
 C {devices/lab_pin.sym} 520 -560 0 1 {name=l56 lab=VSS}
-T {32/1: 160 uA, above tail (1 + CL/Cc) so OUT never slews slower than out1} 440 -515 0 0 0.2 0.2 {}
+T {32/4: 160 uA, above tail (1 + CL/Cc); 0.4 V overdrive for low noise} 440 -515 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 760 -560 0 0 {name=R1
-W=0.35
-L=1
+W=1.41
+L=3.5
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 760 -590 0 0 {name=l57 lab=out1}
 C {devices/lab_pin.sym} 760 -530 0 0 {name=l58 lab=zero}
 C {devices/lab_pin.sym} 740 -560 0 0 {name=l59 lab=VSS}
-T {0.35/1: nulling resistor, 0.35/2 left only 50 deg at ss_cold} 700 -515 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 -560 0 0 {name=C1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+T {1.41/3.5: nulling resistor, wide so its heads add little noise} 700 -515 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 -560 0 0 {name=C1 model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -590 0 0 {name=l60 lab=zero}
 C {devices/lab_pin.sym} 1020 -530 0 0 {name=l61 lab=OUT}
-T {20x20: 0.8 pF for kT/Cc noise, c1 plate on OUT} 960 -515 0 0 0.2 0.2 {}
+T {28x28: 1.6 pF for kT/Cc noise, c1 plate on OUT} 960 -515 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 -560 0 0 {name=M15
 L=1
 W=2
@@ -377,7 +377,7 @@ C {devices/lab_pin.sym} 740 -760 0 0 {name=l79 lab=vbp}
 C {devices/lab_pin.sym} 780 -790 0 1 {name=l80 lab=VDDA}
 C {devices/lab_pin.sym} 780 -760 0 1 {name=l81 lab=VDDA}
 C {sky130_fd_pr/nfet_01v8.sym} 1020 -760 0 0 {name=M20
-L=2
+L=8
 W=1
 nf=1
 mult=1
@@ -394,4 +394,54 @@ C {devices/lab_pin.sym} 1040 -790 0 1 {name=l82 lab=vbnc}
 C {devices/lab_pin.sym} 1000 -760 0 0 {name=l83 lab=vbnc}
 C {devices/lab_pin.sym} 1040 -730 0 1 {name=l84 lab=VSS}
 C {devices/lab_pin.sym} 1040 -760 0 1 {name=l85 lab=VSS}
-T {1/2: NMOS cascode gate near 1.0 V} 960 -715 0 0 0.2 0.2 {}
+T {1/8: NMOS cascode gate near 1.25 V, above the 6/2 mirror} 960 -715 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 -760 0 0 {name=M21
+L=1
+W=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1300 -730 0 1 {name=l86 lab=vbo_raw}
+C {devices/lab_pin.sym} 1260 -760 0 0 {name=l87 lab=vbp}
+C {devices/lab_pin.sym} 1300 -790 0 1 {name=l88 lab=VDDA}
+C {devices/lab_pin.sym} 1300 -760 0 1 {name=l89 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 1540 -760 0 0 {name=M22
+L=4
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1560 -790 0 1 {name=l90 lab=vbo_raw}
+C {devices/lab_pin.sym} 1520 -760 0 0 {name=l91 lab=vbo_raw}
+C {devices/lab_pin.sym} 1560 -730 0 1 {name=l92 lab=VSS}
+C {devices/lab_pin.sym} 1560 -760 0 1 {name=l93 lab=VSS}
+T {2/4: output sink reference, 0.4 V overdrive} 1480 -715 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 240 -960 0 0 {name=R2
+W=0.35
+L=100
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 240 -990 0 0 {name=l94 lab=vbo_raw}
+C {devices/lab_pin.sym} 240 -930 0 0 {name=l95 lab=vbo}
+C {devices/lab_pin.sym} 220 -960 0 0 {name=l96 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -960 0 0 {name=C2 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 500 -990 0 0 {name=l97 lab=vbo}
+C {devices/lab_pin.sym} 500 -930 0 0 {name=l98 lab=VSS}
+T {93 kohm and 0.8 pF: 2 MHz filter, so the sink reference adds no noise at OUT} 180 -915 0 0 0.2 0.2 {}

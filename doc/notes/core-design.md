@@ -18,6 +18,8 @@ where the pedestal is a per-cell constant that one baseline removes. For example
 
 The reset switch is a transmission gate. After a 1.3 V read AOUT starts the reset near 1.43 V, where an NMOS alone has little gate drive. The complements of RST and BUSEN come from kit inverters inside the core.
 
+The bus switch is open whenever RST is high, so during each reset the amplifier settles only AOUT and the summing node while the bus stays at the previous read. A 1.46 pF MIM capacitor joins AOUT through a transmission gate while RST is high. It keeps the reset loop stable with the light load, and since it holds VBIAS between resets it pulls AOUT most of the way back by charge sharing. The next read then drives the bus from the previous level to the new one.
+
 ## Readout amplifier
 
 The amplifier is a folded cascode with an NMOS input pair in weak inversion, + input on VBIAS and - input on `sum`. All currents are mirrored from the 10 uA that the bias block sends into IBIAS, which ends in a diode-connected nfet.
@@ -52,14 +54,14 @@ The top of the output stack has only 0.31 V at 1.71 V when AOUT is at 1.4 V, so 
 
 ## Benches
 
-Every bench uses the input gate and the output buffer with 1 pF, VCOM from 10 ohm and VBIAS from 1 kohm. The AC benches (levels, stability, noise) hold the output at a chosen level with a DC-only path: a servo drives VCOM through an inductor, and cell 0 passes it to `sum` through its write switch held in subthreshold (about 30 Mohm). The stability bench multiplies the amplifier gain from an AC run on VBIAS by the feedback factor from a second run that injects a current into AOUT.
+Every bench uses the input gate and the output buffer with 1 pF, VCOM from 10 ohm and VBIAS from 1 kohm. The levels and stability benches hold the output at a chosen level with a DC-only path: a servo drives VCOM through an inductor, and cell 0 passes it to `sum` through its write switch held in subthreshold (about 30 Mohm). The noise bench drives `sum` from the servo through a noiseless resistor and an inductor instead, so its path adds no noise. The stability bench multiplies the amplifier gain from an AC run on VBIAS by the feedback factor from a second run that injects a current into AOUT.
 
 | Bench | Figures | Notes |
 |---|---|---|
 | levels | ron_write_ohm, ron_read_ohm, ron_reset_ohm, ron_bus_ohm, amp_gain_db_0p6, amp_gain_db_1p0, amp_gain_db_1p4, sat_margin_mv, core_power_uw | bus switch at its worst of 0.6, 1.0 and 1.4 V |
 | stability | readout_pm_deg | worst of reset and read at 0.6, 1.0, 1.2 and 1.4 V |
-| settling | settle_ns | 1.3 V cell after a 0.5 V cell and the reverse, from RD at half supply to within 0.5 mV of the value 77 ns later |
-| noise | noise_write_uv, noise_read_uv, noise_reset_uv, total_uv | integrated from 1 MHz to 10 GHz |
+| settling | settle_ns, history_up_mv, history_down_mv | 1.3 V cell after a 0.5 V cell and the reverse, from RD at half supply until VOUT stays within 0.5 mV of the same cell read after a long reset, up to the ADC sample 65 ns after the reset opens |
+| noise | noise_write_uv, noise_read_uv, noise_reset_uv, total_uv, the shares of buffer transistors, nulling resistor, amplifier, VBIAS source, reset switch and bias path | integrated from 1 MHz to 10 GHz |
 | droop | droop_step_mv, droop_wait_mv, droop_mv | see below |
 | cells | spread_mv, gain_spread_pct | two write waves per level, then 32 reads sampled 64 ns after each read switch closes |
 
@@ -69,32 +71,36 @@ The droop bench measures two patterns. For the wait, cell 30 and cell 31 are wri
 
 ## Results
 
-Schematic runs of `signoff sim` on the benches above, with the input gate and output buffer as they stood at the time of the run. Noise is at 85 C in every corner. The cells figures are the worst of 8 mismatch samples at tt.
+Schematic runs of `signoff sim` on the benches above. Noise is at 85 C in every corner. The cells figures are the range of 8 mismatch samples at tt.
 
 | Figure | tt | ss_cold | ff_hot | sf_hot | fs_cold | Limit |
 |---|---|---|---|---|---|---|
-| settle_ns | 34.0 | 38.8 | 31.9 | 37.9 | 37.5 | 50 at ss_cold |
-| readout_pm_deg | 68.4 | 65.2 | 67.0 | 68.4 | 71.3 | 60 |
-| total_uv | 517 | 511 | 541 | 521 | 523 | 500 |
-| noise_read_uv | 438 | 441 | 449 | 441 | 441 | |
-| noise_reset_uv | 224 | 204 | 257 | 229 | 234 | |
-| droop_mv | 0.15 | 0.30 | 0.39 | 0.38 | 0.23 | 1 |
+| settle_ns | 34.2 | 39.3 | | | | 50 at ss_cold |
+| history_down_mv (0.5 V cell after 1.3 V) | 0.16 | 0.28 | | | | |
+| readout_pm_deg | 69.0 | 64.4 | 67.2 | 69.1 | 70.7 | 60 |
+| total_uv | 409 | 394 | 437 | 408 | 420 | 500 |
+| noise_read_uv | 307 | 300 | 325 | 308 | 313 | |
+| noise_reset_uv | 220 | 201 | 246 | 217 | 232 | |
+| noise_read_buffer_uv | 196 | 194 | 202 | 195 | 195 | |
+| noise_read_zero_uv | 88 | 91 | 85 | 87 | 88 | |
+| noise_read_amp_uv | 207 | 194 | 228 | 207 | 212 | |
+| noise_path_uv | 0 | 0 | 0 | 0 | 0 | |
+| droop_mv | 0.19 | 0.28 | 0.19 | 0.09 | 0.22 | 1 |
 | amp_gain_db_0p6 | 63.4 | 64.6 | 60.1 | 61.1 | 63.7 | |
 | amp_gain_db_1p0 | 66.8 | 65.7 | 68.1 | 68.4 | 64.0 | |
 | amp_gain_db_1p4 | 64.3 | 58.7 | 68.5 | 58.4 | 57.0 | |
-| sat_margin_mv | 40 | 18 | 57 | 60 | 6 | |
+| amp_gain_db_1p45 | 62.5 | 52.4 | 67.6 | 46.5 | 51.0 | |
+| sat_margin_mv | 40 | 18 | 57 | 21 | 6 | 0 |
 | ron_write_ohm | 270 | 451 | 235 | 344 | 423 | |
 | ron_read_ohm | 1656 | 3799 | 1130 | 2231 | 4467 | |
 | ron_reset_ohm | 316 | 790 | 204 | 408 | 793 | |
 | ron_bus_ohm | 497 | 1490 | 145 | 416 | 397 | |
 | core_power_uw | 464 | 420 | 517 | 447 | 421 | |
-| spread_mv | 0.25 | | | | | 1 |
-| gain_spread_pct | 0.033 | | | | | 0.1 |
+| spread_mv | 0.069 to 0.100 | | | | | 1 |
+| gain_spread_pct | 0.008 to 0.011 | | | | | 0.1 |
 
 ## Open problems
 
-The first read after the bus switch closes differs from the reads that follow. Every later read starts with the bias lines and the fold nodes still recovering from the read and reset before it, while the first starts from rest. At 1.3 V the difference was 2 to 3 mV with narrower PMOS sources and cascodes, and it changed sign with the bias decoupling and with the fold-node level, so we widened the PMOS sources to 500/0.75 and the cascodes to 256/0.5, which brought it to about 0.3 mV in the nominal case at tt. In the two worst mismatch samples cell 0 (read first) is still about 1.3 mV off at 1.3 V, and it is the largest single term of both cell figures. Without cell 0 the gain spread of those samples is 0.007% and 0.010%. The cause is not fully understood yet. A dummy read at the start of each readout would hide it.
+The first read of a readout used to differ from the reads that follow by up to 1.3 mV at 1.3 V in the worst mismatch samples, because every later read started with the bias lines and fold nodes still recovering from the read and reset before it. Since the bus switch now opens during every reset, every read starts the same way, and cell 0 (read first) lies 0.13 to 0.30 mV below the mean step at 1.3 V over the 8 samples. The cause of that remainder is not known yet.
 
-The noise row is missed, mostly because of the output buffer's share of the read term. Of the 438 uV read term at tt, the buffer's transistors give 356 uV, the core's transistors 221 uV, and the resistors (the buffer's own and the 1 kohm VBIAS source of the bench) 127 uV.
-
-The amplifier gain is below 66 dB at 0.6 V and 1.4 V at several corners, and the tail has only 6 mV of saturation margin at fs_cold.
+The amplifier gain is below 66 dB at 0.6 V and 1.4 V at several corners and falls to 46 to 52 dB at 1.45 V at the 1.71 V corners, where the PMOS cascodes run out of headroom. The tail has only 6 mV of saturation margin at fs_cold.
