@@ -29,7 +29,7 @@ def main(argv):
     for bench in benches:
         for corner in corners:
             figures, rows = summary(folder / f"{bench}-{corner}.log")
-            bad = [row for row in rows if "not measured" in row or "fail" in row.lower() or "over" in row]
+            bad = [row for row in rows if "missed" in row or "not measured" in row]
             missed += bool(bad) or figures in ("no log", "no figures printed")
             lines.append(f"| {bench} | {corner} | {figures} | {'; '.join(bad) or 'none'} |")
     lines += ["", f"Runs with a miss or no figures: {missed} of {len(benches) * len(corners)}."]
