@@ -2,6 +2,7 @@
 .include spice/core.sp
 .include build/xschem/input_gate.spice
 .include build/xschem/output_buffer.spice
+.options klu
 
 * supplies and references
 Vdd vdda 0 {vdd}
