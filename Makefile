@@ -56,12 +56,13 @@ accuracy: all
 	  build/accuracy/run/spec/pattern_reference/tt/run.log doc/runs/accuracy.md
 
 # each block's shortest bench at the crossed corners, recorded in doc/runs whether it passes or fails
+JOBS ?= $(shell nproc)
 CROSSED_CORNERS := ss_cold_high ss_hot ff_hot_low ff_cold sf_cold fs_hot ff_rc_high ss_rc_low
 CROSSED_BENCHES := gate_delay settling stability levels droop servo_offset
 crossed: all
 	@mkdir -p doc/runs build/crossed
 	@for corner in $(CROSSED_CORNERS); do for bench in $(CROSSED_BENCHES); do \
-	  echo "$$bench $$corner"; done; done | xargs -P $$(nproc) -n 2 sh -c \
+	  echo "$$bench $$corner"; done; done | xargs -P $(JOBS) -n 2 sh -c \
 	  'signoff sim sweeps/crossed.toml $$0 --corner $$1 --out build/crossed/$$0-$$1 > build/crossed/$$0-$$1.log 2>&1; true'
 	$(PYTHON) -m wavemem.crossed build/crossed doc/runs/crossed.md $(CROSSED_BENCHES) -- $(CROSSED_CORNERS)
 

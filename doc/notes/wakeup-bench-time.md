@@ -1,14 +1,16 @@
 # Wake-up testbench too slow for its time limit
 
-The wake-up testbench runs the tester's code search as one ngspice run per probe, each from EN
-through the 8-cycle preset to the first comparison (640 ns of chain, servo, sequencer and
-bias), and then the wake-up itself (2.4 us). With eight runs sharing the machine, one probe took
-about 14 minutes, so the six probes and the wake-up need well over the 30 minutes that a bench
-gets, and the row `wakeup` gets no figure.
+The wake-up testbench first ran the tester's code search as one ngspice run per probe, each from
+EN through the preset to the first comparison, and then the wake-up itself. With eight runs
+sharing the machine one probe took about 14 minutes, so the bench timed out at 30 minutes and the
+row `wakeup` got no figure.
 
-Cause: every probe repeats the wake from EN, which is more than half of its simulated time, and
-the chain needs about 30 time points per nanosecond while it runs.
+Cause: every probe repeated the wake from EN, and the sequencer in d_cosim forced trtol to 1.
 
-Fix, not done yet: run the search in one ngspice session that wakes once in TRIM mode, changes
-the code between comparisons and resumes the transient, as a tester would. That cuts the
-simulated time of the search by about three. The row stays in the list of open items until then.
+Fix: the bench now holds chain, servo and bias with the sequencer's waveforms from piecewise-linear
+sources through kit buffers, and runs the whole search and the wake in one ngspice session that
+`wavemem/wakeup.py` drives through a pipe. The search changes the code pins between comparisons
+and resumes the transient, one settling wave and one compared wave per probe, as a tester would.
+The wake stops as soon as the span has held its band. The first such run at tt took 17.5
+CPU-minutes with the default solver. With KLU a 200 ns piece of the same deck takes 43% less time,
+so the whole bench is expected near 10 CPU-minutes a corner.
