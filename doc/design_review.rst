@@ -169,6 +169,114 @@ a row is near its limit, *margin* means a figure is degraded but the row holds.
        edge one period after each launch, in LOCK and in ACQUIRE alike.
      - ``pattern`` lock error, ``servo_ends``
      - see `Results`_
+   * - V1
+     - CI took about 490 CPU-minutes, five whole-macro pattern runs of 82 to 90 minutes each,
+       which a 2-core machine cannot finish in 120 minutes.
+     - blocks
+     - One capture per pattern run, the second capture in ``resume`` at tt only, the ghost on
+       a core bench, the wake-up and servo-end benches on the chain side without d_cosim,
+       KLU on every long transient.
+     - CPU time of every run in the README
+     - see `Results`_
+   * - V2
+     - ``set xtrtol=7`` with the trapezoidal rule moved tap arrivals by 160 ps against a tight
+       reference.
+     - risk
+     - Whole-macro settings chosen by comparison with a run at reltol 1e-4 and trtol 1.
+     - ``make accuracy``, recorded in ``doc/runs/accuracy.md``
+     - see `Results`_
+   * - V3
+     - At ss_cold a 0.5 V cell read after a 1.3 V cell read 16.7 mV low, because the reset
+       left the summing node 25 mV off.
+     - blocks
+     - The bus switch opens during every reset, and a 1.46 pF reset load keeps the reset
+       loop stable. ``settling`` is timed against the history-free read in both directions.
+     - ``settling`` (ss_cold)
+     - see `Results`_
+   * - V4
+     - Noise was 511 to 541 uV at 85 C, and the bench's own bias path added 49 to 86 uV.
+     - blocks
+     - Quieter output buffer (wider native pair, longer mirrors, filtered sink bias, larger
+       Miller capacitor), a noiseless servo path in the bench, every term printed.
+     - ``noise`` at every corner at 85 C
+     - see `Results`_
+   * - V5
+     - A full-scale input moving during READ reached VOUT as about 9 mV of ripple.
+     - blocks
+     - See V13. The pattern input keeps moving through the readout.
+     - ``feedthrough`` (project row, 0.5 mV), ``pattern``
+     - see `Results`_
+   * - V6
+     - Sampling instants spread about 26 ps rms, with an 80 ps longer step across the wrap,
+       because the servo locked tap 32 and that tap carried the detector.
+     - risk
+     - Tap 36 locked against the reference through a matched gate and four dummy stages,
+       equal loads on every used tap, a stiffer starving bias.
+     - ``pattern`` prints ``instant_rms_ps`` (project row, 10 ps)
+     - see `Results`_
+   * - V7
+     - The gate loads the VIN pin nonlinearly, about -46 dBc HD2 at 93.75 MHz from 50 ohm.
+     - risk
+     - Less and more linear capacitance on VIN; HD2 and HD3 and the spread from the source
+       printed.
+     - ``gate_delay`` at every corner
+     - see `Results`_
+   * - V8
+     - A 20 ns low pulse on EN discharged the loop capacitor while READY stayed high.
+     - blocks
+     - Any low level on EN sets a latch that powers the macro down and is released only by
+       the sequencer's OFF state.
+     - ``make en_pulse``, recorded in ``doc/runs/``
+     - see `Results`_
+   * - V9
+     - TRIM raised in LOCK kept the cycle count, so READY rose after one launch.
+     - blocks
+     - The LOCK count is held at zero while TRIM is high.
+     - RTL; the sequencer bench is not built yet
+     - see `Results`_
+   * - V10
+     - Cells 29 and 31 read 1.2 to 3.7 mV low at tt.
+     - blocks
+     - See the note on the late cells in ``doc/notes/``.
+     - ``pattern`` (``function_typical``), ``resume``
+     - see `Results`_
+   * - V11
+     - Measures passed instants with 6 digits and reused names in loops.
+     - risk
+     - ``FIND ... WHEN`` in one measure, a name per cell, and the post-processing fails on a
+       missing or repeated value.
+     - ``pattern``, ``tests/test_pattern.py``
+     - see `Results`_
+   * - V12
+     - Detector and pump had about 230 ps of static offset.
+     - blocks
+     - Shorter reset overlap, UP and DN from one mirrored branch, pump nodes held at VCTL.
+     - ``servo_offset`` (project row, 20 ps)
+     - see `Results`_
+   * - V13
+     - A series-shunt-series gate raised the delay spread from 8 to 67 ps.
+     - blocks
+     - One series element in the write path; the feedthrough is removed where it lands.
+     - ``feedthrough``, ``gate_delay``
+     - see `Results`_
+   * - V14
+     - The revised plan still came to about 410 CPU-minutes.
+     - blocks
+     - As V1; each bench's CPU time measured.
+     - CPU time of every run in the README
+     - see `Results`_
+   * - V15
+     - A 16-cycle LOCK raised READY about 2.4% off.
+     - risk
+     - LOCK of 24 cycles, sized from the lowest loop gain and the largest trimmed-code error.
+     - ``wakeup`` (``loop_gain``), ``pattern`` lock error
+     - see `Results`_
+   * - V16
+     - An EN pulse of 0.3 ns discharged VCTL without a restart.
+     - blocks
+     - The latch of V8.
+     - ``make en_pulse``
+     - see `Results`_
 
 Results
 -------

@@ -1,14 +1,20 @@
-* chain: gated launch, 36 starved stages, write pulse gates
+* chain: gated launch, 37 starved stages, matched reference gate with 4 dummy stages, write pulse gates
 .include build/xschem/delay_stage.spice
 
-.subckt chain VDDD VSS CLK LAUNCH_EN REF_EN WR_EN VCTL REF TAP32
+.subckt chain VDDD VSS CLK LAUNCH_EN REF_EN WR_EN VCTL REF TAP
 + WR0 WR1 WR2 WR3 WR4 WR5 WR6 WR7 WR8 WR9 WR10 WR11 WR12 WR13 WR14 WR15
 + WR16 WR17 WR18 WR19 WR20 WR21 WR22 WR23 WR24 WR25 WR26 WR27 WR28 WR29 WR30 WR31
 
+* The servo compares tap 36 of a wave with the reference edge one period later, taken after a
+* copy of the launch gate and four dummy stages. The gates and stages 1 to 4 cancel, so taps 4
+* to 36 span one period: cell i closes at tap i + 4, and cell 0 of the next wave closes one
+* stage after cell 31. Stage 37 and dummy stage 5 load stage 36 and dummy stage 4 as stage 5
+* loads stage 4.
+
 * starving PMOS bias
-* A replica of one starving NMOS feeds a diode of the starving PMOS size, so the rising and
-* falling edges both follow VCTL.
-* Four copies settle vp in about 20 ns against the gates of 72 starving PMOS.
+* Replicas of the starving NMOS (gate at VCTL) feed diodes of the starving PMOS size, so the
+* rising and falling edges both follow VCTL. vp is held to VDDD by MOS capacitors so that edges
+* in flight do not move it; see doc/notes/chain-bias-stiffness.md.
 XMBN1 vp VCTL VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMBN2 vp VCTL VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMBN3 vp VCTL VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
@@ -22,11 +28,16 @@ XMBP4 vp vp VDDD VDDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps
 Cwvp vp VSS 20f
 Cwvctl VCTL VSS 20f
 
-* launch and reference clock gates
-* REF gets the same cell and a dummy stage as load, so the two gate delays cancel at the detector.
+* launch and reference clock gates, each driving one stage
 XGLAUNCH CLK LAUNCH_EN VSS VSS VDDD VDDD gclk sky130_fd_sc_hd__dlclkp_1
-XGREF CLK REF_EN VSS VSS VDDD VDDD REF sky130_fd_sc_hd__dlclkp_1
-XDREF REF dref_out dref_tap dref_tapb VCTL vp VDDD VSS delay_stage
+XGREF CLK REF_EN VSS VSS VDDD VDDD rgclk sky130_fd_sc_hd__dlclkp_1
+
+* reference dummy stages; REF is the tap of dummy stage 4
+XR1 rgclk rout1 rtap1 rtapb1 VCTL vp VDDD VSS delay_stage
+XR2 rout1 rout2 rtap2 rtapb2 VCTL vp VDDD VSS delay_stage
+XR3 rout2 rout3 rtap3 rtapb3 VCTL vp VDDD VSS delay_stage
+XR4 rout3 rout4 rtap4 rtapb4 VCTL vp VDDD VSS delay_stage
+XR5 rout4 rout5 rtap5 rtapb5 VCTL vp VDDD VSS delay_stage
 
 * stages
 XS1 gclk out1 tap1 tapb1 VCTL vp VDDD VSS delay_stage
@@ -60,11 +71,18 @@ XS28 out27 out28 tap28 tapb28 VCTL vp VDDD VSS delay_stage
 XS29 out28 out29 tap29 tapb29 VCTL vp VDDD VSS delay_stage
 XS30 out29 out30 tap30 tapb30 VCTL vp VDDD VSS delay_stage
 XS31 out30 out31 tap31 tapb31 VCTL vp VDDD VSS delay_stage
-XS32 out31 out32 TAP32 tapb32 VCTL vp VDDD VSS delay_stage
+XS32 out31 out32 tap32 tapb32 VCTL vp VDDD VSS delay_stage
 XS33 out32 out33 tap33 tapb33 VCTL vp VDDD VSS delay_stage
 XS34 out33 out34 tap34 tapb34 VCTL vp VDDD VSS delay_stage
 XS35 out34 out35 tap35 tapb35 VCTL vp VDDD VSS delay_stage
 XS36 out35 out36 tap36 tapb36 VCTL vp VDDD VSS delay_stage
+XS37 out36 out37 tap37 tapb37 VCTL vp VDDD VSS delay_stage
+
+* compared taps to the servo, the same wire for both
+Rwtap tap36 TAP 20
+Cwtap TAP VSS 5f
+Rwref rtap4 REF 20
+Cwref REF VSS 5f
 
 * write pulse gates
 * WRi is high from tap i+1 rising to tap i+4 rising. The turn-off input is tapb, one inverter
@@ -131,16 +149,23 @@ XPG29 tap30 tapb33 WR_EN VSS VSS VDDD VDDD wrb29 sky130_fd_sc_hd__nand3_1
 XPD29 wrb29 VSS VSS VDDD VDDD WR29 sky130_fd_sc_hd__inv_2
 XPG30 tap31 tapb34 WR_EN VSS VSS VDDD VDDD wrb30 sky130_fd_sc_hd__nand3_1
 XPD30 wrb30 VSS VSS VDDD VDDD WR30 sky130_fd_sc_hd__inv_2
-XPG31 TAP32 tapb35 WR_EN VSS VSS VDDD VDDD wrb31 sky130_fd_sc_hd__nand3_1
+XPG31 tap32 tapb35 WR_EN VSS VSS VDDD VDDD wrb31 sky130_fd_sc_hd__nand3_1
 XPD31 wrb31 VSS VSS VDDD VDDD WR31 sky130_fd_sc_hd__inv_2
 
-* dummy gate inputs for uniform tap loads
+* dummy gate inputs: every tap that a pulse gate uses on one side is loaded by a gate input on
+* the other too, and the compared taps 36 and reference 4 carry the same loads
 XLB1 VSS tapb1 VSS VSS VSS VDDD VDDD nc_b1 sky130_fd_sc_hd__nand3_1
 XLB2 VSS tapb2 VSS VSS VSS VDDD VDDD nc_b2 sky130_fd_sc_hd__nand3_1
 XLB3 VSS tapb3 VSS VSS VSS VDDD VDDD nc_b3 sky130_fd_sc_hd__nand3_1
+XLB36 VSS tapb36 VSS VSS VSS VDDD VDDD nc_b36 sky130_fd_sc_hd__nand3_1
 XLA33 tap33 VSS VSS VSS VSS VDDD VDDD nc_a33 sky130_fd_sc_hd__nand3_1
 XLA34 tap34 VSS VSS VSS VSS VDDD VDDD nc_a34 sky130_fd_sc_hd__nand3_1
 XLA35 tap35 VSS VSS VSS VSS VDDD VDDD nc_a35 sky130_fd_sc_hd__nand3_1
-XLA36 tap36 VSS VSS VSS VSS VDDD VDDD nc_a36 sky130_fd_sc_hd__nand3_1
-XLB36 VSS tapb36 VSS VSS VSS VDDD VDDD nc_b36 sky130_fd_sc_hd__nand3_1
+XLRA1 rtap1 VSS VSS VSS VSS VDDD VDDD nc_ra1 sky130_fd_sc_hd__nand3_1
+XLRA2 rtap2 VSS VSS VSS VSS VDDD VDDD nc_ra2 sky130_fd_sc_hd__nand3_1
+XLRA3 rtap3 VSS VSS VSS VSS VDDD VDDD nc_ra3 sky130_fd_sc_hd__nand3_1
+XLRB1 VSS rtapb1 VSS VSS VSS VDDD VDDD nc_rb1 sky130_fd_sc_hd__nand3_1
+XLRB2 VSS rtapb2 VSS VSS VSS VDDD VDDD nc_rb2 sky130_fd_sc_hd__nand3_1
+XLRB3 VSS rtapb3 VSS VSS VSS VDDD VDDD nc_rb3 sky130_fd_sc_hd__nand3_1
+XLRB4 VSS rtapb4 VSS VSS VSS VDDD VDDD nc_rb4 sky130_fd_sc_hd__nand3_1
 .ends chain

@@ -13,14 +13,13 @@ from wavemem import pattern  # noqa: E402
 def main(table, picture):
     samples, reads, _ = pattern.arrange(pattern.read_table(table))
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), sharex=True, dpi=90)
-    for capture, marker in ((0, "o"), (1, "x")):
-        inputs = samples[capture, :, 1]
-        residuals = pattern.fit_errors(inputs, reads[capture]) * 1e3
-        top.plot(range(32), inputs, "-", color="0.6")
-        top.plot(range(32), reads[capture] - (reads[capture] - inputs).mean(), marker, label=f"capture {capture + 1}")
-        bottom.plot(range(32), residuals, marker + "-", label=f"capture {capture + 1}")
+    inputs = samples[0, :, 1]
+    residuals = pattern.fit_errors(inputs, reads[0]) * 1e3
+    top.plot(range(32), inputs, "-", color="0.6", label="input at the sampling instant")
+    top.plot(range(32), reads[0] - (reads[0] - inputs).mean(), "o", label="read, offset removed")
+    bottom.plot(range(32), residuals, "o-")
     top.set_ylabel("input and read value (V)")
-    top.legend(title="read, offset removed")
+    top.legend()
     bottom.set_ylabel("error after fit (mV)")
     bottom.set_xlabel("cell")
     bottom.axhline(2, color="r", lw=0.8)

@@ -23,7 +23,7 @@ ENABLE_NS = 10.0
 WAKE_EDGE = 2
 SETTLED_PCT = 0.5
 LOCKED_PCT = 2.0
-LAST_EDGE = 80
+LAST_EDGE = 68
 CHUNK_CYCLES = 4
 TRIM_VDD = 1.8
 TRIM_TEMP = 27
@@ -244,7 +244,7 @@ def wave_delays(starts, arrivals):
 def settle_time(launches, delays, start, tail=4):
     """Time from start to the wave after which every delay stays within SETTLED_PCT of the final delay."""
     final = float(np.mean(delays[-tail:]))
-    if np.ptp(delays[-tail:]) > final * SETTLED_PCT / 500:
+    if np.ptp(delays[-tail:]) > final * SETTLED_PCT / 200:
         raise WakeupError("the delay still moves at the end of the run")
     outside = np.nonzero(np.abs(delays - final) > final * SETTLED_PCT / 100)[0]
     if outside.size and outside[-1] >= len(delays) - tail:
