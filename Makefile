@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl test signoff pattern check accuracy crossed en_pulse clean
+.PHONY: all netlists rtl test signoff pattern check accuracy crossed en_pulse resume clean
 
 all: netlists rtl
 
@@ -72,3 +72,8 @@ en_pulse: all
 	signoff sim sweeps/en_pulse.toml en_pulse --corner tt_pulse_20ns --out build/en_pulse/long > build/en_pulse-long.log 2>&1 & \
 	signoff sim sweeps/en_pulse.toml en_pulse --corner tt_pulse_300ps --out build/en_pulse/short > build/en_pulse-short.log 2>&1; \
 	wait; cat build/en_pulse-long.log build/en_pulse-short.log | tee doc/runs/en_pulse.txt
+
+# the return through LOCK and a second capture on the whole macro at tt, recorded in doc/runs
+resume: all
+	@mkdir -p doc/runs
+	signoff sim sweeps/resume.toml resume --corner tt --out build/resume 2>&1 | tee doc/runs/resume.txt

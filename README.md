@@ -49,6 +49,7 @@ the project's own tests, the list of open items):
     bash .ci/run
 
 Longer sweeps are make targets whose results are recorded in `doc/runs/`, failures too:
+`make resume` (the return through LOCK and a second capture on the whole macro at tt),
 `make accuracy` (time-step settings of the whole-macro decks against a tight reference),
 `make crossed` (each block's shortest bench at the crossed corners) and `make en_pulse` (EN
 pulses of 20 ns and 0.3 ns during ACQUIRE on the whole macro).
