@@ -273,9 +273,17 @@ def read_waveform(path):
     return data[:, 0], data[:, 1], data[:, 3], data[:, 5], data[:, 7]
 
 
-def spans(session, vdd):
+def spans(session, vdd, start_ns):
+    """Tap-4 to tap-36 span of every wave launched from start_ns on.
+
+    Edges before the first launch are left out, because the chain's outputs settle while the
+    preset brings VCTL up and can make a tap rise with no wave behind it.
+    """
     time, _, first, last, _ = session.waveform()
-    return wave_delays(crossings(time, first, vdd / 2), crossings(time, last, vdd / 2))
+    first_edges = crossings(time, first, vdd / 2)
+    last_edges = crossings(time, last, vdd / 2)
+    start = start_ns * 1e-9
+    return wave_delays(first_edges[first_edges > start], last_edges[last_edges > start])
 
 
 def search_code(session, wake_cycles):
@@ -306,20 +314,21 @@ def wake(session, code, vdd, temperature, wake_cycles, last_edge=None):
     session.command(f"alterparam vdd={vdd}", "alterparam trim=0", f"alterparam code={code}", "reset",
                     f"option temp={temperature}")
     set_code(session, code, vdd)
+    launch = rise(WAKE_EDGE + wake_cycles + 1)
     edge = WAKE_EDGE + wake_cycles + 8
     session.run_until(fall(edge), first=True)
     settled = None
     while edge + CHUNK_CYCLES < (last_edge or LAST_EDGE):
         edge += CHUNK_CYCLES
         session.run_until(fall(edge))
-        starts, delays = spans(session, vdd)
+        starts, delays = spans(session, vdd, launch)
         if last_edge is None and len(delays) > 8:
             try:
                 settled = settle_time(starts, delays, ENABLE_NS * 1e-9)
                 break
             except WakeupError:
                 pass
-    starts, delays = spans(session, vdd)
+    starts, delays = spans(session, vdd, launch)
     return starts, delays, settled, edge
 
 
