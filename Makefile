@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl test signoff pattern check accuracy crossed en_pulse resume clean
+.PHONY: all netlists rtl test signoff pattern check accuracy crossed en_pulse resume servo_ends servo_offset clean
 
 all: netlists rtl
 
@@ -58,7 +58,7 @@ accuracy: all
 # each block's shortest bench at the crossed corners, recorded in doc/runs whether it passes or fails
 JOBS ?= $(shell nproc)
 CROSSED_CORNERS := ss_cold_high ss_hot ff_hot_low ff_cold sf_cold fs_hot ff_rc_high ss_rc_low
-CROSSED_BENCHES := gate_delay settling stability levels droop servo_offset
+CROSSED_BENCHES := gate_delay settling stability levels droop
 crossed: all
 	@mkdir -p doc/runs build/crossed
 	@for corner in $(CROSSED_CORNERS); do for bench in $(CROSSED_BENCHES); do \
@@ -77,3 +77,18 @@ en_pulse: all
 resume: all
 	@mkdir -p doc/runs
 	signoff sim sweeps/resume.toml resume --corner tt --out build/resume 2>&1 | tee doc/runs/resume.txt
+
+# wakes from the end codes of the preset string at every corner, recorded in doc/runs
+servo_ends: all
+	@mkdir -p doc/runs
+	for corner in tt ss_cold ff_hot sf_hot fs_cold; do \
+	  signoff sim sweeps/servo_ends.toml servo_ends --corner $$corner --out build/servo_ends/$$corner & done; \
+	wait; cat build/servo_ends/*/spec/servo_ends/*/command.log | tee doc/runs/servo_ends.txt
+
+# static offset of detector and pump at every corner, recorded in doc/runs
+servo_offset: all
+	@mkdir -p doc/runs
+	for corner in tt ss_cold ff_hot sf_hot fs_cold; do \
+	  signoff sim sweeps/servo_offset.toml servo_offset --corner $$corner --out build/servo_offset/$$corner \
+	    > build/servo_offset-$$corner.log 2>&1 & done; \
+	wait; cat build/servo_offset-*.log | tee doc/runs/servo_offset.txt

@@ -4,7 +4,8 @@ Design review
 The plan of the macro was reviewed before design work by reviewers who had only the
 specification and the plan. They worked concrete cases through it by hand and with
 single-block simulations of their own sizes, and reported the faults below. A second
-reading of the plan added S1 to S3. The plan carries every fix. Each fault is covered by
+reading of the plan added S1 to S3, a review of the first whole-macro circuits added V1 to
+V11, and a review of the plan's second revision added V12 to V16. The plan carries every fix. Each fault is covered by
 a bench or test of this project, and the last column gives the result of that run as it
 stands. Results come from schematic simulations (no layout is drawn yet). A bench that
 has not been run yet is said to be so.
@@ -281,42 +282,52 @@ a row is near its limit, *margin* means a figure is degraded but the row holds.
 Results
 -------
 
-The results below come from one CI run of the sign-off configuration on a clean clone, on the
-schematics at the five corners of the limits, unless a line says otherwise.
+Every figure below is from schematic simulations; no layout is drawn yet. The whole sign-off run
+of the submitted configuration was not completed on this commit (see the README), so each line
+names the run that made its figure: *CI run* is the interrupted sign-off run of commit c414bb4
+on a clean clone, *block run* a ``signoff sim`` of one bench at one corner on the same circuit,
+*crossed* the ``make crossed`` record in ``doc/runs/crossed.md``.
 
-- R1: readout phase margin 65.2 to 71.3 degrees (worst at ss_cold, reset configuration with the
-  read switch and the bus switch in the loop), buffer 74.4 to 90.8 degrees. The ``levels``
-  report gives the write switch 235 to 451 ohm, the read switch 1.1 to 4.5 kohm and the
-  amplifier's smallest saturation margin 6 mV (fs_cold). The gain is 57 to 69 dB over the
-  output range, below the planned 66 dB at its ends, and gain boosting is not built yet.
-- R2: ``droop_mv`` 0.15 (tt) to 0.39 mV (ff_hot), with a 22 fF MIM capacitor from b to VSS,
-  a 3/0.25 read switch and VBIAS at 0.75 V.
-- R3, R4, S3: In the pattern bench from code 16 the chain delay of the first wave of ACQUIRE was 32.14 to 32.54 ns over the corners (+0.4 to +1.7%); the lock error of the later waves was misread in that run and the deck has been corrected since. The end codes 0 and 31 were run only with
-  the sequencer replaced by bench-driven controls at tt (0.33% and 0.17%), because the
-  ``servo_ends`` bench with the sequencer is too slow for CI and now runs as ``make long``,
-  which has not been run yet.
-- R5: the pump current is two thirds of a replica of one starving device (about 5.8 uA at tt),
-  because 2.9 uA gave a gain of only 0.12. A bench with bench-driven controls measured a loop
-  gain of 0.21 per comparison at tt and 0.27 at fs_cold. The ``wakeup`` bench, which prints
-  ``loop_gain``, did not finish in CI.
-- R6: the preset source is 5.4 to 8.0 kohm at tt. ``close_error_pct`` of the ``wakeup`` bench
-  has no figure yet, for the same reason.
-- R7, R14: the sequencer's reset rises on a rising edge, the read switch closes about 1 ns after
-  the reset opens (measured 1.01 ns at tt in a run of the sequencer with its read drivers), and
-  VALID falls 64 ns after the read switch closes. The pattern bench reads VOUT 1 ns after VALID falls, and all 32 cells read back within 10 mV at every corner.
-- R8: ``ghost_mv`` 1.2 (ff_hot) to 6.2 mV (ss_cold), 2.3 mV at tt.
-- R9, S1: ``delay_spread_ps`` 1.0 to 7.6 ps (worst ss_cold). ``off_leak_na``, the current into
-  VIN of the open gate with the bus at 1.4 V and VIN at 0.5 V, is 0.3 nA at most (sf_hot).
+- R1: readout phase margin 65.0 (ss_cold) to 71.2 degrees, buffer 66.9 (ff_hot) to 85.4 degrees
+  (CI run). The amplifier's gain at 1.45 V falls to 46 to 52 dB at the 1.71 V corners (block
+  runs of ``levels``), an accuracy risk for the pattern rather than a row.
+- R2: ``droop_mv`` 0.09 to 0.28 mV (block runs), 0.15 to 0.48 mV at the crossed corners.
+- R3, R4, S3: the wake-up bench locks from the searched code at tt with a final span error of
+  +0.57% (CI run). The pattern lock error at every corner is in the README. The end codes are
+  in ``make servo_ends``, which has not been run.
+- R5, V15: the loop gain printed by ``wakeup`` at tt (0.036) is not a measurement, because the
+  trimmed code starts the loop only 0.6% off and the errors are below the bench's floor. A run of
+  the chain side from code 16 on an earlier state of the servo gave 0.42 (block run). LOCK is
+  24 cycles.
+- R6: ``close_error_pct`` 0.60% at tt (CI run).
+- R7, R14: unchanged sequencer timing; the pattern bench reads VOUT 1 ns after VALID falls.
+- R8: ``ghost_mv`` 2.0 (ff_hot) to 9.2 mV (ss_cold) on the new ghost bench (block runs), above
+  the 3 mV at which the review asks for a cell clear, which is still to be decided.
+- R9, V7, V13: ``delay_spread_ps`` 1.4 to 7.4 ps from the pin and 0.5 to 10.3 ps from the
+  50 ohm source; HD2 -36 to -52 dBc and HD3 -43 to -64 dBc at the pin, short of the -60 dBc goal
+  (block runs). All crossed corners stay within 10 ps.
 - R10: not covered yet, the model is not built.
-- R11: ``total_uv`` 511 to 541 uV at 85 C, over the 500 uV limit at every corner. The output
-  buffer's transistors give about 356 uV of the read term at tt.
-- R12: the CPU time of each bench is listed in the README. The whole CI still takes more than
-  the planned 200 CPU-minutes, mostly the five pattern runs.
-- R13: ``tests/test_trim.py`` passes, with delay tables that reach below 0.5 and up to
-  two periods. The ``wakeup`` bench did not finish in CI.
-- R15: ``settle_ns`` 38.8 ns at ss_cold, the worse of a 1.3 V cell after a 0.5 V cell and the
-  reverse, timed from the read switch closing.
-- R16: every sampling instant comes from the falling crossing of its write gate in the same run. The readback error at tt is 2.89 and 3.66 mV against 2 mV, set by cells 29 and 31, whose pulses end just after the stop edge, and by a bow of about 1 mV from the amplifier's gain over the range.
-- S2: the ``wakeup`` bench searches the code at 1.80 V and 27 C at the corner's process and
-  wakes at the corner's supply and temperature, but it needs far more than its 30 minutes per
-  corner, so it runs only as ``make long`` and the row ``wakeup`` is open.
+- R11, V4: ``total_uv`` 392.8 (ss_cold) to 435.1 uV (ff_hot) at 85 C (CI run), with the bias
+  path's share printed at 0 uV.
+- R12, V1, V14: the CPU times are in the README. The whole CI is still far above 200
+  CPU-minutes, because each whole-macro pattern run takes over 40 CPU-minutes.
+- R13: ``tests/test_trim.py`` passes. The wake-up bench ran the search through the pipe at tt
+  and found code 1 (CI run).
+- R15, V3: ``settle_ns`` 39.3 ns at ss_cold against the history-free read, 0.28 mV of history
+  left (block run). At the crossed corner ff, 1.89 V, 85 C with high passives the history is
+  0.54 mV and settling 63.9 ns, which is listed as open.
+- R16, V11: every sampling instant and input comes from one ``FIND ... WHEN`` measure of the
+  cell's last write pulse, and ``tests/test_pattern.py`` checks that a missing or repeated value
+  fails.
+- S1: ``off_leak_na`` at most 0.28 nA (sf_hot, block run).
+- S2: the code is searched at 1.80 V and 27 C in TRIM in the same ngspice session that then
+  wakes the macro at the corner.
+- V2: ``make accuracy`` is written and has not been run.
+- V5: ``feedthrough_mv`` 0.19 to 0.38 mV against 0.5 mV (block runs); the pattern input moves
+  through the whole readout.
+- V6, V12: tap 36 is locked against the reference through a matched gate and four dummy
+  stages. ``instant_rms_ps`` and the detector offset are in the README where they were measured.
+- V8, V16: the latch is built and the sequencer releases it from OFF; ``make en_pulse`` has not
+  been run.
+- V9: the LOCK count is held at zero while TRIM is high (RTL). The sequencer bench is not built.
+- V10: see the README's pattern figures and the note on the late cells.
