@@ -292,13 +292,15 @@ on a clean clone, *block run* a ``signoff sim`` of one bench at one corner on th
   (CI run). The amplifier's gain at 1.45 V falls to 46 to 52 dB at the 1.71 V corners (block
   runs of ``levels``), an accuracy risk for the pattern rather than a row.
 - R2: ``droop_mv`` 0.09 to 0.28 mV (block runs), 0.15 to 0.48 mV at the crossed corners.
-- R3, R4, S3: the wake-up bench locks from the searched code at tt with a final span error of
-  +0.57% (CI run). The pattern lock error at every corner is in the README. The end codes are
-  in ``make servo_ends``, which has not been run.
-- R5, V15: the loop gain printed by ``wakeup`` at tt (0.036) is not a measurement, because the
-  trimmed code starts the loop only 0.6% off and the errors are below the bench's floor. A run of
-  the chain side from code 16 on an earlier state of the servo gave 0.42 (block run). LOCK is
-  24 cycles.
+- R3, R4, S3: the wake-up bench locks from the searched code with final span errors of +0.57%
+  (tt, CI run), +0.91% (fs_cold), +1.06% (sf_hot) and +1.20% (ss_cold) (block runs), and wakes
+  in 362 to 1419 ns. At ff_hot the search ends at code 0 and the loop ends 67% fast, so the row
+  ``wakeup`` is open. The pattern runs of the submitted circuits did not finish in this session.
+  The end codes are in ``make servo_ends``, which has not been run.
+- R5, V15: ``loop_gain`` is 0.15 to 0.19 at ss_cold, sf_hot and fs_cold (block runs), under the
+  0.3 to 0.5 aimed at. At tt the trimmed code starts the loop only 0.6% off, below the bench's
+  floor, so the printed 0.036 is not a measurement. LOCK is 24 cycles and has to be sized again
+  once the gain is raised.
 - R6: ``close_error_pct`` 0.60% at tt (CI run).
 - R7, R14: unchanged sequencer timing; the pattern bench reads VOUT 1 ns after VALID falls.
 - R8: ``ghost_mv`` 2.0 (ff_hot) to 9.2 mV (ss_cold) on the new ghost bench (block runs), above
