@@ -38,7 +38,7 @@ All figures are from schematic simulations; no layout is drawn yet. The whole si
 this configuration was started on a clean clone of commit c414bb4 and stopped before its end,
 because other simulations on the machine pushed the five whole-macro pattern runs past their
 60-minute limit. The pattern runs were then started again alone, and they were still running
-after 52 CPU-minutes each when the session ended, so the pattern rows have no figure yet and
+after 60 CPU-minutes each when the session ended, so the pattern rows have no figure yet and
 the rows that may fail are listed in `signoff/pending` on the evidence given there. The Source
 column names the run of each figure:
 
@@ -90,7 +90,7 @@ cut a 200 ns piece of a chain-side deck by 43%, so their figures are upper bound
 
 | Bench | Runs in CI | CPU time per run | CPU time in CI |
 |---|---|---|---|
-| pattern (whole macro) | 5 corners | over 52 min (unfinished) | over 260 min |
+| pattern (whole macro) | 5 corners | over 60 min (unfinished) | over 300 min |
 | wakeup (chain side, search and wake) | 5 corners | 22 to 27 min | about 120 min |
 | cells | 8 samples at tt | 3.4 to 4.8 min | 38 min |
 | feedthrough | 5 corners | 4.0 to 4.7 min | 22 min |
@@ -100,7 +100,7 @@ cut a 200 ns piece of a chain-side deck by 43%, so their figures are upper bound
 | settling | ss_cold | 0.6 min | 0.6 min |
 | stability, levels, noise, bias_start | 5 corners each | 5 to 16 s | 3 min |
 | planted fault (stability again) | 5 corners | 12 to 16 s | 1.2 min |
-| **sum** | | | over 500 min |
+| **sum** | | | over 550 min |
 
 The sum is above the aim of 200 CPU-minutes and the bound of 240, so CI fits its 120-minute
 limit on an 8-core machine but not on a 2-core one. The whole-macro pattern runs are most of it:
