@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl test signoff pattern check accuracy crossed en_pulse resume servo_ends servo_offset clean
+.PHONY: all netlists rtl test signoff pattern check accuracy crossed en_pulse resume servo_ends runtimes clean
 
 all: netlists rtl
 
@@ -39,6 +39,7 @@ clean:
 check: all
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config || status=1; done; \
+	echo "== CPU minutes of each run"; $(PYTHON) -m wavemem.runtimes build/signoff/wavemem/spec || status=1; \
 	$(PYTHON) -m pytest -q tests || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
@@ -85,10 +86,6 @@ servo_ends: all
 	  signoff sim sweeps/servo_ends.toml servo_ends --corner $$corner --out build/servo_ends/$$corner & done; \
 	wait; cat build/servo_ends/*/spec/servo_ends/*/command.log | tee doc/runs/servo_ends.txt
 
-# static offset of detector and pump at every corner, recorded in doc/runs
-servo_offset: all
-	@mkdir -p doc/runs
-	for corner in tt ss_cold ff_hot sf_hot fs_cold; do \
-	  signoff sim sweeps/servo_offset.toml servo_offset --corner $$corner --out build/servo_offset/$$corner \
-	    > build/servo_offset-$$corner.log 2>&1 & done; \
-	wait; cat build/servo_offset-*.log | tee doc/runs/servo_offset.txt
+# CPU minutes of every run of the last whole sign-off
+runtimes:
+	$(PYTHON) -m wavemem.runtimes build/signoff/wavemem/spec

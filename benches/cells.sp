@@ -287,7 +287,7 @@ Cload vout 0 1p
 .control
 set num_threads=1
 save v(vout)
-tran 100p 9567n
+tran 1n 9567n
 set sim_plot = $curplot
 
 * read values, one row per read: cell, level and output 64 ns after the read switch closes

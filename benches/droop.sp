@@ -126,7 +126,7 @@ Cload vout 0 1p
 .control
 set num_threads=1
 save v(vout)
-tran 100p 3146n
+tran 1n 3146n
 
 * Cell 30 and cell 31 were written together. Both reads follow a low read, because a read
 * depends by about 1 mV on the level of the read before it. Cell 31 waits 29 reads longer.

@@ -13,7 +13,7 @@ Rbias vbias_src vbias 100
 Iref vdda iref 10u
 
 * clock and controls
-* EN drops between two clock edges, 130 ns after READY, for the corner's pulse width.
+* EN drops between two clock edges, 70 ns after READY, for the corner's pulse width.
 Vclk clk_src 0 PULSE(0 {vdd} 0 100p 100p 15.9n 32n)
 Rclk clk_src clk 50
 Vrst rst_src 0 PWL(0 0 5n 0 5.1n {vdd})
@@ -44,9 +44,12 @@ Caddr0 addr0 0 5f
 Cslow slow 0 5f
 
 .control
-save v(ready) v(half) v(xdut.preset_en) v(xdut.enable) v(xdut.xchain.tap4) v(xdut.tap36)
+save v(ready) v(half) v(xdut.preset_en) v(xdut.enable) v(xdut.xchain.tap4) v(xdut.xchain.tap36)
 set xtrtol=7
 tran 1n 2560n 0 2n
+
+* A TRIG or TARG level must be a number, not a vector.
+let half_level = v(half)[0]
 
 * the pulse must take READY low, pass through WAKE and raise READY again
 meas tran t_down WHEN v(ready)=v(half) FALL=1 FROM=1190n
@@ -58,16 +61,16 @@ print relock_ns
 * lock span of the four waves launched after READY
 let launch = t_ready + 40e-9
 let arrival = launch + 20e-9
-meas tran span0 TRIG v(xdut.xchain.tap4) VAL=v(half) RISE=1 TD=$&launch TARG v(xdut.tap36) VAL=v(half) RISE=1 TD=$&arrival
+meas tran span0 TRIG v(xdut.xchain.tap4) VAL=$&half_level RISE=1 TD=$&launch TARG v(xdut.xchain.tap36) VAL=$&half_level RISE=1 TD=$&arrival
 let launch = launch + 32e-9
 let arrival = launch + 20e-9
-meas tran span1 TRIG v(xdut.xchain.tap4) VAL=v(half) RISE=1 TD=$&launch TARG v(xdut.tap36) VAL=v(half) RISE=1 TD=$&arrival
+meas tran span1 TRIG v(xdut.xchain.tap4) VAL=$&half_level RISE=1 TD=$&launch TARG v(xdut.xchain.tap36) VAL=$&half_level RISE=1 TD=$&arrival
 let launch = launch + 32e-9
 let arrival = launch + 20e-9
-meas tran span2 TRIG v(xdut.xchain.tap4) VAL=v(half) RISE=1 TD=$&launch TARG v(xdut.tap36) VAL=v(half) RISE=1 TD=$&arrival
+meas tran span2 TRIG v(xdut.xchain.tap4) VAL=$&half_level RISE=1 TD=$&launch TARG v(xdut.xchain.tap36) VAL=$&half_level RISE=1 TD=$&arrival
 let launch = launch + 32e-9
 let arrival = launch + 20e-9
-meas tran span3 TRIG v(xdut.xchain.tap4) VAL=v(half) RISE=1 TD=$&launch TARG v(xdut.tap36) VAL=v(half) RISE=1 TD=$&arrival
+meas tran span3 TRIG v(xdut.xchain.tap4) VAL=$&half_level RISE=1 TD=$&launch TARG v(xdut.xchain.tap36) VAL=$&half_level RISE=1 TD=$&arrival
 let error0 = abs(span0 / 32e-9 - 1) * 100
 let error1 = abs(span1 / 32e-9 - 1) * 100
 let error2 = abs(span2 / 32e-9 - 1) * 100

@@ -19,8 +19,8 @@ Vrst rst_src 0 PWL(0 0 5n 0 5.1n {vdd})
 Rrst rst_src rst_n 50
 Ven en_src 0 PWL(0 0 10n 0 10.1n {vdd})
 Ren en_src en 50
-Vstop stop_src 0 PWL(0 0 1075n 0 1075.1n {vdd} 1170n {vdd} 1170.1n 0
-+ 5075n 0 5075.1n {vdd} 5170n {vdd} 5170.1n 0)
+Vstop stop_src 0 PWL(0 0 1200n 0 1200.1n {vdd} 1232n {vdd} 1232.1n 0
++ 5200n 0 5200.1n {vdd} 5232n {vdd} 5232.1n 0)
 Rstop stop_src stop 50
 Vtrim trim 0 0
 Vp4 preset4 0 {vdd}
@@ -31,12 +31,12 @@ Vp0 preset0 0 0
 
 * input
 * The first capture is the pattern bench's. After the readout the input sits at 1.3 V, so the
-* second window, launched at 5152 ns, follows waves of another level. A 25 MHz sine moves the
+* second window, launched at 5216 ns, follows waves of another level. A 25 MHz sine moves the
 * input through both readouts, 77 whole periods each.
-Vramp ramp 0 PWL(0 0.5 1150n 0.5 1192n 1.3 1200n 1.3 1215n 0.9 4300n 0.9 4310n 1.3 5150n 1.3 5192n 0.5
-+ 5200n 0.5 5215n 0.9)
-Bsine vin_src ramp V = 0.4 * sin(6.283185307e6 * 25 * (time - 1220e-9)) * (time > 1220e-9) * (time < 4300e-9)
-+ + 0.4 * sin(6.283185307e6 * 25 * (time - 5220e-9)) * (time > 5220e-9) * (time < 8300e-9)
+Vramp ramp 0 PWL(0 0.5 1214n 0.5 1256n 1.3 1264n 1.3 1279n 0.9 4364n 0.9 4374n 1.3 5214n 1.3 5256n 0.5
++ 5264n 0.5 5279n 0.9)
+Bsine vin_src ramp V = 0.4 * sin(6.283185307e6 * 25 * (time - 1284e-9)) * (time > 1284e-9) * (time < 4364e-9)
++ + 0.4 * sin(6.283185307e6 * 25 * (time - 5284e-9)) * (time > 5284e-9) * (time < 8364e-9)
 Rin vin_src vin 50
 
 * the macro and its loads
@@ -53,33 +53,41 @@ Caddr0 addr0 0 5f
 Cslow slow 0 5f
 
 .control
-save v(vin) v(vout) v(valid) v(half) v(xdut.xchain.gclk) v(xdut.xchain.tap4) v(xdut.tap36) i(Vdda) i(Vddd)
+save v(vin) v(vout) v(valid) v(half) v(xdut.xchain.gclk) v(xdut.xchain.tap4) v(xdut.xchain.tap36) i(Vdda) i(Vddd)
 + v(xdut.wr0) v(xdut.wr1) v(xdut.wr2) v(xdut.wr3) v(xdut.wr4) v(xdut.wr5) v(xdut.wr6) v(xdut.wr7)
 + v(xdut.wr8) v(xdut.wr9) v(xdut.wr10) v(xdut.wr11) v(xdut.wr12) v(xdut.wr13) v(xdut.wr14) v(xdut.wr15)
 + v(xdut.wr16) v(xdut.wr17) v(xdut.wr18) v(xdut.wr19) v(xdut.wr20) v(xdut.wr21) v(xdut.wr22) v(xdut.wr23)
 + v(xdut.wr24) v(xdut.wr25) v(xdut.wr26) v(xdut.wr27) v(xdut.wr28) v(xdut.wr29) v(xdut.wr30) v(xdut.wr31)
 set xtrtol=7
-tran 1n 8280n 0 2n
+tran 1n 8344n 0 2n
 
-* last launch of the second capture, lock span and acquisition power over its last four waves
+* A TRIG or TARG level must be a number, not a vector.
+let half_level = v(half)[0]
+
+* last launch of the second capture, lock span and acquisition power of its three ACQUIRE waves
+* ACQUIRE launches on three edges only, since STOP is taken on its third edge, and the edge
+* before it launched nothing (LOCK launches on alternate edges).
 meas tran t_launch WHEN v(xdut.xchain.gclk)=v(half) RISE=LAST
-let first_wave = t_launch - 128e-9
+let first_wave = t_launch - 64e-9
 meas tran idda AVG i(Vdda) FROM=$&first_wave TO=$&t_launch
 meas tran iddd AVG i(Vddd) FROM=$&first_wave TO=$&t_launch
 let acq_power_mw = -(idda + iddd) * v(half)[0] * 2e3
 print acq_power_mw
 echo > pattern.txt
 let wave = 0
-while wave < 4
+while wave < 3
   set name = "$&wave"
   let launch = t_launch - wave * 32e-9
   let arrival = launch + 20e-9
-  meas tran span$name TRIG v(xdut.xchain.tap4) VAL=v(half) RISE=1 TD=$&launch TARG v(xdut.tap36) VAL=v(half) RISE=1 TD=$&arrival
-  echo span 0 $name $&launch $&span$name >> pattern.txt
+  meas tran span$name TRIG v(xdut.xchain.tap4) VAL=$&half_level RISE=1 TD=$&launch TARG v(xdut.xchain.tap36) VAL=$&half_level RISE=1 TD=$&arrival
+  let span_value = -1
+  let span_value = span$name
+  echo span 0 $name $&launch $&span_value >> pattern.txt
   let wave = wave + 1
 end
 
 * sampling instants, input at each instant and the reads
+* echo prints six digits, so each instant is written from the last launch to keep it to 10 fs.
 * Each cell keeps the value of its last write pulse, and VALID falls once per cell in address order.
 meas tran t_held WHEN v(xdut.wr31)=v(half) FALL=LAST
 let cell = 0
@@ -87,12 +95,15 @@ while cell < 32
   set name = "$&cell"
   meas tran t_sample$name WHEN v(xdut.wr$name)=v(half) FALL=LAST
   meas tran v_sample$name FIND v(vin) WHEN v(xdut.wr$name)=v(half) FALL=LAST
-  echo sample 0 $name $&t_sample$name $&v_sample$name >> pattern.txt
+  let time_value = t_sample$name - t_launch
+  let input_value = v_sample$name
+  echo sample 0 $name $&time_value $&input_value >> pattern.txt
   let fall = cell + 1
   meas tran t_valid$name WHEN v(valid)=v(half) FALL=$&fall FROM=$&t_held
   let t_read = t_valid$name + 1e-9
   meas tran v_read$name FIND v(vout) AT=$&t_read
-  echo read 0 $name $&t_read $&v_read$name >> pattern.txt
+  let read_value = v_read$name
+  echo read 0 $name $&t_read $&read_value >> pattern.txt
   let cell = cell + 1
 end
 .endc

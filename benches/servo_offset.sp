@@ -44,7 +44,7 @@ Xs vservo vservo 0 en tap ref detrst preset p0 p1 p2 p3 p4 vctl slow servo
 
 * hold buffer alone for its loop gain: the same buffer and pump, pump idle, VCTL at the code-16
 * level, the loop opened at the inverting input by 1 GH and driven through 1 F
-Vlg_ctl lg_ctl 0 {0.619 * vdd}
+Vlg_ctl lg_ctl 0 {0.613 * vdd}
 Vlg_hi lg_hi 0 {vdd}
 Xlg_pump lg_hi 0 lg_hi 0 lg_ctl lg_out vservo 0 charge_pump
 Xlg_buf lg_ctl lg_in lg_out lg_ctl vservo 0 pump_buffer
@@ -129,10 +129,10 @@ let s1 = skew_ps[ilo + 1]
 let d0 = dv_uv[ilo]
 let d1 = dv_uv[ilo + 1]
 let offset_ps = s0 - d0 * (s1 - s0) / (d1 - d0)
+let offset_magnitude_ps = abs(offset_ps)
 * VCTL slope against skew from the +-100 ps points, and the pump current it implies in 2 pF
 let slope_uv_per_ps = (dv_p100 - dv_m100) * 1e6 / 200
 let pump_ua = slope_uv_per_ps * 2
-let offset_magnitude_ps = abs(offset_ps)
 print offset_ps offset_magnitude_ps slope_uv_per_ps pump_ua hold_offset_mv vctl_start
 .endc
 .end

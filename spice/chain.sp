@@ -13,16 +13,14 @@
 
 * starving PMOS bias
 * Replicas of the starving NMOS (gate at VCTL) feed diodes of the starving PMOS size, so the
-* rising and falling edges both follow VCTL. vp is held to VDDD by MOS capacitors so that edges
-* in flight do not move it; see doc/notes/chain-bias-stiffness.md.
-XMBN1 vp VCTL VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XMBN2 vp VCTL VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XMBN3 vp VCTL VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XMBN4 vp VCTL VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XMBP1 vp vp VDDD VDDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMBP2 vp vp VDDD VDDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMBP3 vp vp VDDD VDDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMBP4 vp vp VDDD VDDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* rising and falling edges both follow VCTL. About 17 pF of PMOS capacitors hold vp to VDDD
+* against the gate charge that switching stages draw from it (doc/notes/chain-bias-stiffness.md).
+* Twenty-four replica branches let vp slew onto that capacitor within the wake-up preset and
+* follow a code step within one probe (doc/notes/chain-bias-wake.md).
+XMBN vp VCTL VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=2 m=24 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMBP vp vp VDDD VDDD sky130_fd_pr__pfet_01v8 W=4 L=2 m=24 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* decoupling: ten 20/10 PMOS capacitors from vp to VDDD, about 17 pF in inversion
+XMCP VDDD vp VDDD VDDD sky130_fd_pr__pfet_01v8 W=20 L=10 m=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * wire load vp, VCTL
 Cwvp vp VSS 20f
@@ -32,7 +30,7 @@ Cwvctl VCTL VSS 20f
 XGLAUNCH CLK LAUNCH_EN VSS VSS VDDD VDDD gclk sky130_fd_sc_hd__dlclkp_1
 XGREF CLK REF_EN VSS VSS VDDD VDDD rgclk sky130_fd_sc_hd__dlclkp_1
 
-* reference dummy stages; REF is the tap of dummy stage 4
+* reference dummy stages; REF is the buffered tap of dummy stage 4, TAP that of stage 36
 XR1 rgclk rout1 rtap1 rtapb1 VCTL vp VDDD VSS delay_stage
 XR2 rout1 rout2 rtap2 rtapb2 VCTL vp VDDD VSS delay_stage
 XR3 rout2 rout3 rtap3 rtapb3 VCTL vp VDDD VSS delay_stage
@@ -78,10 +76,15 @@ XS35 out34 out35 tap35 tapb35 VCTL vp VDDD VSS delay_stage
 XS36 out35 out36 tap36 tapb36 VCTL vp VDDD VSS delay_stage
 XS37 out36 out37 tap37 tapb37 VCTL vp VDDD VSS delay_stage
 
-* compared taps to the servo, the same wire for both
-Rwtap tap36 TAP 20
+* compared taps to the servo: tap 36 and reference tap 4 each drive a NAND3 A input, the load of
+* every other tap, and an inverter behind it drives the wire to the detector, the same for both
+XBT1 tap36 VDDD VDDD VSS VSS VDDD VDDD tapn sky130_fd_sc_hd__nand3_1
+XBT2 tapn VSS VSS VDDD VDDD tapd sky130_fd_sc_hd__inv_2
+XBR1 rtap4 VDDD VDDD VSS VSS VDDD VDDD refn sky130_fd_sc_hd__nand3_1
+XBR2 refn VSS VSS VDDD VDDD refd sky130_fd_sc_hd__inv_2
+Rwtap tapd TAP 20
 Cwtap TAP VSS 5f
-Rwref rtap4 REF 20
+Rwref refd REF 20
 Cwref REF VSS 5f
 
 * write pulse gates
@@ -152,20 +155,20 @@ XPD30 wrb30 VSS VSS VDDD VDDD WR30 sky130_fd_sc_hd__inv_2
 XPG31 tap32 tapb35 WR_EN VSS VSS VDDD VDDD wrb31 sky130_fd_sc_hd__nand3_1
 XPD31 wrb31 VSS VSS VDDD VDDD WR31 sky130_fd_sc_hd__inv_2
 
-* dummy gate inputs: every tap that a pulse gate uses on one side is loaded by a gate input on
-* the other too, and the compared taps 36 and reference 4 carry the same loads
-XLB1 VSS tapb1 VSS VSS VSS VDDD VDDD nc_b1 sky130_fd_sc_hd__nand3_1
-XLB2 VSS tapb2 VSS VSS VSS VDDD VDDD nc_b2 sky130_fd_sc_hd__nand3_1
-XLB3 VSS tapb3 VSS VSS VSS VDDD VDDD nc_b3 sky130_fd_sc_hd__nand3_1
-XLB36 VSS tapb36 VSS VSS VSS VDDD VDDD nc_b36 sky130_fd_sc_hd__nand3_1
-XLA33 tap33 VSS VSS VSS VSS VDDD VDDD nc_a33 sky130_fd_sc_hd__nand3_1
-XLA34 tap34 VSS VSS VSS VSS VDDD VDDD nc_a34 sky130_fd_sc_hd__nand3_1
-XLA35 tap35 VSS VSS VSS VSS VDDD VDDD nc_a35 sky130_fd_sc_hd__nand3_1
-XLRA1 rtap1 VSS VSS VSS VSS VDDD VDDD nc_ra1 sky130_fd_sc_hd__nand3_1
-XLRA2 rtap2 VSS VSS VSS VSS VDDD VDDD nc_ra2 sky130_fd_sc_hd__nand3_1
-XLRA3 rtap3 VSS VSS VSS VSS VDDD VDDD nc_ra3 sky130_fd_sc_hd__nand3_1
-XLRB1 VSS rtapb1 VSS VSS VSS VDDD VDDD nc_rb1 sky130_fd_sc_hd__nand3_1
-XLRB2 VSS rtapb2 VSS VSS VSS VDDD VDDD nc_rb2 sky130_fd_sc_hd__nand3_1
-XLRB3 VSS rtapb3 VSS VSS VSS VDDD VDDD nc_rb3 sky130_fd_sc_hd__nand3_1
-XLRB4 VSS rtapb4 VSS VSS VSS VDDD VDDD nc_rb4 sky130_fd_sc_hd__nand3_1
+* dummy gates: every tap and tapb that no pulse gate uses drives the same NAND3 pin as the others,
+* with the other inputs high as in a pulse gate, so its output switches and loads the pin alike
+XLB1 VDDD tapb1 VDDD VSS VSS VDDD VDDD nc_b1 sky130_fd_sc_hd__nand3_1
+XLB2 VDDD tapb2 VDDD VSS VSS VDDD VDDD nc_b2 sky130_fd_sc_hd__nand3_1
+XLB3 VDDD tapb3 VDDD VSS VSS VDDD VDDD nc_b3 sky130_fd_sc_hd__nand3_1
+XLB36 VDDD tapb36 VDDD VSS VSS VDDD VDDD nc_b36 sky130_fd_sc_hd__nand3_1
+XLA33 tap33 VDDD VDDD VSS VSS VDDD VDDD nc_a33 sky130_fd_sc_hd__nand3_1
+XLA34 tap34 VDDD VDDD VSS VSS VDDD VDDD nc_a34 sky130_fd_sc_hd__nand3_1
+XLA35 tap35 VDDD VDDD VSS VSS VDDD VDDD nc_a35 sky130_fd_sc_hd__nand3_1
+XLRA1 rtap1 VDDD VDDD VSS VSS VDDD VDDD nc_ra1 sky130_fd_sc_hd__nand3_1
+XLRA2 rtap2 VDDD VDDD VSS VSS VDDD VDDD nc_ra2 sky130_fd_sc_hd__nand3_1
+XLRA3 rtap3 VDDD VDDD VSS VSS VDDD VDDD nc_ra3 sky130_fd_sc_hd__nand3_1
+XLRB1 VDDD rtapb1 VDDD VSS VSS VDDD VDDD nc_rb1 sky130_fd_sc_hd__nand3_1
+XLRB2 VDDD rtapb2 VDDD VSS VSS VDDD VDDD nc_rb2 sky130_fd_sc_hd__nand3_1
+XLRB3 VDDD rtapb3 VDDD VSS VSS VDDD VDDD nc_rb3 sky130_fd_sc_hd__nand3_1
+XLRB4 VDDD rtapb4 VDDD VSS VSS VDDD VDDD nc_rb4 sky130_fd_sc_hd__nand3_1
 .ends chain

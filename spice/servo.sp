@@ -8,7 +8,7 @@
 
 * mode decode
 XIEN EN VSS VSS VDDD VDDD enb sky130_fd_sc_hd__inv_1
-XRST DET_RST enb VSS VSS VDDD VDDD det_rst sky130_fd_sc_hd__or2_1
+XRST DET_RST enb VSS VSS VDDD VDDD det_reset sky130_fd_sc_hd__or2_1
 XTIEB EN PRESET_EN VSS VSS VDDD VDDD tieb sky130_fd_sc_hd__nand2_1
 XTIE tieb VSS VSS VDDD VDDD tie sky130_fd_sc_hd__inv_1
 
@@ -41,7 +41,7 @@ XC3 P3 VSS VSS VDDD VDDD p3b sky130_fd_sc_hd__inv_1
 XC4 P4 VSS VSS VDDD VDDD p4b sky130_fd_sc_hd__inv_1
 
 * loop
-XDET REF TAP det_rst EN up upb dn dnb SLOW VDDD VSS phase_detector
+XDET REF TAP det_reset EN up upb dn dnb SLOW VDDD VSS phase_detector
 XPUMP pump_upb pump_upd pump_dnb pump_dnd VCTL hold VDDA VSS charge_pump
 XBUF VCTL hold hold VCTL VDDA VSS pump_buffer
 XDAC pwrb tie tieb P0 P1 P2 P3 P4 p0b p1b p2b p3b p4b VCTL VDDA VSS preset_dac

@@ -12,7 +12,8 @@
 + PRESET4 PRESET3 PRESET2 PRESET1 PRESET0 READY VALID ADDR4 ADDR3 ADDR2 ADDR1 ADDR0 SLOW
 
 * pin buffers
-xclk CLK VSS VSS VDDD VDDD clk sky130_fd_sc_hd__clkbuf_4
+* SPICE names are not case-sensitive, so no internal net may share a port's name.
+xclk CLK VSS VSS VDDD VDDD clk_buf sky130_fd_sc_hd__clkbuf_4
 xen EN VSS VSS VDDD VDDD en_pin sky130_fd_sc_hd__buf_2
 
 * power-down latch
@@ -24,7 +25,7 @@ xup release_b down VSS VSS VDDD VDDD up sky130_fd_sc_hd__nand2_1
 xenable up VSS VSS VDDD VDDD enable sky130_fd_sc_hd__buf_2
 
 * sequencer and read drivers
-xsequencer VDDD VSS clk RST_N enable STOP TRIM launch_en ref_en wr_en det_rst preset_en
+xsequencer VDDD VSS clk_buf RST_N enable STOP TRIM launch_en ref_en wr_en det_rst preset_en
 + in_en amp_rst bus_en READY VALID ADDR4 ADDR3 ADDR2 ADDR1 ADDR0 off sequencer
 xdrivers VDDD VSS amp_rst ADDR4 ADDR3 ADDR2 ADDR1 ADDR0 rst rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 rd8 rd9 rd10 rd11 rd12 rd13 rd14 rd15 rd16 rd17 rd18 rd19 rd20 rd21 rd22 rd23 rd24 rd25 rd26 rd27 rd28 rd29 rd30 rd31 read_drivers
 
@@ -33,7 +34,7 @@ xbias VDDA VSS IREF enable ib_amp ib_buf bias
 
 * acquisition path
 xgate VDDA VSS VIN bus in_en input_gate
-xchain VDDD VSS clk launch_en ref_en wr_en vctl ref tap36 wr0 wr1 wr2 wr3 wr4 wr5 wr6 wr7 wr8 wr9 wr10 wr11 wr12 wr13 wr14 wr15 wr16 wr17 wr18 wr19 wr20 wr21 wr22 wr23 wr24 wr25 wr26 wr27 wr28 wr29 wr30 wr31 chain
+xchain VDDD VSS clk_buf launch_en ref_en wr_en vctl ref tap36 wr0 wr1 wr2 wr3 wr4 wr5 wr6 wr7 wr8 wr9 wr10 wr11 wr12 wr13 wr14 wr15 wr16 wr17 wr18 wr19 wr20 wr21 wr22 wr23 wr24 wr25 wr26 wr27 wr28 wr29 wr30 wr31 chain
 xservo VDDA VDDD VSS enable tap36 ref det_rst preset_en PRESET0 PRESET1 PRESET2 PRESET3 PRESET4 vctl SLOW servo
 
 * core and output

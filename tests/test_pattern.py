@@ -4,7 +4,7 @@ import pytest
 from wavemem import pattern
 
 
-def ramp_table(path, read_error=None, second_error=None, spans=(32.0, 32.0, 32.0, 32.0), captures=1,
+def ramp_table(path, read_error=None, second_error=None, spans=(32.0, 32.0, 32.0), captures=1,
                instants=None):
     lines = []
     for capture in range(captures):
@@ -48,12 +48,12 @@ def test_cell_beyond_10_mv_is_not_correct_in_its_own_capture(tmp_path):
 
 
 def test_lock_error_is_the_worst_span_in_both_orders(tmp_path):
-    slow = run(ramp_table(tmp_path / "slow.txt", spans=(32.1, 32.64, 31.9, 32.0)))
+    slow = run(ramp_table(tmp_path / "slow.txt", spans=(32.1, 32.64, 31.9)))
     assert slow["lock_error_pct"][0] == pytest.approx(2.0, abs=1e-6)
     assert slow["lock_signed_pct"][0] == pytest.approx(2.0, abs=1e-6)
-    reverse = run(ramp_table(tmp_path / "reverse.txt", spans=(32.0, 31.9, 32.64, 32.1)))
+    reverse = run(ramp_table(tmp_path / "reverse.txt", spans=(31.9, 32.64, 32.1)))
     assert reverse["lock_error_pct"][0] == pytest.approx(2.0, abs=1e-6)
-    fast = run(ramp_table(tmp_path / "fast.txt", spans=(31.36, 32.2, 32.0, 32.0)))
+    fast = run(ramp_table(tmp_path / "fast.txt", spans=(31.36, 32.2, 32.0)))
     assert fast["lock_error_pct"][0] == pytest.approx(2.0, abs=1e-6)
     assert fast["lock_signed_pct"][0] == pytest.approx(-2.0, abs=1e-6)
 
@@ -136,3 +136,9 @@ def test_value_that_is_not_finite_fails(tmp_path):
     path.write_text("\n".join(text))
     with pytest.raises(pattern.PatternError):
         pattern.read_table(path)
+
+
+def test_failed_span_measure_fails(tmp_path):
+    path = ramp_table(tmp_path / "pattern.txt", spans=(32.0, -1e-9, 32.0))
+    with pytest.raises(pattern.PatternError, match="span measure failed"):
+        pattern.arrange(pattern.read_table(path))

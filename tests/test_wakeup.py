@@ -52,9 +52,16 @@ def test_settle_time_fails_when_still_moving():
 
 
 def test_loop_gain_sign_and_size():
-    assert wakeup.loop_gain(lock_run(0.07, 0.25)[1]) == pytest.approx(0.25)
-    assert wakeup.loop_gain(lock_run(-0.07, 0.4)[1]) == pytest.approx(0.4)
-    assert wakeup.loop_gain(lock_run(0.07, 1.5)[1]) == pytest.approx(1.5)
+    assert wakeup.loop_gain(lock_run(0.07, 0.25)[1]) == pytest.approx(0.25, abs=0.005)
+    assert wakeup.loop_gain(lock_run(-0.07, 0.4)[1]) == pytest.approx(0.4, abs=0.005)
+    assert wakeup.loop_gain(lock_run(0.07, 1.5)[1]) == pytest.approx(1.5, abs=0.005)
+
+
+def test_loop_gain_ignores_a_static_offset():
+    _, delays, _ = lock_run(0.01, 0.3)
+    # a close trim and a final span 0.5% long still read the loop's own gain
+    assert wakeup.loop_gain(delays * 1.005) == pytest.approx(0.3, abs=0.005)
+    assert wakeup.loop_gain(delays * 0.995) == pytest.approx(0.3, abs=0.005)
 
 
 def test_cycle_counts_come_from_the_sequencer(tmp_path):

@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 CELLS = 32
-WAVES = 4
+WAVES = 3
 PERIOD_NS = 32.0
 CORRECT_MV = 10.0
 KINDS = ("sample", "read", "span")
@@ -72,6 +72,9 @@ def arrange(rows, captures=1):
     for name, values in (("sample", samples), ("read", reads), ("span", spans)):
         if np.isnan(values).any():
             raise PatternError(f"the table lacks {int(np.isnan(values).sum())} {name} values")
+    # The deck writes -1 where a span measure failed.
+    if np.any(spans <= 0):
+        raise PatternError("a span measure failed")
     for capture in range(captures):
         for name, values in (("sampling time", samples[capture, :, 0]), ("input", samples[capture, :, 1]),
                              ("read", reads[capture])):

@@ -144,7 +144,7 @@ Cslow slow 0 5f
 
 .control
 set num_threads=1
-save v(xchain.gclk) v(xchain.tap4) v(tap36) v(slow)
+save v(xchain.gclk) v(xchain.tap4) v(xchain.tap36) v(slow)
 .endc
 .end
 """
@@ -199,7 +199,7 @@ class Session:
             raise WakeupError(f"the transient stopped at {now:.3f} ns, before {time_ns} ns")
 
     def waveform(self):
-        self.command("wrdata waveform.txt v(xchain.gclk) v(xchain.tap4) v(tap36) v(slow)")
+        self.command("wrdata waveform.txt v(xchain.gclk) v(xchain.tap4) v(xchain.tap36) v(slow)")
         return read_waveform(self.folder / "waveform.txt")
 
     def close(self):
@@ -253,9 +253,14 @@ def settle_time(launches, delays, start, tail=4):
     return launches[first] - start, final
 
 
-def loop_gain(delays, period=PERIOD_NS * 1e-9, floor_pct=0.3, count=6):
-    """Median fraction of the delay error that one comparison removes, over the first comparisons."""
-    errors = np.asarray(delays) - period
+def loop_gain(delays, period=PERIOD_NS * 1e-9, floor_pct=0.3, count=6, tail=4):
+    """Median fraction of the delay error that one comparison removes, over the first comparisons.
+
+    Errors are taken against the final delay (the mean of the last tail waves), so that the
+    loop's static offset does not read as a gain near zero after a close trim.
+    """
+    delays = np.asarray(delays, float)
+    errors = delays - np.mean(delays[-tail:])
     ratios = [1 - errors[k + 1] / errors[k] for k in range(min(count, len(errors) - 1))
               if abs(errors[k]) > period * floor_pct / 100]
     if not ratios:
@@ -360,7 +365,7 @@ def ends_figures(session, vdd, temperature, wake_cycles, lock_cycles):
     worst = []
     for code in (0, 31):
         starts, delays, _, _ = wake(session, code, vdd, temperature, wake_cycles,
-                                    last_edge=WAKE_EDGE + wake_cycles + lock_cycles + 6)
+                                    last_edge=WAKE_EDGE + wake_cycles + lock_cycles + 10)
         after = delays[starts > ready * 1e-9][:4]
         if len(after) < 4:
             raise WakeupError(f"only {len(after)} waves after READY from code {code}")

@@ -10,7 +10,7 @@ C {opin.sym} 400 0 0 0 {name=p3 lab=OUT}
 C {ipin.sym} 600 0 0 0 {name=p4 lab=BIAS}
 C {iopin.sym} 800 0 0 0 {name=p5 lab=VDDA}
 C {iopin.sym} 1000 0 0 0 {name=p6 lab=VSS}
-T {pump_buffer: unity-gain follower that holds the idle pump nodes at VCTL; its currents are replicas of the starving NMOS} 0 -200 0 0 0 0.2 0.2 {}
+T {pump_buffer: unity-gain follower that holds the idle pump nodes at VCTL; its currents are replicas of the starving NMOS} 0 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M1
 W=16
 L=2
@@ -28,7 +28,7 @@ C {lab_pin.sym} 20 170 0 0 {name=l1 sel=true lab=x1}
 C {lab_pin.sym} -20 200 0 0 {name=l2 sel=true lab=INP}
 C {lab_pin.sym} 20 230 0 0 {name=l3 sel=true lab=tail}
 C {lab_pin.sym} 20 200 0 0 {name=l4 sel=true lab=VSS}
-T {NMOS pair} -40 250 0 0 0 0.2 0.2 {}
+T {NMOS pair} -40 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 250 200 0 0 {name=M2
 W=16
 L=2
@@ -63,7 +63,7 @@ C {lab_pin.sym} 520 230 0 0 {name=l9 sel=true lab=x1}
 C {lab_pin.sym} 480 200 0 0 {name=l10 sel=true lab=x1}
 C {lab_pin.sym} 520 170 0 0 {name=l11 sel=true lab=VDDA}
 C {lab_pin.sym} 520 200 0 0 {name=l12 sel=true lab=VDDA}
-T {mirror} 460 250 0 0 0 0.2 0.2 {}
+T {mirror} 460 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 750 200 0 0 {name=M4
 W=16
 L=2
@@ -98,7 +98,7 @@ C {lab_pin.sym} 1020 170 0 0 {name=l17 sel=true lab=tail}
 C {lab_pin.sym} 980 200 0 0 {name=l18 sel=true lab=BIAS}
 C {lab_pin.sym} 1020 230 0 0 {name=l19 sel=true lab=VSS}
 C {lab_pin.sym} 1020 200 0 0 {name=l20 sel=true lab=VSS}
-T {tail: replicas of the starving NMOS} 960 250 0 0 0 0.2 0.2 {}
+T {tail: replicas of the starving NMOS} 960 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1250 200 0 0 {name=MT2
 W=0.6
 L=2
@@ -153,4 +153,4 @@ C {lab_pin.sym} 1770 200 0 0 {name=l32 sel=true lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 200 0 0 {name=CC model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2000 170 0 0 {name=l33 sel=true lab=OUT}
 C {lab_pin.sym} 2000 230 0 0 {name=l34 sel=true lab=VSS}
-T {output pole sets the phase margin} 1960 250 0 0 0 0.2 0.2 {}
+T {output pole sets the phase margin} 1960 250 0 0 0.2 0.2 {}

@@ -14,3 +14,13 @@ Cause: not found yet. The runs measure each sampling instant from the write gate
 a shift of the instants alone would not show. The next step is a chain-and-core bench that
 stops after one wave, to compare the write-gate edges and the bus of cells 28 to 31 with and
 without the reference edge.
+
+## With the tap-36 servo
+
+The pattern runs of the revised chain and servo, with the bench's STOP fixed
+(doc/notes/pattern-stop-missed.md), read all 32 cells within 10 mV at every corner. The
+readback error is 2.27 mV at tt (cell 22 at -2.27 mV, cell 31 at +1.67 mV), 1.65 mV at ff_hot,
+3.58 mV at sf_hot, 4.29 mV at fs_cold and 4.64 mV at ss_cold, where cells 30 and 31 read 4.6 and
+4.2 mV high. The late cells still stand out, now high instead of low, so the cause is still
+open. The edge at 1248 ns, which launches nothing but passes the reference gate while cells 28
+to 31 close, is the first suspect.
