@@ -4,7 +4,7 @@ The pump carries twice the current of a replica of the starving NMOS into the 2 
 capacitor, so one comparison moves VCTL by about I t / C, where t is the span error. With about
 1.2 pF of starving gates and replicas on VCTL, the correction per comparison is the fraction
 I / (C + 1.2 pF) times the chain's delay sensitivity (100 to 160 ns/V near lock). We aim at
-for 0.3 to 0.5 per comparison at every corner.
+0.3 to 0.5 per comparison at every corner.
 
 ## Figures
 
