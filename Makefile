@@ -53,13 +53,13 @@ accuracy: all
 	@mkdir -p doc/runs build/accuracy
 	$(PYTHON) -m wavemem.accuracy deck benches/pattern.sp build/accuracy/pattern_reference.sp
 	signoff sim sweeps/accuracy.toml pattern pattern_reference --corner tt --out build/accuracy/run
-	$(PYTHON) -m wavemem.accuracy compare build/accuracy/run/spec/pattern/tt/run.log \
-	  build/accuracy/run/spec/pattern_reference/tt/run.log doc/runs/accuracy.md
+	$(PYTHON) -m wavemem.accuracy compare build/accuracy/run/spec/pattern/tt \
+	  build/accuracy/run/spec/pattern_reference/tt doc/runs/accuracy.md
 
 # each block's shortest bench at the crossed corners, recorded in doc/runs whether it passes or fails
 JOBS ?= $(shell nproc)
 CROSSED_CORNERS := ss_cold_high ss_hot ff_hot_low ff_cold sf_cold fs_hot ff_rc_high ss_rc_low
-CROSSED_BENCHES := gate_delay settling stability levels droop
+CROSSED_BENCHES := gate_delay settling stability levels droop bias_start servo_offset wakeup
 crossed: all
 	@mkdir -p doc/runs build/crossed
 	@for corner in $(CROSSED_CORNERS); do for bench in $(CROSSED_BENCHES); do \

@@ -282,54 +282,54 @@ a row is near its limit, *margin* means a figure is degraded but the row holds.
 Results
 -------
 
-Every figure below is from schematic simulations; no layout is drawn yet. The whole sign-off run
-of the submitted configuration was not completed on this commit (see the README), so each line
-names the run that made its figure: *CI run* is the interrupted sign-off run of commit c414bb4
-on a clean clone, *block run* a ``signoff sim`` of one bench at one corner on the same circuit,
-*crossed* the ``make crossed`` record in ``doc/runs/crossed.md``.
+Every figure below is from schematic simulations; no layout is drawn yet. *CI run* is the whole
+``bash .ci/run`` of commit c13e9b5 on a clean clone, *block run* a ``signoff sim`` of one bench at
+one corner on the same circuits, *crossed* the ``make crossed`` record in ``doc/runs/crossed.md``
+(core benches, whose circuits have not changed since).
 
-- R1: readout phase margin 65.0 (ss_cold) to 71.2 degrees, buffer 66.9 (ff_hot) to 85.4 degrees
-  (CI run). The amplifier's gain at 1.45 V falls to 46 to 52 dB at the 1.71 V corners (block
-  runs of ``levels``), an accuracy risk for the pattern rather than a row.
-- R2: ``droop_mv`` 0.09 to 0.28 mV (block runs), 0.15 to 0.48 mV at the crossed corners.
-- R3, R4, S3: the wake-up bench locks from the searched code with final span errors of +0.57%
-  (tt, CI run), +0.91% (fs_cold), +1.06% (sf_hot) and +1.20% (ss_cold) (block runs), and wakes
-  in 362 to 1419 ns. At ff_hot the search ends at code 0 and the loop ends 67% fast, so the row
-  ``wakeup`` is open. The pattern runs of the submitted circuits did not finish in this session.
-  The end codes are in ``make servo_ends``, which has not been run.
-- R5, V15: ``loop_gain`` is 0.15 to 0.19 at ss_cold, sf_hot and fs_cold (block runs), under the
-  0.3 to 0.5 aimed at. At tt the trimmed code starts the loop only 0.6% off, below the bench's
-  floor, so the printed 0.036 is not a measurement. LOCK is 24 cycles and has to be sized again
-  once the gain is raised.
-- R6: ``close_error_pct`` 0.60% at tt (CI run).
-- R7, R14: unchanged sequencer timing; the pattern bench reads VOUT 1 ns after VALID falls.
-- R8: ``ghost_mv`` 2.0 (ff_hot) to 9.2 mV (ss_cold) on the new ghost bench (block runs), above
-  the 3 mV at which the review asks for a cell clear, which is still to be decided.
-- R9, V7, V13: ``delay_spread_ps`` 1.4 to 7.4 ps from the pin and 0.5 to 10.3 ps from the
-  50 ohm source; HD2 -36 to -52 dBc and HD3 -43 to -64 dBc at the pin, short of the -60 dBc goal
-  (block runs). All crossed corners stay within 10 ps.
+- R1: readout phase margin 65.0 (ss_cold) to 71.2 degrees, buffer 66.9 (ff_hot) to 85.4 degrees (CI run). The amplifier's gain at 1.45 V
+  falls to 46 to 52 dB at the 1.71 V corners (block runs of ``levels``), an accuracy risk for the
+  pattern rather than a row.
+- R2: ``droop_mv`` 0.11 to 0.31 mV (CI run), 0.15 to 0.48 mV at the crossed corners.
+- R3, R4, S3: the pattern bench locks from code 16 at every corner with lock errors of -0.17% (ss_cold) to -0.95% (ff_hot)
+  (CI run). The wake-up bench locks from the searched code at tt, ss_cold, sf_hot and fs_cold in
+  554 ns (fs_cold) to 874 ns (ss_cold, sf_hot) (CI run), and at ff_hot in 1194 ns from code 4, after the detector's reset net stopped
+  sharing a name with the servo's port (``doc/notes/servo-detector-reset.md``). The end codes are in
+  ``make servo_ends``, which has not been run through on these circuits.
+- R5, V15: ``loop_gain`` is 0.21 (ff_hot), 0.31 (ss_cold), 0.35 (fs_cold), 0.37 (sf_hot) and 0.56 (tt) (CI run), so the range 0.3 to 0.5 is not met at every corner
+  (``doc/notes/servo-loop-gain.md``). LOCK stays 24 cycles, which brings the loop from code 16 to
+  within 1% at every corner in the pattern bench.
+- R6: ``close_error_pct`` -4.4% (tt) to +24.2% (sf_hot) (CI run).
+- R7, R14: the pattern bench reads VOUT 1 ns after VALID falls; STOP is taken on the third edge
+  of ACQUIRE, and the bench now places it there (``doc/notes/pattern-stop-missed.md``).
+- R8: ``ghost_mv`` 2.0 to 10.1 mV (ss_cold) (CI run), above the 3 mV at which the review asks for a cell clear,
+  which is still to be decided.
+- R9, V7, V13: ``delay_spread_ps`` 1.4 to 7.4 ps from the pin (CI run); HD2 and HD3 are printed at
+  every corner and stay short of the -60 dBc goal. All crossed corners stay within 10 ps.
 - R10: not covered yet, the model is not built.
-- R11, V4: ``total_uv`` 392.8 (ss_cold) to 435.1 uV (ff_hot) at 85 C (CI run), with the bias
-  path's share printed at 0 uV.
-- R12, V1, V14: the CPU times are in the README. The whole CI is still far above 200
-  CPU-minutes, because each whole-macro pattern run takes over 40 CPU-minutes.
-- R13: ``tests/test_trim.py`` passes. The wake-up bench ran the search through the pipe at tt
-  and found code 1 (CI run).
-- R15, V3: ``settle_ns`` 39.3 ns at ss_cold against the history-free read, 0.28 mV of history
-  left (block run). At the crossed corner ff, 1.89 V, 85 C with high passives the history is
-  0.54 mV and settling 63.9 ns, which is listed as open.
+- R11, V4: ``total_uv`` 392.8 (ss_cold) to 435.1 uV (ff_hot) at 85 C (CI run), with the bias path's share printed at 0 uV.
+- R12, V1, V14: the CPU minutes of every run are printed by CI and copied into the README. The
+  whole CI is above 200 CPU-minutes, listed as ``ci_time``.
+- R13: ``tests/test_trim.py`` passes, and the wake-up bench runs the search through the pipe at
+  every corner (CI run, codes 4, 8, 16, 1 and 18 at ff_hot, tt, ss_cold, sf_hot and fs_cold).
+- R15, V3: ``settle_ns`` 40.8 ns at ss_cold against the history-free read (CI run). At the
+  crossed corner ff, 1.89 V, 85 C with high passives the history is 0.54 mV and settling 63.9 ns,
+  which is listed as open.
 - R16, V11: every sampling instant and input comes from one ``FIND ... WHEN`` measure of the
-  cell's last write pulse, and ``tests/test_pattern.py`` checks that a missing or repeated value
-  fails.
-- S1: ``off_leak_na`` at most 0.28 nA (sf_hot, block run).
+  cell's last write pulse, a failed span measure is written as -1, and
+  ``tests/test_pattern.py`` checks that a missing, repeated or failed value fails.
+- S1: ``off_leak_na`` at most 0.28 nA (sf_hot, block run of the first revision's gate bench).
 - S2: the code is searched at 1.80 V and 27 C in TRIM in the same ngspice session that then
   wakes the macro at the corner.
-- V2: ``make accuracy`` is written and has not been run.
-- V5: ``feedthrough_mv`` 0.19 to 0.38 mV against 0.5 mV (block runs); the pattern input moves
-  through the whole readout.
+- V2: ``make accuracy`` was started on these circuits and had not finished when this was written. The cells and droop benches moved to a 1 ns step after the
+  comparison in ``doc/runs/time-step.md``.
+- V5: ``feedthrough_mv`` 0.14 to 0.19 mV against 0.5 mV (CI run); the pattern input moves through
+  the whole readout.
 - V6, V12: tap 36 is locked against the reference through a matched gate and four dummy
-  stages. ``instant_rms_ps`` and the detector offset are in the README where they were measured.
+  stages. ``instant_rms_ps`` is 17.1 (tt) to 72.3 ps (ff_hot) (CI run) against 10 ps, open; the detector offset
+  is 6.6 to 17.2 ps (sf_hot) and the hold buffer's phase margin 70.1 to 74.3 degrees (CI run).
 - V8, V16: the latch is built and the sequencer releases it from OFF; ``make en_pulse`` has not
-  been run.
+  been run on these circuits.
 - V9: the LOCK count is held at zero while TRIM is high (RTL). The sequencer bench is not built.
-- V10: see the README's pattern figures and the note on the late cells.
+- V10: ``readback_error_mv`` 2.27 mV at tt (CI run) against 2 mV, open; the late cells of the
+  window still stand out (``doc/notes/pattern-late-cells.md``). ``make resume`` has not been run.

@@ -34,79 +34,71 @@ VBIAS --------------------->+----------------------------------------------+
 
 ## Results
 
-All figures are from schematic simulations; no layout is drawn yet. The whole sign-off run of
-this configuration was started on a clean clone of commit c414bb4 and stopped before its end,
-because other simulations on the machine pushed the five whole-macro pattern runs past their
-60-minute limit. The pattern runs were then started again alone, and they were still running
-after 60 CPU-minutes each when the session ended, so the pattern rows have no figure yet and
-the rows that may fail are listed in `signoff/pending` on the evidence given there. The Source
-column names the run of each figure:
+All figures are from schematic simulations; no layout is drawn yet. Unless a row says otherwise,
+each comes from the whole CI run (`bash .ci/run` with CI=true and an empty HOME) on a clean clone
+of commit c13e9b5, which has the circuits and benches of this commit. That run's only failure
+outside `signoff/pending` was the pending row of the wake-up, which it met at every corner, so
+the row has been taken out of the list. Worst means the worst corner or mismatch sample.
 
-- *CI run*: that interrupted `bash .ci/run` on a clean clone of c414bb4 (noise, stability, the
-  wake-up at tt);
-- *pattern run*: `signoff sim signoff/wavemem.toml pattern` at each corner on a clean clone of
-  1852cd9, which has the same circuits as c414bb4 (unfinished);
-- *block run*: `signoff sim` of one bench at one corner on the same circuits (the readout,
-  input-gate and servo benches);
-- *crossed*: `make crossed`, recorded in `doc/runs/crossed.md`.
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Chain-delay error after lock, code 16, tap 4 to tap 36 | 2 % | 0.95 % | ff_hot | met |
+| Cells read back within 10 mV, whole macro | 32 cells | 32 | every corner | met |
+| Readback error at tt, offset and gain fitted out | 2 mV | 2.27 mV | tt | not met, listed |
+| Acquisition power | 4 mW | 1.79 mW | tt | met |
+| Sampling instants, rms from a uniform grid (project row) | 10 ps | 72.3 ps (17.1 at tt) | ff_hot | not met, listed |
+| Wake-up from EN, trimmed code | 2 us | 1194 ns | ff_hot | met |
+| Cell spread after baseline, 8 samples | 1 mV rms | 0.052 mV | tt | met (not yet extracted) |
+| Cell gain spread, 8 samples | 0.1 % rms | 0.0052 % | tt | met |
+| Readout settling to 0.5 mV of the history-free read | 50 ns | 40.8 ns | ss_cold | met (not yet extracted) |
+| Total output noise at 85 C | 500 uV | 435.1 uV | ff_hot | met |
+| Readout amplifier phase margin | 60 deg | 65.0 deg | ss_cold | met |
+| Output buffer phase margin | 60 deg | 66.9 deg | ff_hot | met |
+| Model agreement, SNDR (model) | 1 mV, 54 dB | no figure | | open: the model is not built |
+| Sequencer bench, reset test, flow | | no figure | | open: not built |
+| Hold droop, worst patterns (project row) | 1 mV | 0.31 mV | ss_cold | met |
+| Input gate delay spread, pin to bus (project row) | 10 ps | 7.41 ps | ss_cold | met |
+| Read disturbance by a moving input (project row) | 0.5 mV | 0.19 mV | sf_hot | met |
+| Amplifier saturation margin (project row) | 0 mV | 6.0 mV | fs_cold | met |
+| Bias start after EN (project row) | 100 ns | 40.0 ns | sf_hot | met |
+| Static offset of detector and pump (project row) | 20 ps | 17.2 ps | sf_hot | met |
+| Phase margin of the pump's hold buffer (project row) | 60 deg | 70.1 deg | ff_hot | met |
+| Ghost of the previous wave (stretch, printed) | 3 mV | 10.1 mV | ss_cold | printed, gates nothing |
+| Wakes from codes 0 and 31 (project row) | 2 % | no figure | | open: `make servo_ends`, not run |
+| Second capture after the return through LOCK (project rows) | 2 %, 2 mV | no figure | | open: `make resume`, not run |
 
-Worst means the worst corner or sample. Rows not met, and rows without a figure, stand in
-`signoff/pending` with their reason.
-
-| Row | Limit | Worst | Where | Source | Status |
-|---|---|---|---|---|---|
-| Chain-delay error after lock, code 16, tap 4 to tap 36 | 2 % | no figure | | pattern run, unfinished | open: listed; the wake-up bench ends 67% fast at ff_hot |
-| Cells read back within 10 mV, whole macro | 32 cells | no figure | | pattern run, unfinished | expected met, not yet seen |
-| Readback error at tt, offset and gain fitted out | 2 mV | no figure | | pattern run, unfinished | open: listed (first cut 2.89 mV) |
-| Acquisition power | 4 mW | no figure | | pattern run, unfinished | expected met (first cut 1.33 mW, about 0.14 mW added since) |
-| Sampling instants, rms from a uniform grid (project row) | 10 ps | no figure | | pattern run, unfinished | open: listed |
-| Wake-up from EN, trimmed code | 2 us | 1419 ns, none at ff_hot | ss_cold | CI run (tt), block runs | not met: at ff_hot the searched code is 0 and the loop ends 67% fast |
-| Cell spread after baseline, 8 samples | 1 mV rms | 0.100 mV | tt | block run | met (schematic, not yet extracted) |
-| Cell gain spread, 8 samples | 0.1 % rms | 0.011 % | tt | block run | met |
-| Readout settling to 0.5 mV of the history-free read | 50 ns | 39.3 ns | ss_cold | block run | met (schematic, not yet extracted) |
-| Total output noise at 85 C | 500 uV | 435.1 uV | ff_hot | CI run | met |
-| Readout amplifier phase margin | 60 deg | 65.0 deg | ss_cold | CI run | met |
-| Output buffer phase margin | 60 deg | 66.9 deg | ff_hot | CI run | met |
-| Model agreement, SNDR (model) | 1 mV, 54 dB | no figure | | | open: the model is not built |
-| Sequencer bench, reset test, flow | | no figure | | | open: not built |
-| Hold droop, worst patterns (project row) | 1 mV | 0.28 mV | ss_cold | block run | met |
-| Input gate delay spread, pin to bus (project row) | 10 ps | 7.41 ps | ss_cold | block run | met |
-| Read disturbance by a moving input (project row) | 0.5 mV | 0.38 mV | sf_hot | block run | met |
-| Amplifier saturation margin (project row) | 0 mV | 6.0 mV | fs_cold | block run | met |
-| Bias start after EN (project row) | 100 ns | 40.0 ns | sf_hot | block run | met |
-| Static offset of detector and pump (project row) | 20 ps | no figure on the submitted servo | | | open: `make servo_offset`, not run |
-| Phase margin of the pump's hold buffer (project row) | 60 deg | no figure on the submitted servo | | | open: `make servo_offset`, not run |
-| Ghost of the previous wave (stretch, printed) | 3 mV | 9.2 mV | ss_cold | block run | printed, gates nothing |
-| Wakes from codes 0 and 31 (project row) | 2 % | no figure | | | open: `make servo_ends`, not run |
-| Second capture after the return through LOCK (project rows) | 2 %, 2 mV | no figure | | | open: `make resume`, not run |
+The wake-up bench printed loop gains per comparison of 0.21 (ff_hot), 0.31 (ss_cold), 0.35
+(fs_cold), 0.37 (sf_hot) and 0.56 (tt), so the aim of 0.3 to 0.5 is not met at every corner and
+stands in `signoff/pending`. `doc/pattern_tt.png` shows the capture at tt from the same CI run.
 
 ## Simulation cost
 
-Each bench is a single-thread ngspice run. The CPU times below were measured in this session's
-runs of each bench on the submitted circuits, several of them while other simulations shared
-the machine, and not in one whole CI run, which did not finish (see above). The decks for
-cells, droop, settling, feedthrough and ghost have used KLU since their times were taken, which
-cut a 200 ns piece of a chain-side deck by 43%, so their figures are upper bounds.
+Every run is one single-threaded ngspice process. CI prints the minutes of each run from its run
+folder, and the table below is that print from the CI run above. The machine had 8 cores, and
+signoff ran eight simulations at a time while two more of this project's runs shared the machine,
+so the figures are wall minutes of runs that did not always have a core of their own: upper
+bounds of their CPU time. Alone, a pattern run takes about 26 CPU-minutes at tt and a wake-up run
+16 to 23.
 
-| Bench | Runs in CI | CPU time per run | CPU time in CI |
+| Bench | Runs | Minutes per run | Minutes in all |
 |---|---|---|---|
-| pattern (whole macro) | 5 corners | over 60 min (unfinished) | over 300 min |
-| wakeup (chain side, search and wake) | 5 corners | 22 to 27 min | about 120 min |
-| cells | 8 samples at tt | 3.4 to 4.8 min | 38 min |
-| feedthrough | 5 corners | 4.0 to 4.7 min | 22 min |
-| ghost | 5 corners | 3.6 to 4.1 min | 19 min |
-| gate_delay | 5 corners | 1.4 to 1.5 min | 7 min |
-| droop | 5 corners | 1.2 to 1.4 min | 7 min |
-| settling | ss_cold | 0.6 min | 0.6 min |
-| stability, levels, noise, bias_start | 5 corners each | 5 to 16 s | 3 min |
-| planted fault (stability again) | 5 corners | 12 to 16 s | 1.2 min |
-| **sum** | | | over 550 min |
+| pattern (whole macro) | 5 | 30.4 to 32.4 | 157.2 |
+| wakeup (chain side, search and wake) | 5 | 19.8 to 32.3 | 130.2 |
+| feedthrough | 5 | 6.1 to 6.4 | 31.2 |
+| ghost | 5 | 4.7 to 5.4 | 24.5 |
+| servo_offset | 5 | 3.1 to 4.2 | 18.5 |
+| gate_delay | 5 | 2.1 to 2.4 | 11.4 |
+| cells | 8 | 0.9 to 1.1 | 7.8 |
+| droop | 5 | 0.5 | 2.4 |
+| stability, levels, noise, bias_start, settling | 21 | 0.1 to 0.9 | 4.1 |
+| planted fault (stability again) | 5 | | 0.4 |
+| **sum** | | | **387.8** |
 
-The sum is above the aim of 200 CPU-minutes and the bound of 240, so CI fits its 120-minute
-limit on an 8-core machine but not on a 2-core one. The whole-macro pattern runs are most of it:
-each evaluates about 2,000 kit transistors at every Newton iteration and needs about eight
-iterations per time point while the sequencer runs in d_cosim (`doc/notes/`). The aim stays in
-`signoff/pending`. The resume, servo-end and servo-offset benches run as make targets for now.
+The sum is far above the aim of 200 CPU-minutes and the bound of 240, so CI fits its 120-minute
+limit on an 8-core machine (51 minutes here) but not on a 2-core one. The whole-macro pattern
+and the chain-side wake-up runs are three quarters of it; `doc/notes/benches-whole-macro-cost.md`
+says where their time goes. The aim stays in `signoff/pending`. The resume, servo-end and
+EN-pulse benches run as make targets.
 
 ## Commands
 
@@ -114,9 +106,6 @@ The main job captures the pattern with the whole macro at the typical corner and
 input against the read-back cells into `doc/pattern_tt.png`:
 
     make pattern
-
-The picture `doc/pattern_tt.png` is from the first cut's tt run (two captures, schematic) and
-has not been redrawn for the present circuits.
 
 The tests, as CI runs them on a fresh clone (build from source, sign-off of every configuration,
 the project's own tests, the list of open items):
@@ -126,8 +115,9 @@ the project's own tests, the list of open items):
 Longer sweeps are make targets whose results are recorded in `doc/runs/`, failures too:
 `make resume` (the return through LOCK and a second capture on the whole macro at tt),
 `make accuracy` (time-step settings of the whole-macro decks against a tight reference),
-`make crossed` (each block's shortest bench at the crossed corners) and `make en_pulse` (EN
-pulses of 20 ns and 0.3 ns during ACQUIRE on the whole macro).
+`make crossed` (each block's shortest bench at the crossed corners), `make servo_ends` (wakes
+from the end codes) and `make en_pulse` (EN pulses of 20 ns and 0.3 ns during ACQUIRE on the
+whole macro). `make runtimes` prints the minutes of every run of the last sign-off.
 
 ## Tools
 

@@ -13,3 +13,13 @@ A clkdlybuf4s25_1 in place of the buf_1 adds about 0.12 ns at ff and 0.16 ns at 
 The longer the clear pulse, the longer UP and DN overlap in every comparison, and the UP and DN mismatch over that overlap adds to the static offset: the cut with the clkdlybuf4s25_1 (and the new preset tree and string) reads 15.7 ps at ss_cold against 13.8 ps before, and 17.2 ps at sf_hot against 14.3 ps (doc/notes/servo-offset.md).
 
 With a clkdlybuf4s50_1 (about 0.5 ns of clear pulse at ff) the search at ff, 1.80 V and 27 C gave the same readings: in the first wave after the change to code 0, UP was cleared 0.5 ns after it rose and 1.2 ns before TAP, and SLOW read fast at code 0. In each failing comparison the flip-flop that came back high had been cleared while its clock was high, and it came back on that clock's falling edge, so a wider clear pulse alone does not fix it. This is open: the next step is a detector whose flip-flops cannot store a one across a clear while their clock is high (D taken from the other output, or a clear held until the clock falls), checked by the trim search at ff, 27 C and the offset bench at every corner.
+
+## The reset net's name
+
+The servo decodes the detector's reset as DET_RST or EN low in an OR2, and that OR2's output
+was named `det_rst`, which ngspice folds into the port `DET_RST` (doc/notes/top-clock-net-name.md).
+The OR2 therefore drove its own input, held the line high like a latch, and fought the driver
+that released the detector. Every run above had that clash. With the output renamed
+(`det_reset`) and the clkdlybuf4s25_1 kept in the clear path, the whole CI run's wake-up bench
+searched code 4 at ff, 1.80 V and 27 C with SLOW monotonic, and woke at ff_hot in 1194 ns. The
+clash is therefore the likely cause of the flip-flops that came back high; no run has isolated it.
