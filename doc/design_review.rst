@@ -321,7 +321,7 @@ one corner on the same circuits, *crossed* the ``make crossed`` record in ``doc/
 - S1: ``off_leak_na`` at most 0.28 nA (sf_hot, block run of the first revision's gate bench).
 - S2: the code is searched at 1.80 V and 27 C in TRIM in the same ngspice session that then
   wakes the macro at the corner.
-- V2: ``make accuracy`` was started on these circuits and had not finished when this was written. The cells and droop benches moved to a 1 ns step after the
+- V2: the pattern bench fails ``make accuracy`` at tt: the readback error reads 2.27 mV against 1.23 mV in the reference and ``instant_rms_ps`` 17.6 against 24.6 ps (``doc/runs/accuracy.md``), so the whole-macro time-step settings must be tightened. The cells and droop benches moved to a 1 ns step after the
   comparison in ``doc/runs/time-step.md``.
 - V5: ``feedthrough_mv`` 0.14 to 0.19 mV against 0.5 mV (CI run); the pattern input moves through
   the whole readout.

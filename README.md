@@ -44,7 +44,7 @@ the row has been taken out of the list. Worst means the worst corner or mismatch
 |---|---|---|---|---|
 | Chain-delay error after lock, code 16, tap 4 to tap 36 | 2 % | 0.95 % | ff_hot | met |
 | Cells read back within 10 mV, whole macro | 32 cells | 32 | every corner | met |
-| Readback error at tt, offset and gain fitted out | 2 mV | 2.27 mV | tt | not met, listed |
+| Readback error at tt, offset and gain fitted out | 2 mV | 2.27 mV | tt | not met, listed; 1.23 mV in the time-step reference |
 | Acquisition power | 4 mW | 1.79 mW | tt | met |
 | Sampling instants, rms from a uniform grid (project row) | 10 ps | 72.3 ps (17.1 at tt) | ff_hot | not met, listed |
 | Wake-up from EN, trimmed code | 2 us | 1194 ns | ff_hot | met |
@@ -70,6 +70,11 @@ the row has been taken out of the list. Worst means the worst corner or mismatch
 The wake-up bench printed loop gains per comparison of 0.21 (ff_hot), 0.31 (ss_cold), 0.35
 (fs_cold), 0.37 (sf_hot) and 0.56 (tt), so the aim of 0.3 to 0.5 is not met at every corner and
 stands in `signoff/pending`. `doc/pattern_tt.png` shows the capture at tt from the same CI run.
+
+The pattern bench's time-step settings fail the comparison with a reference run at reltol 1e-4
+and trtol 1 (`doc/runs/accuracy.md`, tt, the same circuits): the reference reads the readback
+error at 1.23 mV and the instant spread at 24.6 ps, against 2.27 mV and 17.6 ps in the bench. The
+whole-macro figures above are therefore those of settings still to be tightened.
 
 ## Simulation cost
 

@@ -24,3 +24,7 @@ readback error is 2.27 mV at tt (cell 22 at -2.27 mV, cell 31 at +1.67 mV), 1.65
 4.2 mV high. The late cells still stand out, now high instead of low, so the cause is still
 open. The edge at 1248 ns, which launches nothing but passes the reference gate while cells 28
 to 31 close, is the first suspect.
+
+The time-step reference of `make accuracy` (reltol 1e-4, trtol 1) reads the tt capture at 1.23
+mV instead of 2.27 mV (doc/runs/accuracy.md), so part of the spread of the reads comes from the
+bench's time step. The late cells have to be judged again on tighter settings.
