@@ -38,7 +38,9 @@ All figures are from schematic simulations; no layout is drawn yet. Unless a row
 each comes from the whole CI run (`bash .ci/run` with CI=true and an empty HOME) on a clean clone
 of commit c13e9b5, which has the circuits and benches of this commit. That run's only failure
 outside `signoff/pending` was the pending row of the wake-up, which it met at every corner, so
-the row has been taken out of the list. Worst means the worst corner or mismatch sample.
+the row has been taken out of the list. A second whole CI run on a clean clone of 1026e3e, with
+that list, ended SIGNOFF OPEN with exit code 0 in 51 minutes (387.0 minutes of simulation).
+Worst means the worst corner or mismatch sample.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
