@@ -2,8 +2,8 @@
 
 Each run folder holds the command file that signoff writes when the run starts (run.log.cmd or
 command.log.cmd), and the run ends with the last file that it writes. Every run is one
-single-threaded ngspice process, and signoff starts no more runs than there are cores, so the
-time from start to end is the run's CPU time.
+single-threaded ngspice process, so the time from start to end is its CPU time when it has a core
+of its own, and an upper bound of it when other processes share the machine.
 """
 
 import sys
