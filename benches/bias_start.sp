@@ -76,5 +76,8 @@ let ib_at_1v_ua = amp_high * 1e6
 let ib_droop_pct = (amp_low - amp_high) / amp_low * 100
 print ib_at_1v_ua
 echo "ib_droop_pct = $&ib_droop_pct"
+
+* CPU time of the run, for the cost table
+shell python3 $PWD/wavemem/cputime.py
 .endc
 .end

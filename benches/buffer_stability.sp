@@ -70,5 +70,8 @@ meas tran supply avg vddstep#branch from=2n to=9n
 meas tran supply_voltage find v(vddstep) at=5n
 let power_mw = -supply * supply_voltage * 1e3
 echo "buffer_power_mw = $&power_mw"
+
+* CPU time of the run, for the cost table
+shell python3 $PWD/wavemem/cputime.py
 .endc
 .end

@@ -320,5 +320,8 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 wrdata cells.txt cell level vout_read
+
+* CPU time of the run, for the cost table
+shell python3 $PWD/wavemem/cputime.py
 .endc
 .end

@@ -360,5 +360,8 @@ let chain_draw = -i(Vchain) * v(vchain)
 meas tran chain_power avg chain_draw from=1130.0n to=1258.0n
 let chain_power_mw = chain_power * 1e3
 print chain_power_mw
+
+* CPU time of the run, for the cost table
+shell python3 $PWD/wavemem/cputime.py
 .endc
 .end

@@ -151,5 +151,8 @@ if abs(droop_wait_mv) > droop_mv
   let droop_mv = abs(droop_wait_mv)
 end
 print droop_step_mv droop_wait_mv droop_mv
+
+* CPU time of the run, for the cost table
+shell python3 $PWD/wavemem/cputime.py
 .endc
 .end

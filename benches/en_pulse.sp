@@ -82,5 +82,8 @@ let errors[2] = error2
 let errors[3] = error3
 let relock_error_pct = vecmax(errors)
 print relock_error_pct
+
+* CPU time of the run, for the cost table
+shell python3 $PWD/wavemem/cputime.py
 .endc
 .end

@@ -128,7 +128,8 @@ Cload_slow vout_slow 0 1p
 .control
 set num_threads=1
 save vout_still vout_fast vout_slow
-tran 50p 786n
+* a 0.5 ns longest step reads the same figure as 50 ps steps (doc/runs/time-step.md)
+tran 50p 786n 0 0.5n
 
 * reads of the moving copies against the still copy, 64 ns after each read switch closes
 let moved_fast = v(vout_fast) - v(vout_still)
@@ -174,5 +175,8 @@ if worst < 1e5
     echo "feedthrough_mv = $&feedthrough_mv"
   end
 end
+
+* CPU time of the run, for the cost table
+shell python3 $PWD/wavemem/cputime.py
 .endc
 .end

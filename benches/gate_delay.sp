@@ -130,5 +130,8 @@ let hd2_dbc = 20 * log10(second / first)
 let hd3_dbc = 20 * log10(third / first)
 echo "hd2_dbc = $&hd2_dbc"
 echo "hd3_dbc = $&hd3_dbc"
+
+* CPU time of the run, for the cost table
+shell python3 $PWD/wavemem/cputime.py
 .endc
 .end

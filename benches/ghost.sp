@@ -191,7 +191,8 @@ Cload_high vout_high 0 1p
 .control
 set num_threads=1
 save vout_low vout_high
-tran 50p 769n
+* a 0.5 ns longest step reads the same figure as 50 ps steps (doc/runs/time-step.md)
+tran 50p 769n 0 0.5n
 
 * change of each read, 64 ns after its read switch closes
 let moved = v(vout_high) - v(vout_low)
@@ -212,5 +213,8 @@ if worst < 1e5
   let ghost_mv = worst
   echo "ghost_mv = $&ghost_mv"
 end
+
+* CPU time of the run, for the cost table
+shell python3 $PWD/wavemem/cputime.py
 .endc
 .end

@@ -120,5 +120,8 @@ let amp_gain_db_1p45 = gains[3]
 print outs
 print amp_gain_db_0p6 amp_gain_db_1p0 amp_gain_db_1p4 amp_gain_db_1p45
 print sat_margin_mv ron_bus_ohm
+
+* CPU time of the run, for the cost table
+shell python3 $PWD/wavemem/cputime.py
 .endc
 .end

@@ -142,5 +142,8 @@ print kelvin sum_ratio
 print noise_read_buffer_uv noise_read_zero_uv noise_read_amp_uv noise_read_vbias_uv noise_read_rest_uv noise_path_uv
 print noise_reset_amp_uv noise_reset_switch_uv
 print noise_write_uv noise_read_uv noise_reset_uv total_uv
+
+* CPU time of the run, for the cost table
+shell python3 $PWD/wavemem/cputime.py
 .endc
 .end

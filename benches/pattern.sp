@@ -104,5 +104,8 @@ while cell < 32
   echo read 0 $name $&t_read $&read_value >> pattern.txt
   let cell = cell + 1
 end
+
+* CPU time of the run, for the cost table
+shell python3 $PWD/wavemem/cputime.py
 .endc
 .end

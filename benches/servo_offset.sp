@@ -134,5 +134,8 @@ let offset_magnitude_ps = abs(offset_ps)
 let slope_uv_per_ps = (dv_p100 - dv_m100) * 1e6 / 200
 let pump_ua = slope_uv_per_ps * 2
 print offset_ps offset_magnitude_ps slope_uv_per_ps pump_ua hold_offset_mv vctl_start
+
+* CPU time of the run, for the cost table
+shell python3 $PWD/wavemem/cputime.py
 .endc
 .end

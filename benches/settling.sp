@@ -156,5 +156,8 @@ if settle_down_ns > settle_ns
 end
 print history_up_mv history_down_mv
 print settle_up_ns settle_down_ns settle_ns
+
+* CPU time of the run, for the cost table
+shell python3 $PWD/wavemem/cputime.py
 .endc
 .end

@@ -125,5 +125,8 @@ end
 setplot const
 let buffer_pm_deg = buffer_worst
 print buffer_pm_deg
+
+* CPU time of the run, for the cost table
+shell python3 $PWD/wavemem/cputime.py
 .endc
 .end

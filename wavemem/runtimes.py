@@ -1,22 +1,27 @@
-"""Run time of every simulation run of a sign-off, from its run folder, as a Markdown table.
+"""CPU and wall time of every simulation run of a sign-off, from its run folders, as a Markdown table.
 
-Each run folder holds the command file that signoff writes when the run starts (run.log.cmd or
-command.log.cmd), and the run ends with the last file that it writes. Every run is one
-single-threaded ngspice process, so the time from start to end is its CPU time when it has a core
-of its own, and an upper bound of it when other processes share the machine.
+Every deck ends by printing its ngspice process's CPU time (wavemem/cputime.py), and the wake-up
+driver writes the same line before it quits, so each run's log holds its CPU time. The wall time runs from
+the command file that signoff writes when the run starts (run.log.cmd or command.log.cmd) to the
+last file that the run writes; it bounds the CPU time from above, and exceeds it when other
+processes share the cores. A run whose log holds no CPU time (a crash or a time-out) is
+counted by its wall time and marked, so that the CPU sum is never understated.
 """
 
+import re
 import sys
 from pathlib import Path
 
 STARTS = ("run.log.cmd", "command.log.cmd")
+LOGS = ("run.log", "wakeup.log")
+CPU = re.compile(r"^CPU time of the run: ([0-9.]+) s\s*$", re.M)
 
 
 class RunTimesError(Exception):
     pass
 
 
-def run_minutes(folder):
+def wall_minutes(folder):
     folder = Path(folder)
     starts = [folder / name for name in STARTS if (folder / name).exists()]
     if not starts:
@@ -26,8 +31,18 @@ def run_minutes(folder):
     return (end - start) / 60
 
 
+def cpu_minutes(folder):
+    """The last CPU time that the run's ngspice log printed, or None."""
+    found = []
+    for name in LOGS:
+        path = Path(folder) / name
+        if path.exists():
+            found += CPU.findall(path.read_text(errors="replace"))
+    return float(found[-1]) / 60 if found else None
+
+
 def bench_minutes(spec):
-    """Minutes of each run, per bench, under a sign-off's spec folder."""
+    """(CPU minutes or None, wall minutes) of each run, per bench, under a sign-off's spec folder."""
     table = {}
     for bench in sorted(Path(spec).iterdir()):
         if not bench.is_dir():
@@ -35,20 +50,28 @@ def bench_minutes(spec):
         runs = [run for run in sorted(bench.iterdir()) if run.is_dir()]
         if not runs:
             raise RunTimesError(f"{bench} holds no run")
-        table[bench.name] = [run_minutes(run) for run in runs]
+        table[bench.name] = [(cpu_minutes(run), wall_minutes(run)) for run in runs]
     if not table:
         raise RunTimesError(f"{spec} holds no bench")
     return table
 
 
 def markdown(table):
-    lines = ["| Bench | Runs | Minutes per run | Minutes in all |", "|---|---|---|---|"]
-    total = 0.0
-    for name, minutes in table.items():
-        total += sum(minutes)
-        spread = f"{min(minutes):.1f}" if len(minutes) == 1 else f"{min(minutes):.1f} to {max(minutes):.1f}"
-        lines.append(f"| {name} | {len(minutes)} | {spread} | {sum(minutes):.1f} |")
-    lines.append(f"| all | {sum(len(m) for m in table.values())} | | {total:.1f} |")
+    lines = ["| Bench | Runs | CPU minutes per run | CPU minutes in all | Wall minutes in all |",
+             "|---|---|---|---|---|"]
+    cpu_total = wall_total = 0.0
+    missing_total = 0
+    for name, runs in table.items():
+        counted = [wall if cpu is None else cpu for cpu, wall in runs]
+        missing = sum(cpu is None for cpu, _ in runs)
+        missing_total += missing
+        cpu_total += sum(counted)
+        wall_total += sum(wall for _, wall in runs)
+        spread = f"{min(counted):.1f}" if len(counted) == 1 else f"{min(counted):.1f} to {max(counted):.1f}"
+        mark = f" ({missing} by wall time)" if missing else ""
+        lines.append(f"| {name} | {len(runs)} | {spread}{mark} | {sum(counted):.1f} | {sum(w for _, w in runs):.1f} |")
+    mark = f" ({missing_total} by wall time)" if missing_total else ""
+    lines.append(f"| all | {sum(len(runs) for runs in table.values())} | | {cpu_total:.1f}{mark} | {wall_total:.1f} |")
     return "\n".join(lines)
 
 

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from wavemem import trim
+from wavemem import cputime, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD_NS = 32.0
@@ -203,6 +203,11 @@ class Session:
         return read_waveform(self.folder / "waveform.txt")
 
     def close(self):
+        try:
+            if self.process.poll() is None:
+                self.log.write(cputime.line(cputime.process(self.process.pid)[2]) + "\n")
+        except (OSError, ValueError, IndexError):
+            pass
         try:
             self.process.stdin.write("quit\n")
             self.process.stdin.close()
