@@ -1,5 +1,7 @@
 * en_pulse: a low pulse on EN during ACQUIRE must take the whole macro through WAKE to a new lock
 .include spice/wavemem.sp
+* Only lock figures are read here, and reltol 1e-3 holds the lock error within a tenth of its
+* limit of the tight reference (doc/runs/accuracy.md), at half the cost of reltol 1e-4.
 .options klu method=gear
 
 * supplies and references

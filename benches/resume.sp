@@ -1,6 +1,8 @@
 * resume: after the first readout the whole macro returns through LOCK, captures the ramp again and reads it back
 .include spice/wavemem.sp
-.options klu method=gear
+* reltol 1e-4 keeps the readback error and the sampling instants within a tenth of their limits
+* of a trapezoidal, trtol 1 reference (doc/runs/accuracy.md); reltol 1e-3 does not
+.options klu method=gear reltol=1e-4
 
 * supplies and references
 Vdda vdda 0 {vdd}

@@ -285,7 +285,8 @@ Results
 Every figure below is from schematic simulations; no layout is drawn yet. *CI run* is the whole
 ``bash .ci/run`` of commit c13e9b5 on a clean clone, *block run* a ``signoff sim`` of one bench at
 one corner on the same circuits, *crossed* the ``make crossed`` record in ``doc/runs/crossed.md``
-(core benches, whose circuits have not changed since).
+(eight benches at eight crossings, 64 runs on the circuits of commit eb70350, which are those of
+this commit).
 
 - R1: readout phase margin 65.0 (ss_cold) to 71.2 degrees, buffer 66.9 (ff_hot) to 85.4 degrees (CI run). The amplifier's gain at 1.45 V
   falls to 46 to 52 dB at the 1.71 V corners (block runs of ``levels``), an accuracy risk for the
@@ -294,8 +295,8 @@ one corner on the same circuits, *crossed* the ``make crossed`` record in ``doc/
 - R3, R4, S3: the pattern bench locks from code 16 at every corner with lock errors of -0.17% (ss_cold) to -0.95% (ff_hot)
   (CI run). The wake-up bench locks from the searched code at tt, ss_cold, sf_hot and fs_cold in
   554 ns (fs_cold) to 874 ns (ss_cold, sf_hot) (CI run), and at ff_hot in 1194 ns from code 4, after the detector's reset net stopped
-  sharing a name with the servo's port (``doc/notes/servo-detector-reset.md``). The end codes are in
-  ``make servo_ends``, which has not been run through on these circuits.
+  sharing a name with the servo's port (``doc/notes/servo-detector-reset.md``). At the crossed
+  corners it wakes in 426 to 1194 ns (ff_cold). The end codes are in ``make servo_ends``.
 - R5, V15: ``loop_gain`` is 0.21 (ff_hot), 0.31 (ss_cold), 0.35 (fs_cold), 0.37 (sf_hot) and 0.56 (tt) (CI run), so the range 0.3 to 0.5 is not met at every corner
   (``doc/notes/servo-loop-gain.md``). LOCK stays 24 cycles, which brings the loop from code 16 to
   within 1% at every corner in the pattern bench.
@@ -321,15 +322,27 @@ one corner on the same circuits, *crossed* the ``make crossed`` record in ``doc/
 - S1: ``off_leak_na`` at most 0.28 nA (sf_hot, block run of the first revision's gate bench).
 - S2: the code is searched at 1.80 V and 27 C in TRIM in the same ngspice session that then
   wakes the macro at the corner.
-- V2: the pattern bench fails ``make accuracy`` at tt: the readback error reads 2.27 mV against 1.23 mV in the reference and ``instant_rms_ps`` 17.6 against 24.6 ps (``doc/runs/accuracy.md``), so the whole-macro time-step settings must be tightened. The cells and droop benches moved to a 1 ns step after the
-  comparison in ``doc/runs/time-step.md``.
+- V2: ``make accuracy`` at tt (``doc/runs/accuracy.md``): the former settings (reltol 1e-3) read
+  the readback error 1.05 mV and ``instant_rms_ps`` 6.5 ps away from the reference, and trtol 1
+  or reltol 3e-4 still left the instants 3 to 10 ps off. The pattern and resume decks now run at
+  reltol 1e-4, which holds every figure within a tenth of its limit (readback 1.216 against
+  1.226 mV, instants 23.49 against 23.60 ps, lock error 0.30 against 0.40%), at about twice the
+  cost (``doc/notes/pattern-tolerance.md``). The cells and droop benches moved to a 1 ns step,
+  and the feedthrough and ghost benches to a 0.5 ns longest step, after the comparisons in
+  ``doc/runs/time-step.md``.
 - V5: ``feedthrough_mv`` 0.14 to 0.19 mV against 0.5 mV (CI run); the pattern input moves through
   the whole readout.
 - V6, V12: tap 36 is locked against the reference through a matched gate and four dummy
   stages. ``instant_rms_ps`` is 17.1 (tt) to 72.3 ps (ff_hot) (CI run) against 10 ps, open; the detector offset
-  is 6.6 to 17.2 ps (sf_hot) and the hold buffer's phase margin 70.1 to 74.3 degrees (CI run).
+  is 6.6 to 17.2 ps (sf_hot) and the hold buffer's phase margin 70.1 to 74.3 degrees (CI run),
+  3.4 to 17.9 ps and 69.2 degrees and up at the crossed corners.
 - V8, V16: the latch is built and the sequencer releases it from OFF; ``make en_pulse`` has not
   been run on these circuits.
 - V9: the LOCK count is held at zero while TRIM is high (RTL). The sequencer bench is not built.
-- V10: ``readback_error_mv`` 2.27 mV at tt (CI run) against 2 mV, open; the late cells of the
-  window still stand out (``doc/notes/pattern-late-cells.md``). ``make resume`` has not been run.
+- V10: at reltol 1e-4 the readback error at tt is 1.22 mV (time-step comparison run), within
+  2 mV; cells 0 to 29 lie within 0.4 mV of the fit and cells 30 and 31 read 0.9 to 1.2 mV high.
+  Cause found on a core bench and a truncated pattern deck (``doc/notes/pattern-late-cells-cause.md``):
+  every cell but the last two opens while the next wave's cells draw the previous wave's charge
+  through VCOM, and after STOP cells 30 and 31 open without it. The fix, two end cells written on
+  every wave and never read, was tried on copies of the core and chain and is not in the circuits
+  yet (listed as ``late_cells``). ``make resume`` has not been run.

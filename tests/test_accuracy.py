@@ -40,3 +40,13 @@ def test_missing_figure_fails(tmp_path):
 
 def test_missing_log_fails(tmp_path):
     assert accuracy.main(["compare", str(tmp_path / "x"), str(tmp_path / "y"), str(tmp_path / "r.md")]) == 1
+
+
+def test_candidates_are_tabled_and_a_bad_one_is_refused(tmp_path):
+    bench = write_run(tmp_path / "b", "acq_power_mw = 1.60\n", FIGURES.format(r=1.5, l=0.30))
+    reference = write_run(tmp_path / "r", "acq_power_mw = 1.60\n", FIGURES.format(r=1.5, l=0.30))
+    other = write_run(tmp_path / "o", "acq_power_mw = 1.60\n", FIGURES.format(r=2.0, l=0.30))
+    report = tmp_path / "r.md"
+    assert accuracy.main(["compare", str(bench), str(reference), str(report), f"loose={other}"]) == 0
+    assert "| loose | +0.5 no | +0 yes |" in report.read_text()
+    assert accuracy.main(["compare", str(bench), str(reference), str(report), str(other)]) == 1

@@ -74,7 +74,14 @@ def main(argv):
         return 0
     bench_run, reference_run, report = argv[1:4]
     try:
-        rows = compare(printed(bench_run), printed(reference_run))
+        reference = printed(reference_run)
+        rows = compare(printed(bench_run), reference)
+        others = []
+        for candidate in argv[4:]:
+            label, _, folder = candidate.partition("=")
+            if not label or not folder:
+                raise AccuracyError(f"a candidate is given as label=folder, not {candidate!r}")
+            others.append((label, compare(printed(folder), reference)))
     except (AccuracyError, OSError) as error:
         print(f"accuracy: {error}", file=sys.stderr)
         return 1
@@ -84,8 +91,16 @@ def main(argv):
              "0.5 ns longest step. A figure passes within a tenth of its row's limit.", "",
              "| Figure | Unit | Bench | Reference | Difference | Within a tenth of the limit |",
              "|---|---|---|---|---|---|"]
-    for name, unit, value, reference, difference, good in rows:
-        lines.append(f"| {name} | {unit} | {value:.4g} | {reference:.4g} | {difference:+.3g} | {'yes' if good else 'no'} |")
+    for name, unit, value, reference_value, difference, good in rows:
+        lines.append(f"| {name} | {unit} | {value:.4g} | {reference_value:.4g} | {difference:+.3g} | {'yes' if good else 'no'} |")
+    if others:
+        names = [row[0] for row in rows]
+        lines += ["", "Other settings of the same deck against the same reference (difference, and whether it",
+                  "lies within a tenth of the limit):", "",
+                  "| Settings | " + " | ".join(names) + " |", "|---|" + "---|" * len(names)]
+        for label, other in others:
+            cells = [f"{row[4]:+.3g} {'yes' if row[-1] else 'no'}" for row in other]
+            lines.append(f"| {label} | " + " | ".join(cells) + " |")
     Path(report).write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
     return 0 if all(row[-1] for row in rows) else 1

@@ -11,5 +11,6 @@ transistors whether they switch or not, and the deck needs about five iterations
 replaces the default solver in every long transient (a 200 ns piece of the wake-up deck took
 13.2 s instead of 22.9 s, with the same time points). Device bypass (`.options bypass=1`) gave
 the same iterations and no saving on the whole macro. A relative tolerance of 2e-3 cut a tt run
-from 28 to 23 CPU-minutes, but it is not used until the comparison of `make accuracy` has been
-run with it.
+from 28 to 23 CPU-minutes, but the comparison of `make accuracy` showed that even reltol 1e-3 reads
+the capture through its own time-step error, and the decks now run at reltol 1e-4
+(doc/notes/pattern-tolerance.md), which about doubles a pattern run.

@@ -27,4 +27,12 @@ to 31 close, is the first suspect.
 
 The time-step reference of `make accuracy` (reltol 1e-4, trtol 1) reads the tt capture at 1.23
 mV instead of 2.27 mV (doc/runs/accuracy.md), so part of the spread of the reads comes from the
-bench's time step. The late cells have to be judged again on tighter settings.
+bench's time step (doc/notes/pattern-tolerance.md).
+
+## On tight settings
+
+With the bench at reltol 1e-4 and in the reference alike (tt, doc/runs/accuracy.md), cells 0 to
+29 lie within 0.4 mV of the fitted line and cells 30 and 31 read 0.9 to 1.2 mV high. The rest of
+the old scatter was numerical, and the two late cells are what remains of the circuit's own error.
+They are the two cells whose write pulses end on stages 34 and 35, after the reference edge at
+launch + 32 ns.

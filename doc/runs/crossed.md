@@ -39,13 +39,37 @@ corner, and a run that failed or missed a row says so.
 | levels | fs_hot | amp_saturation, met: 37.1329 mV (at least 0) at fs_hot | no |
 | levels | ff_rc_high | amp_saturation, met: 56.9907 mV (at least 0) at ff_rc_high | no |
 | levels | ss_rc_low | amp_saturation, met: 18.0782 mV (at least 0) at ss_rc_low | no |
-| droop | ss_cold_high | droop, met: 0.315 mV (at most 1) at ss_cold_high | no |
-| droop | ss_hot | droop, met: 0.287 mV (at most 1) at ss_hot | no |
-| droop | ff_hot_low | droop, met: 0.17 mV (at most 1) at ff_hot_low | no |
-| droop | ff_cold | droop, met: 0.483 mV (at most 1) at ff_cold | no |
-| droop | sf_cold | droop, met: 0.33 mV (at most 1) at sf_cold | no |
-| droop | fs_hot | droop, met: 0.151 mV (at most 1) at fs_hot | no |
-| droop | ff_rc_high | droop, met: 0.255 mV (at most 1) at ff_rc_high | no |
-| droop | ss_rc_low | droop, met: 0.181 mV (at most 1) at ss_rc_low | no |
+| droop | ss_cold_high | droop, met: 0.268 mV (at most 1) at ss_cold_high | no |
+| droop | ss_hot | droop, met: 0.371 mV (at most 1) at ss_hot | no |
+| droop | ff_hot_low | droop, met: 0.212 mV (at most 1) at ff_hot_low | no |
+| droop | ff_cold | droop, met: 0.137 mV (at most 1) at ff_cold | no |
+| droop | sf_cold | droop, met: 0.177 mV (at most 1) at sf_cold | no |
+| droop | fs_hot | droop, met: 0.138 mV (at most 1) at fs_hot | no |
+| droop | ff_rc_high | droop, met: 0.082 mV (at most 1) at ff_rc_high | no |
+| droop | ss_rc_low | droop, met: 0.197 mV (at most 1) at ss_rc_low | no |
+| bias_start | ss_cold_high | bias_start, met: 37.2719 ns (at most 100) at ss_cold_high | no |
+| bias_start | ss_hot | bias_start, met: 40.203 ns (at most 100) at ss_hot | no |
+| bias_start | ff_hot_low | bias_start, met: 38.7974 ns (at most 100) at ff_hot_low | no |
+| bias_start | ff_cold | bias_start, met: 36.2204 ns (at most 100) at ff_cold | no |
+| bias_start | sf_cold | bias_start, met: 37.2412 ns (at most 100) at sf_cold | no |
+| bias_start | fs_hot | bias_start, met: 38.7696 ns (at most 100) at fs_hot | no |
+| bias_start | ff_rc_high | bias_start, met: 38.5505 ns (at most 100) at ff_rc_high | no |
+| bias_start | ss_rc_low | bias_start, met: 37.5332 ns (at most 100) at ss_rc_low | no |
+| servo_offset | ss_cold_high | detector_offset, met: 12.27872 ps (at most 20) at ss_cold_high; pump_buffer_stability, met: 73.2041 deg (at least 60) at ss_cold_high | no |
+| servo_offset | ss_hot | detector_offset, met: 12.01278 ps (at most 20) at ss_hot; pump_buffer_stability, met: 74.8098 deg (at least 60) at ss_hot | no |
+| servo_offset | ff_hot_low | detector_offset, met: 6.951872 ps (at most 20) at ff_hot_low; pump_buffer_stability, met: 70.667 deg (at least 60) at ff_hot_low | no |
+| servo_offset | ff_cold | detector_offset, met: 9.395546 ps (at most 20) at ff_cold; pump_buffer_stability, met: 69.2338 deg (at least 60) at ff_cold | no |
+| servo_offset | sf_cold | detector_offset, met: 17.87072 ps (at most 20) at sf_cold; pump_buffer_stability, met: 73.6944 deg (at least 60) at sf_cold | no |
+| servo_offset | fs_hot | detector_offset, met: 3.356643 ps (at most 20) at fs_hot; pump_buffer_stability, met: 71.0494 deg (at least 60) at fs_hot | no |
+| servo_offset | ff_rc_high | detector_offset, met: 7.744946 ps (at most 20) at ff_rc_high; pump_buffer_stability, met: 72.8358 deg (at least 60) at ff_rc_high | no |
+| servo_offset | ss_rc_low | detector_offset, met: 15.19608 ps (at most 20) at ss_rc_low; pump_buffer_stability, met: 71.5062 deg (at least 60) at ss_rc_low | no |
+| wakeup | ss_cold_high | wakeup, met: 810.52 ns (at most 2000) at ss_cold_high | no |
+| wakeup | ss_hot | wakeup, met: 1066.6 ns (at most 2000) at ss_hot | no |
+| wakeup | ff_hot_low | wakeup, met: 746.28 ns (at most 2000) at ff_hot_low | no |
+| wakeup | ff_cold | wakeup, met: 1194.3 ns (at most 2000) at ff_cold | no |
+| wakeup | sf_cold | wakeup, met: 746.45 ns (at most 2000) at sf_cold | no |
+| wakeup | fs_hot | wakeup, met: 426.22 ns (at most 2000) at fs_hot | no |
+| wakeup | ff_rc_high | wakeup, met: 426.17 ns (at most 2000) at ff_rc_high | no |
+| wakeup | ss_rc_low | wakeup, met: 810.67 ns (at most 2000) at ss_rc_low | no |
 
-Runs with a miss or no figures: 1 of 40.
+Runs with a miss or no figures: 1 of 64.
