@@ -84,7 +84,9 @@ servo_ends: all
 	@mkdir -p doc/runs
 	for corner in tt ss_cold ff_hot sf_hot fs_cold; do \
 	  signoff sim sweeps/servo_ends.toml servo_ends --corner $$corner --out build/servo_ends/$$corner & done; \
-	wait; cat build/servo_ends/*/spec/servo_ends/*/command.log | tee doc/runs/servo_ends.txt
+	wait; for corner in tt ss_cold ff_hot sf_hot fs_cold; do echo "== $$corner"; \
+	  cat build/servo_ends/$$corner/spec/servo_ends/$$corner/command.log; \
+	  grep -h "CPU time" build/servo_ends/$$corner/spec/servo_ends/$$corner/wakeup.log; done | tee doc/runs/servo_ends.txt
 
 # CPU minutes of every run of the last whole sign-off
 runtimes:

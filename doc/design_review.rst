@@ -296,7 +296,9 @@ this commit).
   (CI run). The wake-up bench locks from the searched code at tt, ss_cold, sf_hot and fs_cold in
   554 ns (fs_cold) to 874 ns (ss_cold, sf_hot) (CI run), and at ff_hot in 1194 ns from code 4, after the detector's reset net stopped
   sharing a name with the servo's port (``doc/notes/servo-detector-reset.md``). At the crossed
-  corners it wakes in 426 to 1194 ns (ff_cold). The end codes are in ``make servo_ends``.
+  corners it wakes in 426 to 1194 ns (ff_cold). Woken from the end codes 0 and 31 (``make servo_ends``,
+  ``doc/runs/servo_ends.txt``) the first four waves after READY are within 0.08 (fs_cold) to 0.83 %
+  (ff_hot) of 32 ns, so ``servo_ends`` is met at every corner, outside CI.
 - R5, V15: ``loop_gain`` is 0.21 (ff_hot), 0.31 (ss_cold), 0.35 (fs_cold), 0.37 (sf_hot) and 0.56 (tt) (CI run), so the range 0.3 to 0.5 is not met at every corner
   (``doc/notes/servo-loop-gain.md``). LOCK stays 24 cycles, which brings the loop from code 16 to
   within 1% at every corner in the pattern bench.

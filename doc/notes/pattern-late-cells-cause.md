@@ -45,14 +45,34 @@ ended on tapb 36 and tapb 37, where cells 0 and 1 of the next wave open, and tho
 read 0.3 to 0.9 mV high on both ramp directions. Moving the end cells' opening 0.25 ns either
 way removed this. Both end pulses now end with tap 37 through an inverting gate, about 0.3 ns
 after cell 1 of the next wave opens. WR32 and WR33 are new ports of `core` and `chain`. The
-acquisition power at tt went from 1.792 to 1.794 mW.
+acquisition power at tt went from 1.792 to 1.794 mW. The lines tried were these, with the dummy
+gates XLA33 and XLA34 removed and the two ports added to every instance (tied low in the core
+benches, loaded with 10 fF in the chain-side benches):
+
+```
+* chain: end-cell pulses, on with taps 33 and 34, off with tap 37
+XLT37 tap37 VDDD VDDD VSS VSS VDDD VDDD tap37n sky130_fd_sc_hd__nand3_1
+XPG32 tap33 tap37n WR_EN VSS VSS VDDD VDDD wrb32 sky130_fd_sc_hd__nand3_1
+XPD32 wrb32 VSS VSS VDDD VDDD WR32 sky130_fd_sc_hd__inv_2
+XPG33 tap34 tap37n WR_EN VSS VSS VDDD VDDD wrb33 sky130_fd_sc_hd__nand3_1
+XPD33 wrb33 VSS VSS VDDD VDDD WR33 sky130_fd_sc_hd__inv_2
+
+* core: end cells, never read
+xcell32 BUS VCOM VCOM WR32 VSS VSS memory_cell
+xcell33 BUS VCOM VCOM WR33 VSS VSS memory_cell
+Cwire_wr32 WR32 VSS 10f
+Cwire_wr33 WR33 VSS 10f
+```
 
 ## Results
 
 All figures are schematic, in mV. The core columns give the largest residual of the 32 stored
-values after an offset and gain fit, at the output's scale, which `benches/capture.sp` prints as
-`capture_error_mv`. The pattern columns give `readback_error_mv` and the residuals of cells 30
-and 31, as built from the last whole CI run.
+values after an offset and gain fit, at the output's scale, from a core bench (core, input gate
+and output buffer, VIN from 50 ohm, kit-inverter write pulses on a 1 ns grid, three waves 32 ns
+apart) that is to come with the fix as `capture_error_mv`. The pattern columns give
+`readback_error_mv` and the residuals of cells 30 and 31: as built from the whole CI run of commit
+1026e3e, and with end cells from runs of the pattern deck on the copies. Both used the former
+settings (reltol 1e-3).
 
 | Corner | Core, as built | Core, end cells | Cells 30, 31 in the pattern, as built | Pattern, as built | Pattern, end cells | Cells 30, 31, end cells |
 |---|---|---|---|---|---|---|
@@ -67,3 +87,5 @@ Most of what remains in the pattern reads looks numerical. At the pattern deck's
 the apparent fall times of identical pulse gates spread from about 45 to 88 ps. The stored value
 of a cell follows its apparent fall time, with a correlation of -0.64 at tt and fs_cold and
 -0.80 at sf_hot. The bow at ss_cold came mostly from the fit leaning on cells 30 and 31.
+The pattern bench at reltol 1e-4 (doc/notes/pattern-tolerance.md) bears this out at tt: cells 0
+to 29 lie within 0.4 mV of the fit there, and only cells 30 and 31 stand out, at 0.9 and 1.2 mV.

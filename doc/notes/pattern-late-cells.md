@@ -36,3 +36,6 @@ With the bench at reltol 1e-4 and in the reference alike (tt, doc/runs/accuracy.
 the old scatter was numerical, and the two late cells are what remains of the circuit's own error.
 They are the two cells whose write pulses end on stages 34 and 35, after the reference edge at
 launch + 32 ns.
+
+The cause, the missing turn-on kick of the next wave's cells, and the fix tried on copies are in
+doc/notes/pattern-late-cells-cause.md.
