@@ -46,7 +46,7 @@ Caddr0 addr0 0 5f
 Cslow slow 0 5f
 
 .control
-save v(ready) v(half) v(xdut.preset_en) v(xdut.enable) v(xdut.xchain.tap4) v(xdut.xchain.tap36)
+save v(ready) v(half) v(xdut.preset_en) v(xdut.enable) v(xdut.xchain.tap4) v(xdut.xchain.tap36) v(xdut.xchain.gclk)
 set xtrtol=7
 tran 1n 2560n 0 2n
 
@@ -60,19 +60,20 @@ meas tran t_ready WHEN v(ready)=v(half) RISE=1 FROM=1190n
 let relock_ns = (t_ready - 1190e-9) * 1e9
 print relock_ns
 
-* lock span of the four waves launched after READY
-let launch = t_ready + 40e-9
-let arrival = launch + 20e-9
-meas tran span0 TRIG v(xdut.xchain.tap4) VAL=$&half_level RISE=1 TD=$&launch TARG v(xdut.xchain.tap36) VAL=$&half_level RISE=1 TD=$&arrival
-let launch = launch + 32e-9
-let arrival = launch + 20e-9
-meas tran span1 TRIG v(xdut.xchain.tap4) VAL=$&half_level RISE=1 TD=$&launch TARG v(xdut.xchain.tap36) VAL=$&half_level RISE=1 TD=$&arrival
-let launch = launch + 32e-9
-let arrival = launch + 20e-9
-meas tran span2 TRIG v(xdut.xchain.tap4) VAL=$&half_level RISE=1 TD=$&launch TARG v(xdut.xchain.tap36) VAL=$&half_level RISE=1 TD=$&arrival
-let launch = launch + 32e-9
-let arrival = launch + 20e-9
-meas tran span3 TRIG v(xdut.xchain.tap4) VAL=$&half_level RISE=1 TD=$&launch TARG v(xdut.xchain.tap36) VAL=$&half_level RISE=1 TD=$&arrival
+* lock span of the first four waves launched after READY
+* Each span starts at a launch edge of the gated clock, since ACQUIRE launches on every edge and a
+* guessed start can pair one wave's tap 4 with the previous wave's tap 36.
+let k = 0
+while k < 4
+  set name = "$&k"
+  let edge = k + 1
+  meas tran launch$name WHEN v(xdut.xchain.gclk)=v(half) RISE=$&edge FROM=$&t_ready
+  let launch = 1
+  let launch = launch$name
+  let arrival = launch + 20e-9
+  meas tran span$name TRIG v(xdut.xchain.tap4) VAL=$&half_level RISE=1 TD=$&launch TARG v(xdut.xchain.tap36) VAL=$&half_level RISE=1 TD=$&arrival
+  let k = k + 1
+end
 let error0 = abs(span0 / 32e-9 - 1) * 100
 let error1 = abs(span1 / 32e-9 - 1) * 100
 let error2 = abs(span2 / 32e-9 - 1) * 100
