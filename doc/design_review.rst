@@ -283,7 +283,7 @@ Results
 -------
 
 Every figure below is from schematic simulations; no layout is drawn yet. *CI run* is the whole
-``bash .ci/run`` of commit c13e9b5 on a clean clone, *block run* a ``signoff sim`` of one bench at
+``bash .ci/run`` of commit 8463b44 on a clean clone (SIGNOFF OPEN), *block run* a ``signoff sim`` of one bench at
 one corner on the same circuits, *crossed* the ``make crossed`` record in ``doc/runs/crossed.md``
 (eight benches at eight crossings, 64 runs on the circuits of commit eb70350, which are those of
 this commit).
@@ -292,8 +292,8 @@ this commit).
   falls to 46 to 52 dB at the 1.71 V corners (block runs of ``levels``), an accuracy risk for the
   pattern rather than a row.
 - R2: ``droop_mv`` 0.11 to 0.31 mV (CI run), 0.15 to 0.48 mV at the crossed corners.
-- R3, R4, S3: the pattern bench locks from code 16 at every corner with lock errors of -0.17% (ss_cold) to -0.95% (ff_hot)
-  (CI run). The wake-up bench locks from the searched code at tt, ss_cold, sf_hot and fs_cold in
+- R3, R4, S3: the pattern bench locks from code 16 at every corner with lock errors of +0.09% (ss_cold) to -0.55% (ff_hot)
+  (CI run, reltol 1e-4). The wake-up bench locks from the searched code at tt, ss_cold, sf_hot and fs_cold in
   554 ns (fs_cold) to 874 ns (ss_cold, sf_hot) (CI run), and at ff_hot in 1194 ns from code 4, after the detector's reset net stopped
   sharing a name with the servo's port (``doc/notes/servo-detector-reset.md``). At the crossed
   corners it wakes in 426 to 1194 ns (ff_cold). Woken from the end codes 0 and 31 (``make servo_ends``,
@@ -305,14 +305,16 @@ this commit).
 - R6: ``close_error_pct`` -4.4% (tt) to +24.2% (sf_hot) (CI run).
 - R7, R14: the pattern bench reads VOUT 1 ns after VALID falls; STOP is taken on the third edge
   of ACQUIRE, and the bench now places it there (``doc/notes/pattern-stop-missed.md``).
-- R8: ``ghost_mv`` 2.0 to 10.1 mV (ss_cold) (CI run), above the 3 mV at which the review asks for a cell clear,
-  which is still to be decided.
+- R8: ``ghost_mv`` 2.0 to 10.2 mV (ss_cold) (CI run), above the 3 mV at which the review asks for a cell clear,
+  which is still to be decided. The ghost reaches a cell as a kick on VCOM from the next wave's cells
+  (``doc/notes/pattern-late-cells-cause.md``).
 - R9, V7, V13: ``delay_spread_ps`` 1.4 to 7.4 ps from the pin (CI run); HD2 and HD3 are printed at
   every corner and stay short of the -60 dBc goal. All crossed corners stay within 10 ps.
 - R10: not covered yet, the model is not built.
 - R11, V4: ``total_uv`` 392.8 (ss_cold) to 435.1 uV (ff_hot) at 85 C (CI run), with the bias path's share printed at 0 uV.
-- R12, V1, V14: the CPU minutes of every run are printed by CI and copied into the README. The
-  whole CI is above 200 CPU-minutes, listed as ``ci_time``.
+- R12, V1, V14: every run prints its own CPU time, CI tabulates it and the README copies it. The
+  whole CI took 495.2 CPU-minutes, 327 of them in five pattern runs of 63 to 67 at reltol 1e-4,
+  above 200 and the 240 bound, listed as ``ci_time`` and ``run_time``.
 - R13: ``tests/test_trim.py`` passes, and the wake-up bench runs the search through the pipe at
   every corner (CI run, codes 4, 8, 16, 1 and 18 at ff_hot, tt, ss_cold, sf_hot and fs_cold).
 - R15, V3: ``settle_ns`` 40.8 ns at ss_cold against the history-free read (CI run). At the
@@ -332,17 +334,18 @@ this commit).
   cost (``doc/notes/pattern-tolerance.md``). The cells and droop benches moved to a 1 ns step,
   and the feedthrough and ghost benches to a 0.5 ns longest step, after the comparisons in
   ``doc/runs/time-step.md``.
-- V5: ``feedthrough_mv`` 0.14 to 0.19 mV against 0.5 mV (CI run); the pattern input moves through
-  the whole readout.
+- V5: ``feedthrough_mv`` 0.14 to 0.19 mV against 0.5 mV (CI run, 0.5 ns longest step); the pattern
+  input moves through the whole readout.
 - V6, V12: tap 36 is locked against the reference through a matched gate and four dummy
-  stages. ``instant_rms_ps`` is 17.1 (tt) to 72.3 ps (ff_hot) (CI run) against 10 ps, open; the detector offset
+  stages. ``instant_rms_ps`` is 7.4 (ss_cold) to 26.9 ps (fs_cold) (CI run) against 10 ps, open, set by
+  the span of the captured wave, 0.1 to 0.55% short; the detector offset
   is 6.6 to 17.2 ps (sf_hot) and the hold buffer's phase margin 70.1 to 74.3 degrees (CI run),
   3.4 to 17.9 ps and 69.2 degrees and up at the crossed corners.
 - V8, V16: the latch is built and the sequencer releases it from OFF; ``make en_pulse`` has not
   been run on these circuits.
 - V9: the LOCK count is held at zero while TRIM is high (RTL). The sequencer bench is not built.
-- V10: at reltol 1e-4 the readback error at tt is 1.22 mV (time-step comparison run), within
-  2 mV; cells 0 to 29 lie within 0.4 mV of the fit and cells 30 and 31 read 0.9 to 1.2 mV high.
+- V10: at reltol 1e-4 the readback error at tt is 1.22 mV (CI run and time-step comparison run), within
+  2 mV, so ``function_typical`` is met; at the other corners it is 0.62 to 4.24 mV (ss_cold); cells 0 to 29 lie within 0.4 mV of the fit and cells 30 and 31 read 0.9 to 1.2 mV high.
   Cause found on a core bench and a truncated pattern deck (``doc/notes/pattern-late-cells-cause.md``):
   every cell but the last two opens while the next wave's cells draw the previous wave's charge
   through VCOM, and after STOP cells 30 and 31 open without it. The fix, two end cells written on

@@ -36,19 +36,18 @@ VBIAS --------------------->+----------------------------------------------+
 
 All figures are from schematic simulations; no layout is drawn yet. Unless a row says otherwise,
 each comes from the whole CI run (`bash .ci/run` with CI=true and an empty HOME) on a clean clone
-of commit c13e9b5, which has the circuits and benches of this commit. That run's only failure
-outside `signoff/pending` was the pending row of the wake-up, which it met at every corner, so
-the row has been taken out of the list. A second whole CI run on a clean clone of 1026e3e, with
-that list, ended SIGNOFF OPEN with exit code 0 in 51 minutes (387.0 minutes of simulation).
-Worst means the worst corner or mismatch sample.
+of commit 8463b44, which ended SIGNOFF OPEN with exit code 0 in 84 minutes on 8 cores. The later
+commits change the EN-pulse bench, which CI does not run, the servo-end make target, documents
+and the reasons of the project's own open items, and not the circuits, the CI benches or the
+listed rows. Worst means the worst corner or mismatch sample.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Chain-delay error after lock, code 16, tap 4 to tap 36 | 2 % | 0.95 % | ff_hot | met |
+| Chain-delay error after lock, code 16, tap 4 to tap 36 | 2 % | 0.55 % | ff_hot | met |
 | Cells read back within 10 mV, whole macro | 32 cells | 32 | every corner | met |
-| Readback error at tt, offset and gain fitted out | 2 mV | 2.27 mV | tt | not met, listed; 1.23 mV in the time-step reference |
+| Readback error at tt, offset and gain fitted out | 2 mV | 1.22 mV | tt | met |
 | Acquisition power | 4 mW | 1.79 mW | tt | met |
-| Sampling instants, rms from a uniform grid (project row) | 10 ps | 72.3 ps (17.1 at tt) | ff_hot | not met, listed |
+| Sampling instants, rms from a uniform grid (project row) | 10 ps | 26.9 ps (7.4 at ss_cold) | fs_cold | not met, listed |
 | Wake-up from EN, trimmed code | 2 us | 1194 ns | ff_hot | met |
 | Cell spread after baseline, 8 samples | 1 mV rms | 0.052 mV | tt | met (not yet extracted) |
 | Cell gain spread, 8 samples | 0.1 % rms | 0.0052 % | tt | met |
@@ -65,47 +64,52 @@ Worst means the worst corner or mismatch sample.
 | Bias start after EN (project row) | 100 ns | 40.0 ns | sf_hot | met |
 | Static offset of detector and pump (project row) | 20 ps | 17.2 ps | sf_hot | met |
 | Phase margin of the pump's hold buffer (project row) | 60 deg | 70.1 deg | ff_hot | met |
-| Ghost of the previous wave (stretch, printed) | 3 mV | 10.1 mV | ss_cold | printed, gates nothing |
-| Wakes from codes 0 and 31 (project row) | 2 % | no figure | | open: `make servo_ends`, not run |
+| Ghost of the previous wave (stretch, printed) | 3 mV | 10.2 mV | ss_cold | printed, gates nothing |
+| Wakes from codes 0 and 31 (project row) | 2 % | 0.83 % | ff_hot | met in `make servo_ends`, outside CI |
 | Second capture after the return through LOCK (project rows) | 2 %, 2 mV | no figure | | open: `make resume`, not run |
+
+The pattern bench runs at reltol 1e-4, the setting that holds every one of its figures within a
+tenth of its limit of a trapezoidal, trtol 1 reference (`doc/runs/accuracy.md`). On the former
+setting the readback error at tt read 2.27 mV. At the other corners the readback error, which is
+held only at tt, is 0.62 (ff_hot) to 4.24 mV (ss_cold): cells 30 and 31 of the window open without
+the kick that every other cell gets from the next wave's cells through VCOM
+(`doc/notes/pattern-late-cells-cause.md`). Two end cells that remove it were tried on copies of the
+core and chain and are listed as the open item `late_cells`.
 
 The wake-up bench printed loop gains per comparison of 0.21 (ff_hot), 0.31 (ss_cold), 0.35
 (fs_cold), 0.37 (sf_hot) and 0.56 (tt), so the aim of 0.3 to 0.5 is not met at every corner and
-stands in `signoff/pending`. `doc/pattern_tt.png` shows the capture at tt from the same CI run.
-
-The pattern bench's time-step settings fail the comparison with a reference run at reltol 1e-4
-and trtol 1 (`doc/runs/accuracy.md`, tt, the same circuits): the reference reads the readback
-error at 1.23 mV and the instant spread at 24.6 ps, against 2.27 mV and 17.6 ps in the bench. The
-whole-macro figures above are therefore those of settings still to be tightened.
+stands in `signoff/pending`. `make crossed` ran eight benches at eight crossings of process,
+supply, temperature and passives with one miss, readout settling at ff, 1.89 V, 85 C with high
+passives (63.9 ns, `doc/runs/crossed.md`), which is listed. `doc/pattern_tt.png` shows a capture
+at tt from an earlier CI run on the former settings.
 
 ## Simulation cost
 
-Every run is one single-threaded ngspice process. CI prints the minutes of each run from its run
-folder, and the table below is that print from the CI run above. The machine had 8 cores, and
-signoff ran eight simulations at a time while two more of this project's runs shared the machine,
-so the figures are wall minutes of runs that did not always have a core of their own: upper
-bounds of their CPU time. Alone, a pattern run takes about 26 CPU-minutes at tt and a wake-up run
-16 to 23.
+Every run is one single-threaded ngspice process, and every deck (and the wake-up driver) prints
+that process's CPU time at its end. CI tabulates it from the run folders, and the table below is
+that print from the CI run above, in which signoff ran eight simulations at a time on 8 cores. The
+planted fault's runs are not in that print, and their row comes from the same run's folders.
 
-| Bench | Runs | Minutes per run | Minutes in all |
-|---|---|---|---|
-| pattern (whole macro) | 5 | 30.4 to 32.4 | 157.2 |
-| wakeup (chain side, search and wake) | 5 | 19.8 to 32.3 | 130.2 |
-| feedthrough | 5 | 6.1 to 6.4 | 31.2 |
-| ghost | 5 | 4.7 to 5.4 | 24.5 |
-| servo_offset | 5 | 3.1 to 4.2 | 18.5 |
-| gate_delay | 5 | 2.1 to 2.4 | 11.4 |
-| cells | 8 | 0.9 to 1.1 | 7.8 |
-| droop | 5 | 0.5 | 2.4 |
-| stability, levels, noise, bias_start, settling | 21 | 0.1 to 0.9 | 4.1 |
-| planted fault (stability again) | 5 | | 0.4 |
-| **sum** | | | **387.8** |
+| Bench | Runs | CPU minutes per run | CPU minutes in all | Wall minutes in all |
+|---|---|---|---|---|
+| pattern (whole macro) | 5 | 63.4 to 66.6 | 326.9 | 406.5 |
+| wakeup (chain side, search and wake) | 5 | 17.9 to 29.4 | 116.0 | 151.1 |
+| servo_offset | 5 | 3.4 to 3.8 | 17.9 | 21.1 |
+| cells | 8 | 0.9 to 1.1 | 7.8 | 8.9 |
+| ghost | 5 | 1.5 to 1.6 | 7.6 | 9.3 |
+| gate_delay | 5 | 1.2 to 1.6 | 7.1 | 8.6 |
+| feedthrough | 5 | 0.9 to 1.1 | 5.0 | 6.2 |
+| droop | 5 | 0.3 to 0.4 | 1.6 | 2.0 |
+| stability, levels, noise, bias_start, settling | 21 | 0.1 to 0.9 | 3.7 | 5.1 |
+| stability with the planted fault | 5 | 0.2 to 0.4 | 1.4 | 1.5 |
+| **sum** | 69 | | **495.2** | **620.1** |
 
-The sum is far above the aim of 200 CPU-minutes and the bound of 240, so CI fits its 120-minute
-limit on an 8-core machine (51 minutes here) but not on a 2-core one. The whole-macro pattern
-and the chain-side wake-up runs are three quarters of it; `doc/notes/benches-whole-macro-cost.md`
-says where their time goes. The aim stays in `signoff/pending`. The resume, servo-end and
-EN-pulse benches run as make targets.
+The sum is far above the aim of 200 CPU-minutes and the bound of 240, and every pattern run is
+over the 30 minutes that one run may take, so CI fits its 120-minute limit on an 8-core machine
+(84 minutes here) but not on a 2-core one. The pattern runs doubled when the deck moved to reltol
+1e-4, which the time-step comparison requires; the feedthrough and ghost benches moved to a 0.5 ns
+longest step after their own comparison (`doc/runs/time-step.md`). The aims stay in
+`signoff/pending`. The resume, servo-end and EN-pulse benches run as make targets.
 
 ## Commands
 
