@@ -80,8 +80,8 @@ The wake-up bench printed loop gains per comparison of 0.21 (ff_hot), 0.31 (ss_c
 (fs_cold), 0.37 (sf_hot) and 0.56 (tt), so the aim of 0.3 to 0.5 is not met at every corner and
 stands in `signoff/pending`. `make crossed` ran eight benches at eight crossings of process,
 supply, temperature and passives with one miss, readout settling at ff, 1.89 V, 85 C with high
-passives (63.9 ns, `doc/runs/crossed.md`), which is listed. `doc/pattern_tt.png` shows a capture
-at tt from an earlier CI run on the former settings.
+passives (63.9 ns, `doc/runs/crossed.md`), which is listed. `doc/pattern_tt.png` shows the capture
+at tt from the CI run above.
 
 ## Simulation cost
 
