@@ -341,8 +341,10 @@ this commit).
   the span of the captured wave, 0.1 to 0.55% short; the detector offset
   is 6.6 to 17.2 ps (sf_hot) and the hold buffer's phase margin 70.1 to 74.3 degrees (CI run),
   3.4 to 17.9 ps and 69.2 degrees and up at the crossed corners.
-- V8, V16: the latch is built and the sequencer releases it from OFF; ``make en_pulse`` has not
-  been run on these circuits.
+- V8, V16: the latch is built and the sequencer releases it from OFF. In ``make en_pulse`` at tt
+  (``doc/runs/en_pulse.txt``) an EN pulse of 20 ns and one of 0.3 ns during ACQUIRE each take the
+  macro through WAKE, READY returns 1146 ns after the pulse, and the first four waves after it are
+  within 0.17 and 0.20 % of 32 ns.
 - V9: the LOCK count is held at zero while TRIM is high (RTL). The sequencer bench is not built.
 - V10: at reltol 1e-4 the readback error at tt is 1.22 mV (CI run and time-step comparison run), within
   2 mV, so ``function_typical`` is met; at the other corners it is 0.62 to 4.24 mV (ss_cold); cells 0 to 29 lie within 0.4 mV of the fit and cells 30 and 31 read 0.9 to 1.2 mV high.

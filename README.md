@@ -67,6 +67,7 @@ listed rows. Worst means the worst corner or mismatch sample.
 | Ghost of the previous wave (stretch, printed) | 3 mV | 10.2 mV | ss_cold | printed, gates nothing |
 | Wakes from codes 0 and 31 (project row) | 2 % | 0.83 % | ff_hot | met in `make servo_ends`, outside CI |
 | Second capture after the return through LOCK (project rows) | 2 %, 2 mV | no figure | | open: `make resume`, not run |
+| Relock after an EN pulse of 20 ns or 0.3 ns in ACQUIRE (project aim) | 2 % | 0.20 % | tt | met in `make en_pulse`, outside CI |
 
 The pattern bench runs at reltol 1e-4, the setting that holds every one of its figures within a
 tenth of its limit of a trapezoidal, trtol 1 reference (`doc/runs/accuracy.md`). On the former

@@ -11,4 +11,6 @@ belonged to the next wave, launched about when the guessed wave reached tap 36, 
 measure took the difference of two nearly equal times.
 
 Fix: each span now starts at a rising edge of the gated launch clock after READY, as in the
-pattern bench, and a mock deck with set tap delays reads the spans back to the picosecond.
+pattern bench, and a mock deck with set tap delays reads the spans back to the picosecond. The runs
+with the fix read the first four waves after READY within 0.17 % (20 ns pulse) and 0.20 % (0.3 ns
+pulse) of 32 ns (doc/runs/en_pulse.txt).
