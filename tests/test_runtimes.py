@@ -30,7 +30,7 @@ def test_cpu_and_wall_minutes_per_run_and_sum(tmp_path):
     assert "| all | 3 | | 50.5 | 60.0 |" in text
 
 
-def test_last_analysis_time_counts(tmp_path):
+def test_last_cpu_time_counts(tmp_path):
     make_run(tmp_path / "gate_delay" / "tt", 0, 120)
     log = tmp_path / "gate_delay" / "tt" / "run.log"
     log.write_text("CPU time of the run: 30 s\nCPU time of the run: 90 s\n")
@@ -38,7 +38,7 @@ def test_last_analysis_time_counts(tmp_path):
     assert list(runtimes.bench_minutes(tmp_path)["gate_delay"][0]) == pytest.approx([1.5, 2.0])
 
 
-def test_run_without_analysis_time_counts_its_wall_time(tmp_path):
+def test_run_without_cpu_time_counts_its_wall_time(tmp_path):
     make_run(tmp_path / "wakeup" / "tt", 0, 600, "command.log.cmd", 120, "wakeup.log")
     make_run(tmp_path / "wakeup" / "ss_cold", 0, 1800, "command.log.cmd")
     text = runtimes.markdown(runtimes.bench_minutes(tmp_path))
