@@ -37,9 +37,9 @@ VBIAS --------------------->+----------------------------------------------+
 All figures are from schematic simulations; no layout is drawn yet. Unless a row says otherwise,
 each comes from the whole CI run (`bash .ci/run` with CI=true and an empty HOME) on a clean clone
 of commit 8463b44, which ended SIGNOFF OPEN with exit code 0 in 84 minutes on 8 cores. The later
-commits change the EN-pulse bench, which CI does not run, the servo-end make target, documents
-and the reasons of the project's own open items, and not the circuits, the CI benches or the
-listed rows. Worst means the worst corner or mismatch sample.
+commits change the EN-pulse bench, which CI does not run, the long make targets, the names of
+two runtime tests, documents and the reasons of the project's own open items, and not the
+circuits, the CI benches or the listed rows. Worst means the worst corner or mismatch sample.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
