@@ -14,3 +14,30 @@ the same iterations and no saving on the whole macro. A relative tolerance of 2e
 from 28 to 23 CPU-minutes, but the comparison of `make accuracy` showed that even reltol 1e-3 reads
 the capture through its own time-step error, and the decks now run at reltol 1e-4
 (doc/notes/pattern-tolerance.md), which about doubles a pattern run.
+
+## Where a pattern run spends its time
+
+A copy of the pattern deck at tt (circuits of commit 8463b44) was run with `rusage` at the
+boundaries of the sequencer's states. Its ngspice ran with its default threads, so the seconds
+below overstate a CI run's share per point, but the point counts are exact.
+
+| Phase | Simulated | Time points | Points per ns | Analysis time |
+|---|---|---|---|---|
+| WAKE | 0 to 270 ns | 1,330 | 4.9 | 69 s (2 %) |
+| LOCK, 12 waves | 270 to 1120 ns | 37,576 | 44 | 1,877 s (67 %) |
+| ACQUIRE, 3 waves | 1120 to 1265 ns | 8,917 | 61 | 257 s (9 %) |
+| READ, 32 cells | 1265 to 4344 ns | 19,807 | 6.4 | 589 s (21 %) |
+
+Each wave that runs down the chain costs about 3,000 time points, because every stage, tap
+buffer and pulse gate switches at its own moment and each of these edges takes several points at
+reltol 1e-4. LOCK therefore costs two thirds of the run, and its length is set by the number of
+comparisons that the loop needs from code 16 at the lowest loop gain. Two further runs of the
+first 526 ns (WAKE and four LOCK waves, one thread each) took 2,783 of 9,485 steps twice after a
+rejected step with a 2 ns longest step, and 2,645 of 10,420 with 0.25 ns, at 3.9 Newton iterations
+a point; the shorter step cost 11 % more, so the longest step is not what limits LOCK.
+
+A pattern run thus costs about 3 CPU-minutes per wave in CI, and five corners need at least 15
+waves each, about 225 CPU-minutes for the waves alone. The one setting of `make accuracy` that
+passes its comparison costs that much, and only fewer LOCK waves (a higher or better-matched loop
+gain, or a closer start than code 16) or fewer transistors in the whole macro would bring the
+whole CI under the 240 CPU-minutes that it may take.
