@@ -18,8 +18,9 @@ the capture through its own time-step error, and the decks now run at reltol 1e-
 ## Where a pattern run spends its time
 
 A copy of the pattern deck at tt (circuits of commit 8463b44) was run with `rusage` at the
-boundaries of the sequencer's states. Its ngspice ran with its default threads, so the seconds
-below overstate a CI run's share per point, but the point counts are exact.
+boundaries of the sequencer's states. Its ngspice ran with its default threads (about 1.4 cores
+busy), so its seconds are not the CPU time of a CI run; the point counts are exact, and the
+shares show where the time goes.
 
 | Phase | Simulated | Time points | Points per ns | Analysis time |
 |---|---|---|---|---|
@@ -32,12 +33,12 @@ Each wave that runs down the chain costs about 3,000 time points, because every 
 buffer and pulse gate switches at its own moment and each of these edges takes several points at
 reltol 1e-4. LOCK therefore costs two thirds of the run, and its length is set by the number of
 comparisons that the loop needs from code 16 at the lowest loop gain. Two further runs of the
-first 526 ns (WAKE and four LOCK waves, one thread each) took 2,783 of 9,485 steps twice after a
-rejected step with a 2 ns longest step, and 2,645 of 10,420 with 0.25 ns, at 3.9 Newton iterations
-a point; the shorter step cost 11 % more, so the longest step is not what limits LOCK.
+first 526 ns (WAKE and four LOCK waves, one thread each, on a shared machine) rejected 2,783 of
+9,485 time points with a 2 ns longest step and 2,645 of 10,420 with 0.25 ns, at 3.9 Newton
+iterations a point. The shorter step took 11 % longer, so the longest step does not limit LOCK.
 
-A pattern run thus costs about 3 CPU-minutes per wave in CI, and five corners need at least 15
-waves each, about 225 CPU-minutes for the waves alone. The one setting of `make accuracy` that
-passes its comparison costs that much, and only fewer LOCK waves (a higher or better-matched loop
-gain, or a closer start than code 16) or fewer transistors in the whole macro would bring the
-whole CI under the 240 CPU-minutes that it may take.
+With 65 CPU-minutes a run in CI, two thirds of it over 12 LOCK waves, a wave costs 3 to 4
+CPU-minutes, and the 15 waves of each of the five corners come to 225 to 270 CPU-minutes at the
+setting that passes the comparison of `make accuracy`. The levers left are fewer LOCK waves (a
+higher or better-matched loop gain, or a closer start than code 16) and fewer transistors in
+the whole macro.
