@@ -3,7 +3,7 @@
 
 .subckt chain VDDD VSS CLK LAUNCH_EN REF_EN WR_EN VCTL REF TAP
 + WR0 WR1 WR2 WR3 WR4 WR5 WR6 WR7 WR8 WR9 WR10 WR11 WR12 WR13 WR14 WR15
-+ WR16 WR17 WR18 WR19 WR20 WR21 WR22 WR23 WR24 WR25 WR26 WR27 WR28 WR29 WR30 WR31
++ WR16 WR17 WR18 WR19 WR20 WR21 WR22 WR23 WR24 WR25 WR26 WR27 WR28 WR29 WR30 WR31 WR32 WR33
 
 * The servo compares tap 36 of a wave with the reference edge one period later, taken after a
 * copy of the launch gate and four dummy stages. The gates and stages 1 to 4 cancel, so taps 4
@@ -155,14 +155,22 @@ XPD30 wrb30 VSS VSS VDDD VDDD WR30 sky130_fd_sc_hd__inv_2
 XPG31 tap32 tapb35 WR_EN VSS VSS VDDD VDDD wrb31 sky130_fd_sc_hd__nand3_1
 XPD31 wrb31 VSS VSS VDDD VDDD WR31 sky130_fd_sc_hd__inv_2
 
+* end-cell pulse gates
+* On with taps 33 and 34, as cells 0 and 1 of the next wave, and off with tap 37 through an
+* inverting gate, about 0.3 ns after cell 1 of the next wave opens. Ending them on tapb 36 and
+* tapb 37 made cells 0 and 1 open together with an end cell, which left them 0.3 to 0.9 mV high.
+XLT37 tap37 VDDD VDDD VSS VSS VDDD VDDD tap37n sky130_fd_sc_hd__nand3_1
+XPG32 tap33 tap37n WR_EN VSS VSS VDDD VDDD wrb32 sky130_fd_sc_hd__nand3_1
+XPD32 wrb32 VSS VSS VDDD VDDD WR32 sky130_fd_sc_hd__inv_2
+XPG33 tap34 tap37n WR_EN VSS VSS VDDD VDDD wrb33 sky130_fd_sc_hd__nand3_1
+XPD33 wrb33 VSS VSS VDDD VDDD WR33 sky130_fd_sc_hd__inv_2
+
 * dummy gates: every tap and tapb that no pulse gate uses drives the same NAND3 pin as the others,
 * with the other inputs high as in a pulse gate, so its output switches and loads the pin alike
 XLB1 VDDD tapb1 VDDD VSS VSS VDDD VDDD nc_b1 sky130_fd_sc_hd__nand3_1
 XLB2 VDDD tapb2 VDDD VSS VSS VDDD VDDD nc_b2 sky130_fd_sc_hd__nand3_1
 XLB3 VDDD tapb3 VDDD VSS VSS VDDD VDDD nc_b3 sky130_fd_sc_hd__nand3_1
 XLB36 VDDD tapb36 VDDD VSS VSS VDDD VDDD nc_b36 sky130_fd_sc_hd__nand3_1
-XLA33 tap33 VDDD VDDD VSS VSS VDDD VDDD nc_a33 sky130_fd_sc_hd__nand3_1
-XLA34 tap34 VDDD VDDD VSS VSS VDDD VDDD nc_a34 sky130_fd_sc_hd__nand3_1
 XLA35 tap35 VDDD VDDD VSS VSS VDDD VDDD nc_a35 sky130_fd_sc_hd__nand3_1
 XLRA1 rtap1 VDDD VDDD VSS VSS VDDD VDDD nc_ra1 sky130_fd_sc_hd__nand3_1
 XLRA2 rtap2 VDDD VDDD VSS VSS VDDD VDDD nc_ra2 sky130_fd_sc_hd__nand3_1

@@ -1,10 +1,10 @@
-* wavemem core: 32 memory cells, readout amplifier, reset and bus switches
+* wavemem core: 32 memory cells and two end cells, readout amplifier, reset and bus switches
 .include build/xschem/memory_cell.spice
 .include build/xschem/readout_amp.spice
 
 .subckt core VDDA VSS VCOM VBIAS BUS AOUT IBIAS RST BUSEN
 + WR0 WR1 WR2 WR3 WR4 WR5 WR6 WR7 WR8 WR9 WR10 WR11 WR12 WR13 WR14 WR15
-+ WR16 WR17 WR18 WR19 WR20 WR21 WR22 WR23 WR24 WR25 WR26 WR27 WR28 WR29 WR30 WR31
++ WR16 WR17 WR18 WR19 WR20 WR21 WR22 WR23 WR24 WR25 WR26 WR27 WR28 WR29 WR30 WR31 WR32 WR33
 + RD0 RD1 RD2 RD3 RD4 RD5 RD6 RD7 RD8 RD9 RD10 RD11 RD12 RD13 RD14 RD15
 + RD16 RD17 RD18 RD19 RD20 RD21 RD22 RD23 RD24 RD25 RD26 RD27 RD28 RD29 RD30 RD31
 
@@ -41,6 +41,12 @@ xcell28 BUS VCOM sum WR28 RD28 VSS memory_cell
 xcell29 BUS VCOM sum WR29 RD29 VSS memory_cell
 xcell30 BUS VCOM sum WR30 RD30 VSS memory_cell
 xcell31 BUS VCOM sum WR31 RD31 VSS memory_cell
+
+* end cells
+* Written on every wave and never read, so that cells 30 and 31 open while two cells that
+* still hold the previous wave turn on, as every other cell does.
+xcell32 BUS VCOM VCOM WR32 VSS VSS memory_cell
+xcell33 BUS VCOM VCOM WR33 VSS VSS memory_cell
 
 * readout amplifier
 xamp VDDA VSS VBIAS sum AOUT IBIAS readout_amp
@@ -123,6 +129,8 @@ Cwire_wr28 WR28 VSS 10f
 Cwire_wr29 WR29 VSS 10f
 Cwire_wr30 WR30 VSS 10f
 Cwire_wr31 WR31 VSS 10f
+Cwire_wr32 WR32 VSS 10f
+Cwire_wr33 WR33 VSS 10f
 * wire load: RD lines
 Cwire_rd0 RD0 VSS 10f
 Cwire_rd1 RD1 VSS 10f
