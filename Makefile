@@ -35,11 +35,12 @@ signoff: all
 clean:
 	rm -rf build
 
-# the whole check that CI runs: build, sign off every configuration, test, list what is open
+# the whole check that CI runs: build, sign off every configuration, record the run, test, list what is open
 check: all
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config || status=1; done; \
 	echo "== CPU minutes of each run"; $(PYTHON) -m wavemem.runtimes build/signoff/wavemem/spec || status=1; \
+	$(PYTHON) -m wavemem.record doc/runs/ci.md || status=1; \
 	$(PYTHON) -m pytest -q tests || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
