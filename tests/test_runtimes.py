@@ -65,3 +65,11 @@ def test_run_without_command_file_fails(tmp_path):
 
 def test_missing_folder_fails(tmp_path):
     assert runtimes.main([str(tmp_path / "absent")]) == 1
+
+
+@pytest.mark.parametrize("order", [(1, 3, 2), (3, 2, 1), (2, 1, 3)])
+def test_per_run_range_holds_wherever_the_longest_run_is(tmp_path, order):
+    for corner, minutes in zip(("ff_hot", "ss_cold", "tt"), order):
+        make_run(tmp_path / "ghost" / corner, 0, (minutes + 0.5) * 60, cpu_seconds=minutes * 60)
+    text = runtimes.markdown(runtimes.bench_minutes(tmp_path))
+    assert "| ghost | 3 | 1.0 to 3.0 | 6.0 | 7.5 |" in text

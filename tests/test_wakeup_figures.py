@@ -1,0 +1,82 @@
+import pytest
+
+import numpy as np
+
+from wavemem import wakeup
+
+PERIOD = 32e-9
+
+
+def printed(capsys):
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+
+
+def fake_wake(results):
+    """Stands in for wake(): each call returns the next code's (starts, spans, settled, edge)."""
+    calls = iter(results)
+
+    def wake(session, code, vdd, temperature, wake_cycles, last_edge=None):
+        return next(calls)
+    return wake
+
+
+def lock(final_pct):
+    starts = np.arange(12) * PERIOD
+    spans = PERIOD * (1 + final_pct / 100) + 4e-9 * 0.5 ** np.arange(12)
+    return starts, spans, (700e-9, PERIOD * (1 + final_pct / 100)), 40
+
+
+@pytest.mark.parametrize("final_pct, shown", [(1.9, True), (-1.9, True), (2.1, False), (-2.1, False)])
+def test_wakeup_ns_only_within_2_pct(monkeypatch, capsys, final_pct, shown):
+    monkeypatch.setattr(wakeup, "search_code", lambda session, wake_cycles: 16)
+    monkeypatch.setattr(wakeup, "wake", fake_wake([lock(final_pct)]))
+    wakeup.wakeup_figures(None, 1.8, 27, 8)
+    found = printed(capsys)
+    assert float(found["final_error_pct"]) == pytest.approx(final_pct, abs=1e-3)
+    assert ("wakeup_ns" in found) is shown
+    if shown:
+        assert float(found["wakeup_ns"]) == pytest.approx(700)
+
+
+def test_no_wakeup_ns_when_not_settled(monkeypatch, capsys):
+    starts, spans, _, edge = lock(0.1)
+    monkeypatch.setattr(wakeup, "search_code", lambda session, wake_cycles: 16)
+    monkeypatch.setattr(wakeup, "wake", fake_wake([(starts, spans, None, edge)]))
+    wakeup.wakeup_figures(None, 1.8, 27, 8)
+    assert "wakeup_ns" not in printed(capsys)
+
+
+def ends(errors_pct, before=(), after=()):
+    """Waves from one code: some before READY, four after it, then more that must not count."""
+    ready = wakeup.rise(wakeup.WAKE_EDGE + 8 + 24) * 1e-9
+    errors = [*before, *errors_pct, *after]
+    starts = ready + (np.arange(len(errors)) - len(before) + 0.5) * PERIOD
+    spans = PERIOD * (1 + np.array(errors) / 100)
+    return starts, spans, None, 0
+
+
+@pytest.mark.parametrize("position", range(4))
+def test_ends_take_the_worst_of_the_first_four_waves_after_ready(monkeypatch, capsys, position):
+    errors = [0.1, -0.2, 0.15, 0.05]
+    errors[position] = -0.6
+    monkeypatch.setattr(wakeup, "wake", fake_wake([ends(errors, before=[5.0], after=[3.0]),
+                                                   ends([0.3, 0.2, -0.1, 0.1])]))
+    wakeup.ends_figures(None, 1.8, 27, 8, 24)
+    found = printed(capsys)
+    assert float(found["lock_error_code0_signed_pct"]) == pytest.approx(-0.6)
+    assert float(found["lock_error_code31_signed_pct"]) == pytest.approx(0.3)
+    assert float(found["worst_lock_error_pct"]) == pytest.approx(0.6)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_ends_take_the_worse_code(monkeypatch, capsys, order):
+    runs = [ends([0.2, 0.1, 0.0, -0.1]), ends([0.0, 0.9, 0.1, 0.0])]
+    monkeypatch.setattr(wakeup, "wake", fake_wake(runs if order == 0 else runs[::-1]))
+    wakeup.ends_figures(None, 1.8, 27, 8, 24)
+    assert float(printed(capsys)["worst_lock_error_pct"]) == pytest.approx(0.9)
+
+
+def test_ends_fail_with_fewer_than_four_waves_after_ready(monkeypatch):
+    monkeypatch.setattr(wakeup, "wake", fake_wake([ends([0.1, 0.1, 0.1]), ends([0.1] * 4)]))
+    with pytest.raises(wakeup.WakeupError):
+        wakeup.ends_figures(None, 1.8, 27, 8, 24)
