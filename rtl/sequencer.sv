@@ -24,6 +24,7 @@ module sequencer (
     output logic        ready,
     output logic        valid,
     output logic [4:0]  addr,
+    output logic [31:0] read_select_n,
     output logic        off
 );
 
@@ -173,6 +174,7 @@ module sequencer (
       reset_hold     <= 1'b1;
       valid          <= 1'b0;
       addr           <= '0;
+      read_select_n  <= '1;
     end else begin
       preset_en <= en_sync[1] && (state == WAKE || trim && state == LOCK);
 
@@ -187,6 +189,12 @@ module sequencer (
       reset_hold <= state != READ || phase == 2;
       valid      <= state == READ && phase == 1;
       if (state == READ && phase == 0) addr <= read_cell;
+
+      // One select per cell, active low. It changes on the falling edge that opens the reset,
+      // while the read drivers still hold every read line low, and the drivers end the read
+      // before the next reset, so the select itself can stay until the next cell's edge.
+      if (state != READ) read_select_n <= '1;
+      else if (phase == 0) read_select_n <= ~(32'd1 << read_cell);
     end
   end
 

@@ -1,10 +1,12 @@
 `timescale 1ns / 1ps
 
-// Vector ports for ngspice's d_cosim. It maps each vector most significant bit first onto
-// its node list, and a port holds at most 32 bits, so the node lists read left to right.
+// Vector ports for ngspice's d_cosim. The shim keeps each port in one 32-bit word, so the 32
+// read selects have an output port of their own. The ports follow each other on the node list,
+// each most significant bit first.
 module sequencer_cosim (
     input  logic [4:0]  pins_in,
-    output logic [15:0] pins_out
+    output logic [15:0] pins_out,
+    output logic [31:0] read_select_n
 );
 
   // Each input keeps its last known level. The Icarus shim of ngspice 45 can turn an
@@ -41,6 +43,7 @@ module sequencer_cosim (
       .ready         (pins_out[7]),
       .valid         (pins_out[6]),
       .addr          (pins_out[5:1]),
+      .read_select_n (read_select_n),
       .off           (pins_out[0])
   );
 

@@ -26,8 +26,14 @@ xenable up VSS VSS VDDD VDDD enable sky130_fd_sc_hd__buf_2
 
 * sequencer and read drivers
 xsequencer VDDD VSS clk_buf RST_N enable STOP TRIM launch_en ref_en wr_en det_rst preset_en
-+ in_en amp_rst bus_en READY VALID ADDR4 ADDR3 ADDR2 ADDR1 ADDR0 off sequencer
-xdrivers VDDD VSS amp_rst ADDR4 ADDR3 ADDR2 ADDR1 ADDR0 rst rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 rd8 rd9 rd10 rd11 rd12 rd13 rd14 rd15 rd16 rd17 rd18 rd19 rd20 rd21 rd22 rd23 rd24 rd25 rd26 rd27 rd28 rd29 rd30 rd31 read_drivers
++ in_en amp_rst bus_en READY VALID ADDR4 ADDR3 ADDR2 ADDR1 ADDR0 off
++ sel_n0 sel_n1 sel_n2 sel_n3 sel_n4 sel_n5 sel_n6 sel_n7 sel_n8 sel_n9 sel_n10 sel_n11 sel_n12 sel_n13 sel_n14 sel_n15
++ sel_n16 sel_n17 sel_n18 sel_n19 sel_n20 sel_n21 sel_n22 sel_n23 sel_n24 sel_n25 sel_n26 sel_n27 sel_n28 sel_n29 sel_n30 sel_n31 sequencer
+xdrivers VDDD VSS amp_rst rst
++ sel_n0 sel_n1 sel_n2 sel_n3 sel_n4 sel_n5 sel_n6 sel_n7 sel_n8 sel_n9 sel_n10 sel_n11 sel_n12 sel_n13 sel_n14 sel_n15
++ sel_n16 sel_n17 sel_n18 sel_n19 sel_n20 sel_n21 sel_n22 sel_n23 sel_n24 sel_n25 sel_n26 sel_n27 sel_n28 sel_n29 sel_n30 sel_n31
++ rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 rd8 rd9 rd10 rd11 rd12 rd13 rd14 rd15
++ rd16 rd17 rd18 rd19 rd20 rd21 rd22 rd23 rd24 rd25 rd26 rd27 rd28 rd29 rd30 rd31 read_drivers
 
 * bias
 xbias VDDA VSS IREF enable ib_amp ib_buf bias

@@ -128,8 +128,11 @@ Longer sweeps are make targets whose results are recorded in `doc/runs/`, failur
 `make resume` (the return through LOCK and a second capture on the whole macro at tt),
 `make accuracy` (time-step settings of the whole-macro decks against a tight reference),
 `make crossed` (each block's shortest bench at the crossed corners), `make servo_ends` (wakes
-from the end codes) and `make en_pulse` (EN pulses of 20 ns and 0.3 ns during ACQUIRE on the
-whole macro). `make runtimes` prints the minutes of every run of the last sign-off.
+from the end codes), `make en_pulse` (EN pulses of 20 ns and 0.3 ns during ACQUIRE on the
+whole macro) and `make read_order` (the read lines against RST and VALID from the sequencer and
+read drivers alone). `make runtimes` prints the minutes of every run of the last sign-off, and
+`make check` writes the CI record `doc/runs/ci.md` (the commit, every configuration's table and
+values, and the minutes of every run, the planted fault's included).
 
 ## Tools
 
