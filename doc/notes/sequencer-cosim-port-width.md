@@ -14,7 +14,7 @@ Only the reset outputs moved in ngspice, and on the wrong nodes.
 Cause: the shim keeps a port's value in one 32-bit word, so a port wider than 32 bits wraps.
 
 The next cut moved to a 5-bit address (15 bits in all) and a decoder of kit cells in the read
-drivers, which cost 250 transistors in every whole-macro deck and fed the ADDR pins into logic.
+drivers (218 transistors in every whole-macro deck), which also fed the ADDR pins into logic.
 
 Fix: a port of its own for the selects. A small deck with a two-port module (16 and 32 bits, a
 counter and a walking one) showed every bit on its own node in ngspice 45, bit 31 included.

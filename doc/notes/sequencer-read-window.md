@@ -7,7 +7,7 @@ nor2_1 per line. The window is a nand2_4 of the read phase and its copy through 
 so it opens one delay after the read phase and shuts with the read phase itself. A read switch
 therefore closes about 1 ns after the reset opens, and opens again before the delay gate lets
 the next reset close. The select changes while the window is shut, so a line cannot glitch, and
-the ADDR pins now only tell the host which cell is on VOUT.
+the ADDR pins only tell the host which cell is on VOUT.
 
 `make read_order` runs the sequencer and the read drivers alone from EN through all 32 reads,
 with the core's read switches as the load, and records the smallest margins of the 32 reads in
@@ -21,8 +21,8 @@ with the core's read switches as the load, and records the smallest margins of t
 | sf_hot | 1.28 | 0.81 | 16.14 | 17.43 |
 | fs_cold | 1.09 | 0.68 | 16.18 | 17.18 |
 
-A whole-macro deck now holds 1,979 transistors, against 2,053 with the address decoder (counted
-in the expanded `wavemem` netlist). The read drivers went from 250 to 176 transistors. The saving
+A whole-macro deck holds 1,979 transistors, against 2,053 with the earlier address decoder
+(counted in the expanded `wavemem` netlist). The read drivers went from 250 to 176 transistors. The saving
 is smaller than the decoder itself because every line still needs a kit gate of its own to keep
 the gap to the reset.
 
