@@ -106,3 +106,10 @@ def test_no_configuration_fails(project):
     for path in (project / "signoff").glob("*.toml"):
         path.unlink()
     assert write(project)[0] == 1
+
+
+def test_project_configuration_names_its_folder_and_fault():
+    root = Path(__file__).parent.parent
+    name, faults = record.read_configuration(root / "signoff" / "wavemem.toml")
+    assert name == "wavemem"
+    assert faults == ["reset_load_gates_swapped"]
