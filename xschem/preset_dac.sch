@@ -37,7 +37,6 @@ spiceprefix=X}
 C {lab_pin.sym} -40 0 0 0 {name=l1 sel=true lab=PWRB}
 C {lab_pin.sym} 0 -30 0 0 {name=l2 sel=true lab=VDDA}
 C {lab_pin.sym} 0 0 0 0 {name=l3 sel=true lab=VDDA}
-N 0 -30 0 -60 {lab=VDDA}
 T {string power switch} 40 -10 0 0 0.2 0.2 {}
 N 0 30 0 70 {lab=top}
 C {lab_pin.sym} 0 30 0 0 {name=l4 sel=true lab=top}
