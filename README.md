@@ -112,6 +112,14 @@ over the 30 minutes that one run may take, so CI fits its 120-minute limit on an
 longest step after their own comparison (`doc/runs/time-step.md`). The aims stay in
 `signoff/pending`. The resume, servo-end and EN-pulse benches run as make targets.
 
+Since the CI run above, the sequencer registers one read select per cell and the address decoder
+is gone from the read drivers, so a whole-macro deck holds 1,979 transistors instead of 2,053
+(`doc/notes/sequencer-read-window.md`). Every read line still needs a kit gate to keep its gap
+to the reset, which is why only 74 transistors go. A copy of the pattern bench cut after three
+reads took 35.1 CPU-minutes on this circuit and 37.6 on the decoder's at tt, on a shared
+machine, and each read minus its sampled input agreed within 0.05 mV. The whole pattern
+bench has not been rerun.
+
 ## Commands
 
 The main job captures the pattern with the whole macro at the typical corner and draws the

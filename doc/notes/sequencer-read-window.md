@@ -21,6 +21,20 @@ with the core's read switches as the load, and records the smallest margins of t
 | sf_hot | 1.28 | 0.81 | 16.14 | 17.43 |
 | fs_cold | 1.09 | 0.68 | 16.18 | 17.18 |
 
+In the whole macro we ran a copy of the pattern bench cut after the first three reads, at tt
+(schematic), once on this circuit and once on the decoder's. The reset-to-read gap is 1.26 ns
+against 0.98 ns with the decoder, and each read minus its sampled input agrees with the
+decoder's within 0.05 mV:
+
+| Cell | Read minus input, decoder (mV) | Read minus input, selects (mV) |
+|---|---|---|
+| 0 | 128.83 | 128.80 |
+| 1 | 128.61 | 128.66 |
+| 2 | 128.90 | 128.91 |
+
+The two runs took 37.6 and 35.1 CPU-minutes on a shared machine, and their acquisition power
+(1.7955 mW) agree, and their ACQUIRE spans (31.90 to 31.97 ns) within 8 ps.
+
 A whole-macro deck holds 1,979 transistors, against 2,053 with the earlier address decoder
 (counted in the expanded `wavemem` netlist). The read drivers went from 250 to 176 transistors. The saving
 is smaller than the decoder itself because every line still needs a kit gate of its own to keep
