@@ -12,28 +12,31 @@ Vdd vdda 0 {vdd}
 * gate, bus switch, reset and read pulses, as in READ
 Vgate_on gate_on 0 PWL(0n 0 0.1n {vdd} 24n {vdd} 24.1n 0)
 Vbusen busen 0 PWL(0n 0 26n 0 26.1n {vdd})
-Vrst rst 0 PWL(0n {vdd} 47n {vdd} 47.1n 0 127n 0 127.1n {vdd} 143n {vdd} 143.1n 0 223n 0
-+ 223.1n {vdd} 239n {vdd} 239.1n 0 319n 0 319.1n {vdd} 335n {vdd} 335.1n 0 415n 0 415.1n {vdd}
-+ 431n {vdd} 431.1n 0 511n 0 511.1n {vdd} 527n {vdd} 527.1n 0 607n 0 607.1n {vdd} 623n {vdd}
-+ 623.1n 0 703n 0 703.1n {vdd} 719n {vdd} 719.1n 0)
-Vrd0 rd0 0 PWL(0n 0 48n 0 48.1n {vdd} 126n {vdd} 126.1n 0)
-Vrd1 rd1 0 PWL(0n 0 144n 0 144.1n {vdd} 222n {vdd} 222.1n 0)
-Vrd2 rd2 0 PWL(0n 0 240n 0 240.1n {vdd} 318n {vdd} 318.1n 0)
-Vrd3 rd3 0 PWL(0n 0 336n 0 336.1n {vdd} 414n {vdd} 414.1n 0)
-Vrd4 rd4 0 PWL(0n 0 432n 0 432.1n {vdd} 510n {vdd} 510.1n 0)
-Vrd5 rd5 0 PWL(0n 0 528n 0 528.1n {vdd} 606n {vdd} 606.1n 0)
-Vrd6 rd6 0 PWL(0n 0 624n 0 624.1n {vdd} 702n {vdd} 702.1n 0)
-Vrd7 rd7 0 PWL(0n 0 720n 0 720.1n {vdd} 798n {vdd} 798.1n 0)
+Vrst rst 0 PULSE({vdd} 0 47n 0.1n 0.1n 79.9n 96n 8)
+.subckt read_pulse out slot=0
+Vpulse out 0 PULSE(0 {vdd} {48n + 96n * slot} 0.1n 0.1n 77.9n 1 1)
+.ends
+Xrd0 rd0 read_pulse slot=0
+Xrd1 rd1 read_pulse slot=1
+Xrd2 rd2 read_pulse slot=2
+Xrd3 rd3 read_pulse slot=3
+Xrd4 rd4 read_pulse slot=4
+Xrd5 rd5 read_pulse slot=5
+Xrd6 rd6 read_pulse slot=6
+Xrd7 rd7 read_pulse slot=7
 
 * write pulses from a launch at 5 ns, inverted by kit drivers
-Vwr_n0 wr_n0 0 PWL(0n {vdd} 5.9n {vdd} 6n 0 8.9n 0 9n {vdd})
-Vwr_n1 wr_n1 0 PWL(0n {vdd} 6.9n {vdd} 7n 0 9.9n 0 10n {vdd})
-Vwr_n2 wr_n2 0 PWL(0n {vdd} 7.9n {vdd} 8n 0 10.9n 0 11n {vdd})
-Vwr_n3 wr_n3 0 PWL(0n {vdd} 8.9n {vdd} 9n 0 11.9n 0 12n {vdd})
-Vwr_n4 wr_n4 0 PWL(0n {vdd} 9.9n {vdd} 10n 0 12.9n 0 13n {vdd})
-Vwr_n5 wr_n5 0 PWL(0n {vdd} 10.9n {vdd} 11n 0 13.9n 0 14n {vdd})
-Vwr_n6 wr_n6 0 PWL(0n {vdd} 11.9n {vdd} 12n 0 14.9n 0 15n {vdd})
-Vwr_n7 wr_n7 0 PWL(0n {vdd} 12.9n {vdd} 13n 0 15.9n 0 16n {vdd})
+.subckt write_pulse out slot=0
+Vpulse out 0 PULSE({vdd} 0 {5.9n + 1n * slot} 0.1n 0.1n 2.9n 1 1)
+.ends
+Xwr_n0 wr_n0 write_pulse slot=0
+Xwr_n1 wr_n1 write_pulse slot=1
+Xwr_n2 wr_n2 write_pulse slot=2
+Xwr_n3 wr_n3 write_pulse slot=3
+Xwr_n4 wr_n4 write_pulse slot=4
+Xwr_n5 wr_n5 write_pulse slot=5
+Xwr_n6 wr_n6 write_pulse slot=6
+Xwr_n7 wr_n7 write_pulse slot=7
 
 * input levels written into cells 0 to 7: a ramp from 0.5 to 1.3 V, then 0.9 V
 Vlevel level 0 PWL(0n 0.5 9n 0.5 16n 1.3 20n 1.3 22n 0.9)
@@ -60,7 +63,7 @@ xwr7_still wr_n7 0 0 vdda vdda wr7_still sky130_fd_sc_hd__inv_2
 xgate_still vdda 0 vin_still bus_still gate_on input_gate
 xcore_still vdda 0 vcom_still vbias_still bus_still aout_still ibias_amp_still rst busen
 + wr0_still wr1_still wr2_still wr3_still wr4_still wr5_still wr6_still wr7_still 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + core
@@ -89,7 +92,7 @@ xwr7_fast wr_n7 0 0 vdda vdda wr7_fast sky130_fd_sc_hd__inv_2
 xgate_fast vdda 0 vin_fast bus_fast gate_on input_gate
 xcore_fast vdda 0 vcom_fast vbias_fast bus_fast aout_fast ibias_amp_fast rst busen
 + wr0_fast wr1_fast wr2_fast wr3_fast wr4_fast wr5_fast wr6_fast wr7_fast 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + core
@@ -118,7 +121,7 @@ xwr7_slow wr_n7 0 0 vdda vdda wr7_slow sky130_fd_sc_hd__inv_2
 xgate_slow vdda 0 vin_slow bus_slow gate_on input_gate
 xcore_slow vdda 0 vcom_slow vbias_slow bus_slow aout_slow ibias_amp_slow rst busen
 + wr0_slow wr1_slow wr2_slow wr3_slow wr4_slow wr5_slow wr6_slow wr7_slow 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + core

@@ -11,10 +11,7 @@ Vdd vdda 0 {vdd}
 * gate, bus switch, reset and read pulses
 Vgate_on gate_on 0 PWL(0n 0 0.1n {vdd} 92n {vdd} 92.1n 0)
 Vbusen busen 0 PWL(0n 0 94n 0 94.1n {vdd})
-Vrst rst 0 PWL(0n {vdd} 127n {vdd} 127.1n 0 207n 0 207.1n {vdd} 223n {vdd} 223.1n 0 303n 0
-+ 303.1n {vdd} 319n {vdd} 319.1n 0 399n 0 399.1n {vdd} 415n {vdd} 415.1n 0 495n 0 495.1n {vdd}
-+ 511n {vdd} 511.1n 0 591n 0 591.1n {vdd} 607n {vdd} 607.1n 0 687n 0 687.1n {vdd} 703n {vdd}
-+ 703.1n 0)
+Vrst rst 0 PULSE({vdd} 0 127n 0.1n 0.1n 79.9n 96n 7)
 Vrd0 rd0 0 PWL(0n 0 128n 0 128.1n {vdd} 206n {vdd} 206.1n 0)
 Vrd15 rd15 0 PWL(0n 0 224n 0 224.1n {vdd} 302n {vdd} 302.1n 0)
 Vrd25 rd25 0 PWL(0n 0 320n 0 320.1n {vdd} 398n {vdd} 398.1n 0)
@@ -24,60 +21,45 @@ Vrd29 rd29 0 PWL(0n 0 608n 0 608.1n {vdd} 686n {vdd} 686.1n 0)
 Vrd30 rd30 0 PWL(0n 0 704n 0 704.1n {vdd} 782n {vdd} 782.1n 0)
 
 * write pulses: cell i tracks from i + 1 to i + 4 ns after each launch, inverted by kit drivers
-Vwr_n0 wr_n0 0 PWL(0n {vdd} 5.9n {vdd} 6n 0 8.9n 0 9n {vdd} 50.9n {vdd} 51n 0 53.9n 0 54n {vdd})
-Vwr_n1 wr_n1 0 PWL(0n {vdd} 6.9n {vdd} 7n 0 9.9n 0 10n {vdd} 51.9n {vdd} 52n 0 54.9n 0 55n {vdd})
-Vwr_n2 wr_n2 0 PWL(0n {vdd} 7.9n {vdd} 8n 0 10.9n 0 11n {vdd} 52.9n {vdd} 53n 0 55.9n 0 56n {vdd})
-Vwr_n3 wr_n3 0 PWL(0n {vdd} 8.9n {vdd} 9n 0 11.9n 0 12n {vdd} 53.9n {vdd} 54n 0 56.9n 0 57n {vdd})
-Vwr_n4 wr_n4 0 PWL(0n {vdd} 9.9n {vdd} 10n 0 12.9n 0 13n {vdd} 54.9n {vdd} 55n 0 57.9n 0 58n {vdd})
-Vwr_n5 wr_n5 0 PWL(0n {vdd} 10.9n {vdd} 11n 0 13.9n 0 14n {vdd} 55.9n {vdd} 56n 0 58.9n 0 59n {vdd})
-Vwr_n6 wr_n6 0 PWL(0n {vdd} 11.9n {vdd} 12n 0 14.9n 0 15n {vdd} 56.9n {vdd} 57n 0 59.9n 0 60n {vdd})
-Vwr_n7 wr_n7 0 PWL(0n {vdd} 12.9n {vdd} 13n 0 15.9n 0 16n {vdd} 57.9n {vdd} 58n 0 60.9n 0 61n {vdd})
-Vwr_n8 wr_n8 0 PWL(0n {vdd} 13.9n {vdd} 14n 0 16.9n 0 17n {vdd} 58.9n {vdd} 59n 0 61.9n 0 62n {vdd})
-Vwr_n9 wr_n9 0 PWL(0n {vdd} 14.9n {vdd} 15n 0 17.9n 0 18n {vdd} 59.9n {vdd} 60n 0 62.9n 0 63n {vdd})
-Vwr_n10 wr_n10 0 PWL(0n {vdd} 15.9n {vdd} 16n 0 18.9n 0 19n {vdd} 60.9n {vdd} 61n 0 63.9n 0
-+ 64n {vdd})
-Vwr_n11 wr_n11 0 PWL(0n {vdd} 16.9n {vdd} 17n 0 19.9n 0 20n {vdd} 61.9n {vdd} 62n 0 64.9n 0
-+ 65n {vdd})
-Vwr_n12 wr_n12 0 PWL(0n {vdd} 17.9n {vdd} 18n 0 20.9n 0 21n {vdd} 62.9n {vdd} 63n 0 65.9n 0
-+ 66n {vdd})
-Vwr_n13 wr_n13 0 PWL(0n {vdd} 18.9n {vdd} 19n 0 21.9n 0 22n {vdd} 63.9n {vdd} 64n 0 66.9n 0
-+ 67n {vdd})
-Vwr_n14 wr_n14 0 PWL(0n {vdd} 19.9n {vdd} 20n 0 22.9n 0 23n {vdd} 64.9n {vdd} 65n 0 67.9n 0
-+ 68n {vdd})
-Vwr_n15 wr_n15 0 PWL(0n {vdd} 20.9n {vdd} 21n 0 23.9n 0 24n {vdd} 65.9n {vdd} 66n 0 68.9n 0
-+ 69n {vdd})
-Vwr_n16 wr_n16 0 PWL(0n {vdd} 21.9n {vdd} 22n 0 24.9n 0 25n {vdd} 66.9n {vdd} 67n 0 69.9n 0
-+ 70n {vdd})
-Vwr_n17 wr_n17 0 PWL(0n {vdd} 22.9n {vdd} 23n 0 25.9n 0 26n {vdd} 67.9n {vdd} 68n 0 70.9n 0
-+ 71n {vdd})
-Vwr_n18 wr_n18 0 PWL(0n {vdd} 23.9n {vdd} 24n 0 26.9n 0 27n {vdd} 68.9n {vdd} 69n 0 71.9n 0
-+ 72n {vdd})
-Vwr_n19 wr_n19 0 PWL(0n {vdd} 24.9n {vdd} 25n 0 27.9n 0 28n {vdd} 69.9n {vdd} 70n 0 72.9n 0
-+ 73n {vdd})
-Vwr_n20 wr_n20 0 PWL(0n {vdd} 25.9n {vdd} 26n 0 28.9n 0 29n {vdd} 70.9n {vdd} 71n 0 73.9n 0
-+ 74n {vdd})
-Vwr_n21 wr_n21 0 PWL(0n {vdd} 26.9n {vdd} 27n 0 29.9n 0 30n {vdd} 71.9n {vdd} 72n 0 74.9n 0
-+ 75n {vdd})
-Vwr_n22 wr_n22 0 PWL(0n {vdd} 27.9n {vdd} 28n 0 30.9n 0 31n {vdd} 72.9n {vdd} 73n 0 75.9n 0
-+ 76n {vdd})
-Vwr_n23 wr_n23 0 PWL(0n {vdd} 28.9n {vdd} 29n 0 31.9n 0 32n {vdd} 73.9n {vdd} 74n 0 76.9n 0
-+ 77n {vdd})
-Vwr_n24 wr_n24 0 PWL(0n {vdd} 29.9n {vdd} 30n 0 32.9n 0 33n {vdd} 74.9n {vdd} 75n 0 77.9n 0
-+ 78n {vdd})
-Vwr_n25 wr_n25 0 PWL(0n {vdd} 30.9n {vdd} 31n 0 33.9n 0 34n {vdd} 75.9n {vdd} 76n 0 78.9n 0
-+ 79n {vdd})
-Vwr_n26 wr_n26 0 PWL(0n {vdd} 31.9n {vdd} 32n 0 34.9n 0 35n {vdd} 76.9n {vdd} 77n 0 79.9n 0
-+ 80n {vdd})
-Vwr_n27 wr_n27 0 PWL(0n {vdd} 32.9n {vdd} 33n 0 35.9n 0 36n {vdd} 77.9n {vdd} 78n 0 80.9n 0
-+ 81n {vdd})
-Vwr_n28 wr_n28 0 PWL(0n {vdd} 33.9n {vdd} 34n 0 36.9n 0 37n {vdd} 78.9n {vdd} 79n 0 81.9n 0
-+ 82n {vdd})
-Vwr_n29 wr_n29 0 PWL(0n {vdd} 34.9n {vdd} 35n 0 37.9n 0 38n {vdd} 79.9n {vdd} 80n 0 82.9n 0
-+ 83n {vdd})
-Vwr_n30 wr_n30 0 PWL(0n {vdd} 35.9n {vdd} 36n 0 38.9n 0 39n {vdd} 80.9n {vdd} 81n 0 83.9n 0
-+ 84n {vdd})
-Vwr_n31 wr_n31 0 PWL(0n {vdd} 36.9n {vdd} 37n 0 39.9n 0 40n {vdd} 81.9n {vdd} 82n 0 84.9n 0
-+ 85n {vdd})
+* The end cells turn on 32 ns after cells 0 and 1, as the chain's taps 33 and 34 do, and
+* close 0.3 ns after cell 1 of that wave would.
+.subckt write_pulse out slot=0 width=2.9n
+Vpulse out 0 PULSE({vdd} 0 {5.9n + 1n * slot} 0.1n 0.1n {width} 45n 2)
+.ends
+Xwr_n0 wr_n0 write_pulse slot=0
+Xwr_n1 wr_n1 write_pulse slot=1
+Xwr_n2 wr_n2 write_pulse slot=2
+Xwr_n3 wr_n3 write_pulse slot=3
+Xwr_n4 wr_n4 write_pulse slot=4
+Xwr_n5 wr_n5 write_pulse slot=5
+Xwr_n6 wr_n6 write_pulse slot=6
+Xwr_n7 wr_n7 write_pulse slot=7
+Xwr_n8 wr_n8 write_pulse slot=8
+Xwr_n9 wr_n9 write_pulse slot=9
+Xwr_n10 wr_n10 write_pulse slot=10
+Xwr_n11 wr_n11 write_pulse slot=11
+Xwr_n12 wr_n12 write_pulse slot=12
+Xwr_n13 wr_n13 write_pulse slot=13
+Xwr_n14 wr_n14 write_pulse slot=14
+Xwr_n15 wr_n15 write_pulse slot=15
+Xwr_n16 wr_n16 write_pulse slot=16
+Xwr_n17 wr_n17 write_pulse slot=17
+Xwr_n18 wr_n18 write_pulse slot=18
+Xwr_n19 wr_n19 write_pulse slot=19
+Xwr_n20 wr_n20 write_pulse slot=20
+Xwr_n21 wr_n21 write_pulse slot=21
+Xwr_n22 wr_n22 write_pulse slot=22
+Xwr_n23 wr_n23 write_pulse slot=23
+Xwr_n24 wr_n24 write_pulse slot=24
+Xwr_n25 wr_n25 write_pulse slot=25
+Xwr_n26 wr_n26 write_pulse slot=26
+Xwr_n27 wr_n27 write_pulse slot=27
+Xwr_n28 wr_n28 write_pulse slot=28
+Xwr_n29 wr_n29 write_pulse slot=29
+Xwr_n30 wr_n30 write_pulse slot=30
+Xwr_n31 wr_n31 write_pulse slot=31
+Xwr_n32 wr_n32 write_pulse slot=32 width=4.2n
+Xwr_n33 wr_n33 write_pulse slot=33 width=3.2n
 
 * ramp across the second window, cell 0 sampled at 54 ns and cell 31 at 85 ns
 Vramp ramp 0 PWL(0n 0 54n 0 85n 0.8)
@@ -125,10 +107,12 @@ xwr28_low wr_n28 0 0 vdda vdda wr28_low sky130_fd_sc_hd__inv_2
 xwr29_low wr_n29 0 0 vdda vdda wr29_low sky130_fd_sc_hd__inv_2
 xwr30_low wr_n30 0 0 vdda vdda wr30_low sky130_fd_sc_hd__inv_2
 xwr31_low wr_n31 0 0 vdda vdda wr31_low sky130_fd_sc_hd__inv_2
+xwr32_low wr_n32 0 0 vdda vdda wr32_low sky130_fd_sc_hd__inv_2
+xwr33_low wr_n33 0 0 vdda vdda wr33_low sky130_fd_sc_hd__inv_2
 xgate_low vdda 0 vin_low bus_low gate_on input_gate
 xcore_low vdda 0 vcom_low vbias_low bus_low aout_low ibias_amp_low rst busen
 + wr0_low wr1_low wr2_low wr3_low wr4_low wr5_low wr6_low wr7_low wr8_low wr9_low wr10_low wr11_low wr12_low wr13_low wr14_low wr15_low
-+ wr16_low wr17_low wr18_low wr19_low wr20_low wr21_low wr22_low wr23_low wr24_low wr25_low wr26_low wr27_low wr28_low wr29_low wr30_low wr31_low
++ wr16_low wr17_low wr18_low wr19_low wr20_low wr21_low wr22_low wr23_low wr24_low wr25_low wr26_low wr27_low wr28_low wr29_low wr30_low wr31_low wr32_low wr33_low
 + rd0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rd15
 + 0 0 0 0 0 0 0 0 0 rd25 0 rd27 rd28 rd29 rd30 0
 + core
@@ -178,10 +162,12 @@ xwr28_high wr_n28 0 0 vdda vdda wr28_high sky130_fd_sc_hd__inv_2
 xwr29_high wr_n29 0 0 vdda vdda wr29_high sky130_fd_sc_hd__inv_2
 xwr30_high wr_n30 0 0 vdda vdda wr30_high sky130_fd_sc_hd__inv_2
 xwr31_high wr_n31 0 0 vdda vdda wr31_high sky130_fd_sc_hd__inv_2
+xwr32_high wr_n32 0 0 vdda vdda wr32_high sky130_fd_sc_hd__inv_2
+xwr33_high wr_n33 0 0 vdda vdda wr33_high sky130_fd_sc_hd__inv_2
 xgate_high vdda 0 vin_high bus_high gate_on input_gate
 xcore_high vdda 0 vcom_high vbias_high bus_high aout_high ibias_amp_high rst busen
 + wr0_high wr1_high wr2_high wr3_high wr4_high wr5_high wr6_high wr7_high wr8_high wr9_high wr10_high wr11_high wr12_high wr13_high wr14_high wr15_high
-+ wr16_high wr17_high wr18_high wr19_high wr20_high wr21_high wr22_high wr23_high wr24_high wr25_high wr26_high wr27_high wr28_high wr29_high wr30_high wr31_high
++ wr16_high wr17_high wr18_high wr19_high wr20_high wr21_high wr22_high wr23_high wr24_high wr25_high wr26_high wr27_high wr28_high wr29_high wr30_high wr31_high wr32_high wr33_high
 + rd0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rd15
 + 0 0 0 0 0 0 0 0 0 rd25 0 rd27 rd28 rd29 rd30 0
 + core

@@ -40,7 +40,7 @@ Cload vout 0 1p
 
 xdut vdda 0 vcom vbias bus aout ibias rst busen
 + wr0 off off off off off off off off off off off off off off off
-+ off off off off off off off off off off off off off off off off
++ off off off off off off off off off off off off off off off off off off
 + rd0 rd1 off off off off off off off off off off off off off off
 + off off off off off off off off off off off off off off off off
 + core

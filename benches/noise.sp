@@ -38,7 +38,7 @@ xgate vdda 0 vin_off bus off input_gate
 * core and output buffer into 1 pF, current probe for the feedback factor
 xdut vdda 0 vcom vbias bus aout ibias_amp rst busen
 + off off off off off off off off off off off off off off off off
-+ off off off off off off off off off off off off off off off off
++ off off off off off off off off off off off off off off off off off off
 + rd0 off off off off off off off off off off off off off off off
 + off off off off off off off off off off off off off off off off
 + core

@@ -38,38 +38,45 @@ Vrst rst 0 PWL(0n {vdd} 113n {vdd} 113.1n {vdd*skip0} 193n {vdd*skip0} 193.1n {v
 Vbusen busen 0 PWL(0n 0 78n 0 78.1n {vdd} 435n {vdd} 435.1n 0)
 
 * write pulses
-Vwr0 wr0 0 PWL(0n 0 5.25n 0 5.35n {vdd} 8n {vdd} 8.1n 0 50n 0 50.1n {vdd} 53n {vdd} 53.1n 0)
-Vwr1 wr1 0 PWL(0n 0 6.25n 0 6.35n {vdd} 9n {vdd} 9.1n 0 60n 0 60.1n {vdd} 63n {vdd} 63.1n 0)
-Vwr2 wr2 0 PWL(0n 0 7.25n 0 7.35n {vdd} 10n {vdd} 10.1n 0 70n 0 70.1n {vdd} 73n {vdd} 73.1n 0)
-Vwr3 wr3 0 PWL(0n 0 8.25n 0 8.35n {vdd} 11n {vdd} 11.1n 0)
-Vwr4 wr4 0 PWL(0n 0 9.25n 0 9.35n {vdd} 12n {vdd} 12.1n 0)
-Vwr5 wr5 0 PWL(0n 0 10.25n 0 10.35n {vdd} 13n {vdd} 13.1n 0)
-Vwr6 wr6 0 PWL(0n 0 11.25n 0 11.35n {vdd} 14n {vdd} 14.1n 0)
-Vwr7 wr7 0 PWL(0n 0 12.25n 0 12.35n {vdd} 15n {vdd} 15.1n 0)
-Vwr8 wr8 0 PWL(0n 0 13.25n 0 13.35n {vdd} 16n {vdd} 16.1n 0)
-Vwr9 wr9 0 PWL(0n 0 14.25n 0 14.35n {vdd} 17n {vdd} 17.1n 0)
-Vwr10 wr10 0 PWL(0n 0 15.25n 0 15.35n {vdd} 18n {vdd} 18.1n 0)
-Vwr11 wr11 0 PWL(0n 0 16.25n 0 16.35n {vdd} 19n {vdd} 19.1n 0)
-Vwr12 wr12 0 PWL(0n 0 17.25n 0 17.35n {vdd} 20n {vdd} 20.1n 0)
-Vwr13 wr13 0 PWL(0n 0 18.25n 0 18.35n {vdd} 21n {vdd} 21.1n 0)
-Vwr14 wr14 0 PWL(0n 0 19.25n 0 19.35n {vdd} 22n {vdd} 22.1n 0)
-Vwr15 wr15 0 PWL(0n 0 20.25n 0 20.35n {vdd} 23n {vdd} 23.1n 0)
-Vwr16 wr16 0 PWL(0n 0 21.25n 0 21.35n {vdd} 24n {vdd} 24.1n 0)
-Vwr17 wr17 0 PWL(0n 0 22.25n 0 22.35n {vdd} 25n {vdd} 25.1n 0)
-Vwr18 wr18 0 PWL(0n 0 23.25n 0 23.35n {vdd} 26n {vdd} 26.1n 0)
-Vwr19 wr19 0 PWL(0n 0 24.25n 0 24.35n {vdd} 27n {vdd} 27.1n 0)
-Vwr20 wr20 0 PWL(0n 0 25.25n 0 25.35n {vdd} 28n {vdd} 28.1n 0)
-Vwr21 wr21 0 PWL(0n 0 26.25n 0 26.35n {vdd} 29n {vdd} 29.1n 0)
-Vwr22 wr22 0 PWL(0n 0 27.25n 0 27.35n {vdd} 30n {vdd} 30.1n 0)
-Vwr23 wr23 0 PWL(0n 0 28.25n 0 28.35n {vdd} 31n {vdd} 31.1n 0)
-Vwr24 wr24 0 PWL(0n 0 29.25n 0 29.35n {vdd} 32n {vdd} 32.1n 0)
-Vwr25 wr25 0 PWL(0n 0 30.25n 0 30.35n {vdd} 33n {vdd} 33.1n 0)
-Vwr26 wr26 0 PWL(0n 0 31.25n 0 31.35n {vdd} 34n {vdd} 34.1n 0)
-Vwr27 wr27 0 PWL(0n 0 32.25n 0 32.35n {vdd} 35n {vdd} 35.1n 0)
-Vwr28 wr28 0 PWL(0n 0 33.25n 0 33.35n {vdd} 36n {vdd} 36.1n 0)
-Vwr29 wr29 0 PWL(0n 0 34.25n 0 34.35n {vdd} 37n {vdd} 37.1n 0)
-Vwr30 wr30 0 PWL(0n 0 35.25n 0 35.35n {vdd} 38n {vdd} 38.1n 0)
-Vwr31 wr31 0 PWL(0n 0 36.25n 0 36.35n {vdd} 39n {vdd} 39.1n 0)
+* Every cell once at 0.9 V, then cells 0, 1 and 2 again, one at a time. The end cells turn on
+* with cells 0 and 1 of the wave that would follow and close 0.3 ns after its cell 1.
+.subckt write_pulse out slot=0
+Vpulse out 0 PULSE(0 {vdd} {5.25n + 1n * slot} 0.1n 0.1n 2.65n 1 1)
+.ends
+Vwr0 wr0 0 PULSE(0 {vdd} 5.25n 0.1n 0.1n 2.65n 44.75n 2)
+Vwr1 wr1 0 PULSE(0 {vdd} 6.25n 0.1n 0.1n 2.65n 53.75n 2)
+Vwr2 wr2 0 PULSE(0 {vdd} 7.25n 0.1n 0.1n 2.65n 62.75n 2)
+Xwr3 wr3 write_pulse slot=3
+Xwr4 wr4 write_pulse slot=4
+Xwr5 wr5 write_pulse slot=5
+Xwr6 wr6 write_pulse slot=6
+Xwr7 wr7 write_pulse slot=7
+Xwr8 wr8 write_pulse slot=8
+Xwr9 wr9 write_pulse slot=9
+Xwr10 wr10 write_pulse slot=10
+Xwr11 wr11 write_pulse slot=11
+Xwr12 wr12 write_pulse slot=12
+Xwr13 wr13 write_pulse slot=13
+Xwr14 wr14 write_pulse slot=14
+Xwr15 wr15 write_pulse slot=15
+Xwr16 wr16 write_pulse slot=16
+Xwr17 wr17 write_pulse slot=17
+Xwr18 wr18 write_pulse slot=18
+Xwr19 wr19 write_pulse slot=19
+Xwr20 wr20 write_pulse slot=20
+Xwr21 wr21 write_pulse slot=21
+Xwr22 wr22 write_pulse slot=22
+Xwr23 wr23 write_pulse slot=23
+Xwr24 wr24 write_pulse slot=24
+Xwr25 wr25 write_pulse slot=25
+Xwr26 wr26 write_pulse slot=26
+Xwr27 wr27 write_pulse slot=27
+Xwr28 wr28 write_pulse slot=28
+Xwr29 wr29 write_pulse slot=29
+Xwr30 wr30 write_pulse slot=30
+Xwr31 wr31 write_pulse slot=31
+Vwr32 wr32 0 PULSE(0 {vdd} 37.25n 0.1n 0.1n 3.9n 1 1)
+Vwr33 wr33 0 PULSE(0 {vdd} 38.25n 0.1n 0.1n 2.9n 1 1)
 
 * read pulses
 Vrd0 rd0 0 PWL(0n 0 114n 0 114.1n {vdd*(1-skip0)} 192n {vdd*(1-skip0)} 192.1n 0)
@@ -108,7 +115,7 @@ Vrd31 rd31 0 0
 * core and output buffer into 1 pF
 xdut vdda 0 vcom vbias bus aout ibias_amp rst busen
 + wr0 wr1 wr2 wr3 wr4 wr5 wr6 wr7 wr8 wr9 wr10 wr11 wr12 wr13 wr14 wr15
-+ wr16 wr17 wr18 wr19 wr20 wr21 wr22 wr23 wr24 wr25 wr26 wr27 wr28 wr29 wr30 wr31
++ wr16 wr17 wr18 wr19 wr20 wr21 wr22 wr23 wr24 wr25 wr26 wr27 wr28 wr29 wr30 wr31 wr32 wr33
 + rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 rd8 rd9 rd10 rd11 rd12 rd13 rd14 rd15
 + rd16 rd17 rd18 rd19 rd20 rd21 rd22 rd23 rd24 rd25 rd26 rd27 rd28 rd29 rd30 rd31
 + core

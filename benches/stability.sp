@@ -40,7 +40,7 @@ Iprobe 0 aout dc 0 ac 0
 
 xdut vdda 0 vcom vbias bus aout ibias rst busen
 + wr0 off off off off off off off off off off off off off off off
-+ off off off off off off off off off off off off off off off off
++ off off off off off off off off off off off off off off off off off off
 + rd0 off off off off off off off off off off off off off off off
 + off off off off off off off off off off off off off off off off
 + core
