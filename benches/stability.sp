@@ -34,7 +34,7 @@ Rin vin_src vin_off 50
 xgate vdda 0 vin_off bus off input_gate
 
 * output buffer into 1 pF, and a current probe for the feedback factor
-xbuf vdda 0 ibias_buf aout vout output_buffer
+xbuf vdda 0 ibias_buf bus vout output_buffer
 Cload vout 0 1p
 Iprobe 0 aout dc 0 ac 0
 
