@@ -73,6 +73,16 @@ meas tran idda AVG i(Vdda) FROM=$&first_wave TO=$&t_launch
 meas tran iddd AVG i(Vddd) FROM=$&first_wave TO=$&t_launch
 let acq_power_mw = -(idda + iddd) * v(half)[0] * 2e3
 print acq_power_mw
+
+* VOUT from EN (10 ns) to the first launch of LOCK, against the rails widened by 0.1 V
+meas tran t_lock WHEN v(xdut.xchain.gclk)=v(half) RISE=1
+meas tran vout_top MAX v(vout) FROM=10n TO=$&t_lock
+meas tran vout_bottom MIN v(vout) FROM=10n TO=$&t_lock
+let vout_margin_mv = 1e3 * (2 * v(half)[0] + 0.1 - vout_top)
+if 1e3 * (vout_bottom + 0.1) < vout_margin_mv
+  let vout_margin_mv = 1e3 * (vout_bottom + 0.1)
+end
+print vout_margin_mv
 echo > pattern.txt
 let wave = 0
 while wave < 3
