@@ -25,7 +25,7 @@ Cwire_amp amp_in 0 50f
 
 * the output buffer itself on IB_BUF
 Vin vin 0 0.9
-Xbuffer vdda 0 buf_in vin vout output_buffer
+Xbuffer vdda 0 buf_in vin vout en output_buffer
 Cload vout 0 1p
 
 * second copy for compliance, outputs forced

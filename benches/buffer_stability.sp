@@ -6,7 +6,7 @@ Ibias vdda ib 10u
 
 * loop broken at INN: DC through the inductor, AC through the capacitor
 Vin inp 0 1.0
-Xopen vdda 0 ib inp inn out front_buffer_amp
+Xopen vdda 0 ib inp inn out vdda front_buffer_amp
 Lbreak out inn 1g
 Cbreak inn drive 1
 Vac drive 0 dc 0 ac 1
@@ -17,7 +17,7 @@ Vddstep vddstep 0 {vdd}
 Ibiasstep vddstep ibstep 10u
 Vstep src 0 pwl(0 0.6 10n 0.6 10.1n 1.4 70n 1.4 70.1n 0.6)
 Rsource src stepin 50
-Xstep vddstep 0 ibstep stepin stepout stepout front_buffer_amp
+Xstep vddstep 0 ibstep stepin stepout stepout vddstep front_buffer_amp
 Cstep stepout 0 1p
 
 .control

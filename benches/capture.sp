@@ -17,9 +17,10 @@ Rcom vcom_src vcom 10
 Vbias vbias_src 0 0.75
 Rvbias vbias_src vbias 1k
 
-* input: two waves at 0.5 V, then the pattern's ramp from 6 ns before cell 0 of the third wave
-* opens to 5 ns after its cell 31 opens
-Vin vin_src 0 PWL(0 0.5 66.6n 0.5 108.6n 1.3)
+* input: two waves at 0.5 V, then a 25 mV/ns ramp from 1 ns before cell 0 of the third wave
+* opens, 0.525 V at cell 0 and 1.3 V at cell 31. The previous wave's cells all hold 0.5 V, so
+* the ghost they leave is linear in the level and the fit removes it.
+Vin vin_src 0 PWL(0 0.5 71.6n 0.5 105.6n 1.35)
 Rin vin_src vin 50
 xgate vdda 0 vin bus gate_on input_gate
 Vgate_on gate_on 0 PULSE(0 {vdd} 0 0.1n 0.1n 111.9n 1 1)
@@ -113,14 +114,32 @@ xdut vdda 0 vcom vbias bus aout ibias_amp rst busen
 + rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 rd8 rd9 rd10 rd11 rd12 rd13 rd14 rd15
 + rd16 rd17 rd18 rd19 rd20 rd21 rd22 rd23 rd24 rd25 rd26 rd27 rd28 rd29 rd30 rd31
 + core
-xbuf vdda 0 ibias_buf bus vout output_buffer
+xbuf vdda 0 ibias_buf bus vout vdda output_buffer
 Cload vout 0 1p
 
 .control
 set num_threads=1
-save v(vout)
+save v(vout) v(bus) v(xdut.xcell0.b) v(xdut.xcell1.b) v(xdut.xcell2.b) v(xdut.xcell3.b)
++ v(xdut.xcell4.b) v(xdut.xcell5.b) v(xdut.xcell6.b) v(xdut.xcell7.b) v(xdut.xcell8.b)
++ v(xdut.xcell9.b) v(xdut.xcell10.b) v(xdut.xcell11.b) v(xdut.xcell12.b) v(xdut.xcell13.b)
++ v(xdut.xcell14.b) v(xdut.xcell15.b) v(xdut.xcell16.b) v(xdut.xcell17.b) v(xdut.xcell18.b)
++ v(xdut.xcell19.b) v(xdut.xcell20.b) v(xdut.xcell21.b) v(xdut.xcell22.b) v(xdut.xcell23.b)
++ v(xdut.xcell24.b) v(xdut.xcell25.b) v(xdut.xcell26.b) v(xdut.xcell27.b) v(xdut.xcell28.b)
++ v(xdut.xcell29.b) v(xdut.xcell30.b) v(xdut.xcell31.b)
 * a 0.5 ns longest step, as in the ghost bench
 tran 50p 3216n 0 0.5n
+
+* Stored values, bus minus b, at 110 ns, after the end cells of the last wave have opened and
+* before the input gate turns off. The bus level is common to all cells and the fit removes it.
+let stored = vector(32)
+let k = 0
+while k < 32
+  set name = "$&k"
+  let value = 1e3
+  meas tran value find v(xdut.xcell{$name}.b) at=110n
+  let stored[k] = -value
+  let k = k + 1
+end
 
 * reads 64 ns after each read switch closes
 let reads = vector(32)
@@ -133,21 +152,28 @@ while k < 32
   let k = k + 1
 end
 
-* offset and gain fit against the cell index, since the ramp is linear in time and the
-* instants lie on an exact grid (the ramp rises 0.8 V in 42 ns)
+* Offset and gain fits against the cell index, since the ramp is linear in time and the
+* instants lie on an exact grid. Stored residuals are scaled by the ratio of the two slopes to
+* bring them to the output's scale.
 let cell = vector(32)
 let cell_mean = mean(cell)
-let read_mean = mean(reads)
-let slope = mean((cell - cell_mean) * (reads - read_mean)) / mean((cell - cell_mean)^2)
-let residuals_mv = 1e3 * (reads - read_mean - slope * (cell - cell_mean))
-print residuals_mv
+let spread = mean((cell - cell_mean)^2)
+let stored_slope = mean((cell - cell_mean) * (stored - mean(stored))) / spread
+let read_slope = mean((cell - cell_mean) * (reads - mean(reads))) / spread
+let stored_mv = 1e3 * (stored - mean(stored) - stored_slope * (cell - cell_mean)) * read_slope / stored_slope
+let reads_mv = 1e3 * (reads - mean(reads) - read_slope * (cell - cell_mean))
+print stored_mv reads_mv
 
-* a measure that failed leaves its placeholder of 1 kV, and the figure is then not printed
-if vecmax(reads) < 100
-  let capture_error_mv = vecmax(abs(residuals_mv))
-  let capture_gain = slope * 42 / 0.8
-  echo "capture_gain = $&capture_gain"
-  echo "capture_error_mv = $&capture_error_mv"
+* a measure that failed leaves its placeholder of 1 kV, and the figures are then not printed
+if vecmax(abs(stored)) < 100
+  if vecmax(reads) < 100
+    let capture_gain = read_slope / 0.025
+    let read_error_mv = vecmax(abs(reads_mv))
+    let capture_error_mv = vecmax(abs(stored_mv))
+    echo "capture_gain = $&capture_gain"
+    echo "read_error_mv = $&read_error_mv"
+    echo "capture_error_mv = $&capture_error_mv"
+  end
 end
 
 * CPU time of the run, for the cost table

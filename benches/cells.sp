@@ -117,7 +117,7 @@ xdut vdda 0 vcom vbias bus aout ibias_amp rst busen
 + rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 rd8 rd9 rd10 rd11 rd12 rd13 rd14 rd15
 + rd16 rd17 rd18 rd19 rd20 rd21 rd22 rd23 rd24 rd25 rd26 rd27 rd28 rd29 rd30 rd31
 + core
-xbuf vdda 0 ibias_buf bus vout output_buffer
+xbuf vdda 0 ibias_buf bus vout vdda output_buffer
 Cload vout 0 1p
 
 .control

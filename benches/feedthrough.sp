@@ -67,7 +67,7 @@ xcore_still vdda 0 vcom_still vbias_still bus_still aout_still ibias_amp_still r
 + rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + core
-xbuf_still vdda 0 ibias_buf_still bus_still vout_still output_buffer
+xbuf_still vdda 0 ibias_buf_still bus_still vout_still vdda output_buffer
 Cload_still vout_still 0 1p
 
 * copy with the input moving at 97.66 MHz
@@ -96,7 +96,7 @@ xcore_fast vdda 0 vcom_fast vbias_fast bus_fast aout_fast ibias_amp_fast rst bus
 + rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + core
-xbuf_fast vdda 0 ibias_buf_fast bus_fast vout_fast output_buffer
+xbuf_fast vdda 0 ibias_buf_fast bus_fast vout_fast vdda output_buffer
 Cload_fast vout_fast 0 1p
 
 * copy with the input moving at 7.16 MHz
@@ -125,7 +125,7 @@ xcore_slow vdda 0 vcom_slow vbias_slow bus_slow aout_slow ibias_amp_slow rst bus
 + rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + core
-xbuf_slow vdda 0 ibias_buf_slow bus_slow vout_slow output_buffer
+xbuf_slow vdda 0 ibias_buf_slow bus_slow vout_slow vdda output_buffer
 Cload_slow vout_slow 0 1p
 
 .control

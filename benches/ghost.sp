@@ -116,7 +116,7 @@ xcore_low vdda 0 vcom_low vbias_low bus_low aout_low ibias_amp_low rst busen
 + rd0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rd15
 + 0 0 0 0 0 0 0 0 0 rd25 0 rd27 rd28 rd29 rd30 0
 + core
-xbuf_low vdda 0 ibias_buf_low bus_low vout_low output_buffer
+xbuf_low vdda 0 ibias_buf_low bus_low vout_low vdda output_buffer
 Cload_low vout_low 0 1p
 
 * copy whose previous wave is at 1.3 V
@@ -171,7 +171,7 @@ xcore_high vdda 0 vcom_high vbias_high bus_high aout_high ibias_amp_high rst bus
 + rd0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rd15
 + 0 0 0 0 0 0 0 0 0 rd25 0 rd27 rd28 rd29 rd30 0
 + core
-xbuf_high vdda 0 ibias_buf_high bus_high vout_high output_buffer
+xbuf_high vdda 0 ibias_buf_high bus_high vout_high vdda output_buffer
 Cload_high vout_high 0 1p
 
 .control

@@ -35,7 +35,7 @@ Rin vin_src vin_off 50
 xgate vdda 0 vin_off bus off input_gate
 
 * output buffer into 1 pF
-xbuf vdda_buffer 0 ibias_buf bus vout output_buffer
+xbuf vdda_buffer 0 ibias_buf bus vout vdda_buffer output_buffer
 Cload vout 0 1p
 
 xdut vdda 0 vcom vbias bus aout ibias rst busen

@@ -42,7 +42,7 @@ xdut vdda 0 vcom vbias bus aout ibias_amp rst busen
 + rd0 off off off off off off off off off off off off off off off
 + off off off off off off off off off off off off off off off off
 + core
-xbuf vdda 0 ibias_buf bus vout output_buffer
+xbuf vdda 0 ibias_buf bus vout vdda output_buffer
 Cload vout 0 1p
 Iprobe 0 aout dc 0 ac 0
 

@@ -34,7 +34,7 @@ Rin vin_src vin_off 50
 xgate vdda 0 vin_off bus off input_gate
 
 * output buffer into 1 pF, and a current probe for the feedback factor
-xbuf vdda 0 ibias_buf bus vout output_buffer
+xbuf vdda 0 ibias_buf bus vout vdda output_buffer
 Cload vout 0 1p
 Iprobe 0 aout dc 0 ac 0
 
@@ -48,7 +48,7 @@ xdut vdda 0 vcom vbias bus aout ibias rst busen
 * output buffer opened at its inverting input: DC through the inductor, AC through the capacitor
 Vbuf_in buf_inp 0 1.0
 Ibuf_bias vdda buf_ib 10u
-xbuf_open vdda 0 buf_ib buf_inp buf_inn buf_out front_buffer_amp
+xbuf_open vdda 0 buf_ib buf_inp buf_inn buf_out vdda front_buffer_amp
 Lbuf_break buf_out buf_inn 1g
 Cbuf_break buf_inn buf_drive 1
 Vbuf_ac buf_drive 0 dc 0 ac 0

@@ -41,5 +41,8 @@ xservo VDDA VDDD VSS enable tap36 ref det_rst preset_en PRESET0 PRESET1 PRESET2 
 * The buffer follows BUS, not AOUT. The bus switch is open during every reset, so BUS holds the
 * previous read and the buffer no longer kicks the summing node as the reset ends.
 xcore VDDA VSS VCOM VBIAS bus aout ib_amp rst bus_en wr0 wr1 wr2 wr3 wr4 wr5 wr6 wr7 wr8 wr9 wr10 wr11 wr12 wr13 wr14 wr15 wr16 wr17 wr18 wr19 wr20 wr21 wr22 wr23 wr24 wr25 wr26 wr27 wr28 wr29 wr30 wr31 wr32 wr33 rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 rd8 rd9 rd10 rd11 rd12 rd13 rd14 rd15 rd16 rd17 rd18 rd19 rd20 rd21 rd22 rd23 rd24 rd25 rd26 rd27 rd28 rd29 rd30 rd31 core
-xbuffer VDDA VSS ib_buf bus VOUT output_buffer
+* The buffer holds its first stage and VOUT at VDDA until the sequencer has left OFF, three clock
+* edges after the latch has released the bias, so the bias start cannot couple VOUT above VDDA.
+xawake down off VSS VSS VDDD VDDD awake sky130_fd_sc_hd__nor2_1
+xbuffer VDDA VSS ib_buf bus VOUT awake output_buffer
 .ends wavemem

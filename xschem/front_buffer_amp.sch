@@ -10,6 +10,7 @@ C {devices/iopin.sym} 40 -140 0 0 {name=p3 lab=IBIAS}
 C {devices/ipin.sym} 40 -170 0 0 {name=p4 lab=INP}
 C {devices/ipin.sym} 40 -200 0 0 {name=p5 lab=INN}
 C {devices/opin.sym} 40 -230 0 0 {name=p6 lab=OUT}
+C {devices/ipin.sym} 40 -260 0 0 {name=p7 lab=EN}
 C {sky130_fd_pr/nfet_01v8.sym} 240 -160 0 0 {name=M1
 L=1
 W=2
@@ -445,3 +446,22 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -960 0 0 {name=C2 model=cap_mim_m3_1 W=20 
 C {devices/lab_pin.sym} 500 -990 0 0 {name=l97 lab=vbo}
 C {devices/lab_pin.sym} 500 -930 0 0 {name=l98 lab=VSS}
 T {93 kohm and 0.8 pF: 2 MHz filter, so the sink reference adds no noise at OUT} 180 -915 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 760 -960 0 0 {name=M23
+L=0.15
+W=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 780 -930 0 1 {name=l99 lab=out1}
+C {devices/lab_pin.sym} 740 -960 0 0 {name=l100 lab=EN}
+C {devices/lab_pin.sym} 780 -990 0 1 {name=l101 lab=VDDA}
+C {devices/lab_pin.sym} 780 -960 0 1 {name=l102 lab=VDDA}
+T {8/0.15: holds out1 at VDDA while EN is low, against the sink as the bias comes up, so out1 has no swing to couple into OUT at release} 700 -915 0 0 0.2 0.2 {}

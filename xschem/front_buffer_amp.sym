@@ -16,12 +16,14 @@ L 4 80 0 100 0 {}
 L 4 0 -80 0 -45 {}
 L 4 0 45 0 80 {}
 L 4 -80 60 -60 60 {}
+L 4 -80 -60 -60 -60 {}
 B 5 -2.5 -82.5 2.5 -77.5 {name=VDDA dir=inout}
 B 5 -2.5 77.5 2.5 82.5 {name=VSS dir=inout}
 B 5 -82.5 57.5 -77.5 62.5 {name=IBIAS dir=inout}
 B 5 -82.5 -42.5 -77.5 -37.5 {name=INP dir=in}
 B 5 -82.5 37.5 -77.5 42.5 {name=INN dir=in}
 B 5 97.5 -2.5 102.5 2.5 {name=OUT dir=out}
+B 5 -82.5 -62.5 -77.5 -57.5 {name=EN dir=in}
 T {@symname} -50 -10 0 0 0.2 0.2 {}
 T {@name} 10 -60 0 0 0.2 0.2 {}
 T {+} -55 -48 0 0 0.2 0.2 {}
