@@ -1,13 +1,13 @@
 # Output buffer at wake-up
 
-The output buffer has an enable input (EN). While EN is low, a 8/0.15 PMOS holds the first-stage
+The output buffer has an enable input (EN). While EN is low, an 8/0.15 PMOS holds the first-stage
 output `out1` at VDDA, so the output PMOS is off, and a 16/0.15 PMOS holds OUT at VDDA. At the
 top level EN is `awake`, a kit nor2 of the latch's `down` and the sequencer's `off`. It rises
 when the latch is up and the sequencer has left OFF, which is three clock edges (about 96 ns)
 after the latch has released the bias. By then the bias currents have come up, and the buffer
 starts from a state in which VOUT is above its input, so `out1` stays near VDDA while VOUT falls
-to the bus level through the output sink. The clamps are off in every other state and change
-none of the buffer's small-signal figures (77.1 degrees at tt against 77.2 before).
+to the bus level through the output sink. The clamps are off in every other state. Their
+junctions move the buffer's phase margin at tt from 77.2 to 77.1 degrees (stability bench).
 
 ## Failure
 
@@ -22,8 +22,9 @@ The output sink could not pull it back quickly, because its gate reference goes 
 
 ## Attempts
 
-Every figure below is from a copy of the pattern deck cut to 400 ns, with the deck's own time-step
-settings and the measure that the pattern bench now prints (schematic, tt).
+Every figure below is from a copy of the pattern deck cut to 400 ns with the measure that the
+pattern bench now prints (schematic, tt). The first row used a 0.5 ns longest step, the others
+the deck's own 2 ns.
 
 | Cut | VOUT highest | Margin |
 |---|---|---|
