@@ -1,10 +1,11 @@
 * bias start-up from EN into its real loads, and output compliance
 .include build/xschem/bias.spice
+.include build/xschem/readout_amp.spice
 .include build/xschem/output_buffer.spice
 
 * Gear integration, because the trapezoidal rule leaves a slowly decaying error current
 * in the wire load, which the ammeters read as a 1 % creep of the bias.
-.option method=gear
+.options klu method=gear
 
 Vdd vdda 0 {vdd}
 Vddbias vddbias 0 {vdd}
@@ -17,11 +18,12 @@ Xbias vddbias 0 iref en ib_amp ib_buf bias
 Vsense_amp ib_amp amp_in 0
 Vsense_buf ib_buf buf_in 0
 
-* core stand-in: its input diode and the gate of a 20 uA mirror
-XMdiode amp_in amp_in 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMmirror vdda amp_in 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* the readout amplifier itself on IB_AMP, as a follower of VBIAS with its compensation load
+Vbias vbias_src 0 0.75
+Rvbias vbias_src vbias 1k
+xamp vdda 0 vbias amp_out amp_out amp_in readout_amp
+Camp_load amp_out 0 0.3p
 Cwire_amp amp_in 0 50f
-* wire load amp_in
 
 * the output buffer itself on IB_BUF
 Vin vin 0 0.9
@@ -38,8 +40,8 @@ Vforce_buf forced_buf 0 0.6
 
 .control
 set num_threads=1
-save ib_amp ib_buf vsense_amp#branch vsense_buf#branch vddbias#branch vforce_amp#branch
-tran 50p 400n
+save ib_amp ib_buf vsense_amp#branch vsense_buf#branch vddbias#branch vforce_amp#branch @m.xamp.xmtail.msky130_fd_pr__nfet_01v8[id]
+tran 50p 800n
 
 * off state
 meas tran amp_off find vsense_amp#branch at=95n
@@ -51,17 +53,21 @@ print ib_off_na
 echo "bias_off_na = $&bias_off_na"
 
 * final currents and the time to come within 1 percent of them
-meas tran amp_final find vsense_amp#branch at=395n
-meas tran buf_final find vsense_buf#branch at=395n
+* The amplifier is judged by its tail current and the buffer by its bias pin current.
+let tail = @m.xamp.xmtail.msky130_fd_pr__nfet_01v8[id]
+meas tran amp_final find vsense_amp#branch at=795n
+meas tran tail_final find tail at=795n
+meas tran buf_final find vsense_buf#branch at=795n
 let ib_amp_ua = amp_final * 1e6
 let ib_buf_ua = buf_final * 1e6
-print ib_amp_ua ib_buf_ua
-let amp_error = abs(vsense_amp#branch / amp_final - 1)
+let tail_ua = tail_final * 1e6
+print ib_amp_ua ib_buf_ua tail_ua
+let amp_error = abs(tail / tail_final - 1)
 let buf_error = abs(vsense_buf#branch / buf_final - 1)
 let amp_ready = 1u
 let buf_ready = 1u
-meas tran amp_ready when amp_error=0.01 cross=last from=100n to=395n
-meas tran buf_ready when buf_error=0.01 cross=last from=100n to=395n
+meas tran amp_ready when amp_error=0.01 cross=last from=100n to=795n
+meas tran buf_ready when buf_error=0.01 cross=last from=100n to=795n
 let start_amp_ns = (amp_ready - 100.05n) * 1e9
 let start_buf_ns = (buf_ready - 100.05n) * 1e9
 print start_amp_ns start_buf_ns
