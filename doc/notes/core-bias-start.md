@@ -24,14 +24,14 @@ Schematic, bias_start bench. The other corners were not run.
 Two slews follow each other (tt figures from the same bench with the nodes saved):
 
 1. IB_AMP carries the amplifier's bias diode, the gates of the tail and of two bias mirrors and
-   the 1.8 pF MIM decoupling. The 10 uA from the bias block takes it from 0 to 0.6 V between
-   about 20 and 200 ns after EN.
+   the 1.8 pF MIM decoupling. The 10 uA from the bias block needs about 180 ns to take it to
+   0.6 V, which it reaches 200 ns after EN.
 2. Only then does the 10 uA mirror into `vbp` start to pull that node down from VDDA. `vbp`
    carries the gates of the two 500/0.75 PMOS current sources and its own 1.8 pF MIM to VDDA,
    about 5.6 pF in all, and needs 0.62 V. It reaches its final 0.78 V about 500 ns after EN.
    Until then the PMOS sources cannot supply the tail, whose node sits at VSS.
 
-Even the small-signal settling of `vbp` through its diode (about 22 ns time constant) takes
+Even the small-signal settling of `vbp` through its diode (a time constant of about 22 ns, estimated from the diode at 10 uA) takes
 about 100 ns to reach 1 %, so a precharge of IB_AMP in the bias block alone cannot meet the row.
 A fix has to place IB_AMP and `vbp` near their final levels at EN, for example by keeping both
 biased at a trickle while the macro is down, or by a start-up boost of both mirrors that ends
