@@ -28,13 +28,12 @@ against the bench's 1e-4 and 0.5 ns, gave 2.07 mV, so the figure is not numerica
 
 The stored residuals at ss_cold form a smooth bow: +1.0 mV at cell 0, -1.1 mV at cells 16 to 18
 and +2.0 mV at cell 31. A cubic fitted through cells 0 to 29 leaves cells 30 and 31 at -0.25 and
--0.45 mV, so the bow is a nonlinearity of the write path and not the late-cell offset that the
-end cells remove. The reads follow the stored values within 0.12 mV, so the readout plays no
-part, and moving the output buffer between AOUT and BUS changed the read figure of the earlier
-ramp (below) by 0.04 mV. Every
-cell that turns on while the ramp is written draws C (Vbus - 0.5 V) from the bus through the
-input gate, and at ss_cold the gate is at its most resistive, so we suspect the bus's level
-dependent response to these charges. This is not yet shown and the row stays open.
+-0.45 mV, so the bow is a nonlinearity of the write path and not the late-cell offset that the end
+cells remove. The reads follow the stored values within 0.12 mV, so the readout plays no part, and
+moving the output buffer between AOUT and BUS changed the read figure of the earlier ramp (below)
+by 0.04 mV. Every cell that turns on while the ramp is written draws C (Vbus - 0.5 V) from the bus
+through the input gate, and at ss_cold the gate is at its most resistive, so we suspect the bus's
+level dependent response to these charges. This is not yet shown and the row stays open.
 
 An earlier form of the bench used the pattern's ramp, which starts 6 ns before the captured
 wave at 19 mV/ns, so that the last cells of the previous wave already hold the start of the
