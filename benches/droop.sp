@@ -17,7 +17,7 @@ Rvbias vbias_src vbias 1k
 
 * input: cell 0 at 1.3 V followed by a fall to 0.5 V, cells 1 to 29 at 0.5 V, cells 30 and 31 at 1.3 V
 Vin vin_src 0 PWL(0n 1.3 9n 1.3 9.1n {low} 41.5n {low} 41.6n 1.3)
-.param low=0.5
+.param low=0.5 early=0
 
 * input gate from a 50 ohm source
 Rin vin_src vin 50
@@ -69,13 +69,13 @@ Xwr29 wr29 write_pulse start=38.25n
 Xwr30 wr30 write_pulse start=47.25n
 Xwr31 wr31 write_pulse start=48.25n
 
-* read pulses: cell 0, then 29 and 30, then 1 to 28, then 31
+* read pulses: cell 0, then 29 and 30, then 1 to 28, then 31 (early swaps 30 and 31)
 .subckt read_pulse out start=0
 Vpulse out 0 PULSE(0 {vdd} {start} 0.1n 0.1n 77.9n 1 1)
 .ends
 Xrd0 rd0 read_pulse start=91n
 Xrd29 rd29 read_pulse start=187n
-Xrd30 rd30 read_pulse start=283n
+Xrd30 rd30 read_pulse start={early > 0.5 ? 3067n : 283n}
 Xrd1 rd1 read_pulse start=379n
 Xrd2 rd2 read_pulse start=475n
 Xrd3 rd3 read_pulse start=571n
@@ -104,7 +104,7 @@ Xrd25 rd25 read_pulse start=2683n
 Xrd26 rd26 read_pulse start=2779n
 Xrd27 rd27 read_pulse start=2875n
 Xrd28 rd28 read_pulse start=2971n
-Xrd31 rd31 read_pulse start=3067n
+Xrd31 rd31 read_pulse start={early > 0.5 ? 283n : 3067n}
 
 * core and output buffer into 1 pF
 xdut vdda 0 vcom vbias bus aout ibias_amp rst busen
@@ -119,31 +119,48 @@ Cload vout 0 1p
 .control
 set num_threads=1
 save v(vout)
-tran 1n 3146n
 
-* Cell 30 and cell 31 were written together. Both reads follow a low read, because a read
-* depends by about 1 mV on the level of the read before it. Cell 31 waits 29 reads longer.
-meas tran v_ref find v(vout) at=347n
-meas tran v_wait find v(vout) at=3131n
+* Each cell is compared with itself, written the same way, read right after a low read. Cells
+* 30 and 31 are written together, and one run reads 30 early and 31 late, the other the reverse.
+* All three runs use the same steps, so that their differences are not numerical.
+tran 1n 3146n 0 1n
+meas tran v30_early find v(vout) at=347n
+meas tran v31_late find v(vout) at=3131n
 meas tran v_step find v(vout) at=155n
-let wait_mv = 1e3 * (v_ref - v_wait)
-set wait_mv = "$&wait_mv"
+set v30_early = "$&v30_early"
+set v31_late = "$&v31_late"
 set v_step = "$&v_step"
 
+alterparam early=1
+reset
+tran 1n 3146n 0 1n
+meas tran v31_early find v(vout) at=347n
+meas tran v30_late find v(vout) at=3131n
+let wait30_mv = 1e3 * ($v30_early - v30_late)
+let wait31_mv = 1e3 * (v31_early - $v31_late)
+set wait30_mv = "$&wait30_mv"
+set wait31_mv = "$&wait31_mv"
+
 * Cell 0 sees 32 ns of low bus after its sample and is read first. Its reference is the same
-* cell in a short second run where the input stays at 1.3 V.
+* cell in a third run where the input stays at 1.3 V, so the bus before that read is at the
+* same 1.3 V in both.
+alterparam early=0
 alterparam low=1.3
 reset
-tran 100p 160n
+tran 1n 160n 0 1n
 meas tran v_hold find v(vout) at=155n
 let droop_step_mv = 1e3 * (v_hold - $v_step)
-let droop_wait_mv = $wait_mv
-
+let droop_wait_mv = $wait30_mv
+if abs($wait31_mv) > abs(droop_wait_mv)
+  let droop_wait_mv = $wait31_mv
+end
 let droop_mv = abs(droop_step_mv)
 if abs(droop_wait_mv) > droop_mv
   let droop_mv = abs(droop_wait_mv)
 end
 print droop_step_mv droop_wait_mv droop_mv
+echo "wait30_mv = $wait30_mv"
+echo "wait31_mv = $wait31_mv"
 
 * CPU time of the run, for the cost table
 shell python3 $PWD/wavemem/cputime.py
