@@ -46,6 +46,12 @@ xbuf vdda 0 ibias_buf bus vout vdda output_buffer
 Cload vout 0 1p
 Iprobe 0 aout dc 0 ac 0
 
+* island of cell 1 for the write term: held at VCOM, where its write switch opens, through an
+* inductor that is open at 1 MHz, with AC probes into `b` and into the bus
+Lisland vcom xdut.xcell1.b 1e9
+Iisland 0 xdut.xcell1.b dc 0 ac 0
+Ibus 0 bus dc 0 ac 0
+
 * simulation temperature for kT
 Btemp celsius 0 V=temper
 
@@ -58,7 +64,7 @@ let kelvin = v(celsius) + 273.15
 set kelvin = "$&kelvin"
 
 * read configuration: amplifier, switches and buffer at VOUT
-noise v(vout) vbias dec 20 1e6 1e10 1
+noise v(vout) vbias dec 20 3e5 1e10 1
 let buffer_fets = 0
 foreach dev xm1 xm2 xm9 xm10 xm11 xm12 xm14 xm15 xm17 xm20 xm22
   let buffer_fets = buffer_fets + onoise_total.m.xbuf.x1.{$dev}.msky130_fd_pr__nfet_01v8^2
@@ -89,9 +95,31 @@ set read_rest = "$&read_rest"
 * The bias path's share: the same run with a hundred times the path inductance.
 alterparam lpath=1e11
 reset
-noise v(vout) vbias dec 20 1e6 1e10
+noise v(vout) vbias dec 20 3e5 1e10
 set read_open = "$&onoise_total"
 alterparam lpath=1e9
+
+* A read is not a correlated double sample of the amplifier, so its noise from about the inverse
+* of the capture-to-read time (3 us) up to 1 MHz reaches VOUT. This is that part.
+reset
+noise v(vout) vbias dec 20 3e5 1e6
+set read_low = "$&onoise_total"
+
+* island capacitance and cell capacitance at the operating point, from the admittance into `b`
+* and from the share of a bus step that `b` follows
+reset
+alter vbias acmag=0
+alter iisland acmag=1
+ac lin 1 1e6 1e6
+let island = imag(1 / v(xdut.xcell1.b)) / (2 * pi * 1e6)
+set island = "$&island"
+alter iisland acmag=0
+alter ibus acmag=1
+ac lin 1 1e6 1e6
+let cell = $island * real(v(xdut.xcell1.b) / v(bus))
+set cell = "$&cell"
+alter ibus acmag=0
+alter vbias acmag=1
 
 * summing-node capacitance from the read-loop feedback factor at 1 MHz
 reset
@@ -107,7 +135,7 @@ alterparam reset=1
 reset
 alter vbias acmag=1
 alter iprobe acmag=0
-noise v(xdut.sum) vbias dec 20 1e6 1e10 1
+noise v(xdut.sum) vbias dec 20 3e5 1e10 1
 let amp_fets = 0
 foreach dev xmbias xmtail xminp xminn xmcasn1 xmcasn2 xmmirror1 xmmirror2 xmbiasp xmdiodenc xmbiaspc
   let amp_fets = amp_fets + onoise_total.m.xdut.xamp.{$dev}.msky130_fd_pr__nfet_01v8^2
@@ -125,8 +153,12 @@ setplot const
 let kelvin = $kelvin
 let sum_ratio = $ratio
 
-* write kT/C on the 200 fF cell, frozen on node b when the write switch opens
-let noise_write_uv = 1e6 * sqrt(boltz * kelvin / 200e-15)
+* write term: kT times the island's capacitance is frozen as charge when the write switch opens,
+* and the read returns that charge through the cell capacitor
+let island_ff = 1e15 * $island
+let cell_ff = 1e15 * $cell
+let noise_write_uv = 1e6 * sqrt(boltz * kelvin * $island) / $cell
+let noise_read_low_uv = 1e6 * $read_low
 let noise_read_uv = 1e6 * $read_total
 let noise_read_buffer_uv = 1e6 * sqrt($read_buffer)
 let noise_read_zero_uv = 1e6 * sqrt($read_zero)
@@ -138,7 +170,7 @@ let noise_reset_uv = 1e6 * $reset_total * sum_ratio
 let noise_reset_amp_uv = 1e6 * sqrt($reset_amp) * sum_ratio
 let noise_reset_switch_uv = 1e6 * sqrt($reset_switch) * sum_ratio
 let total_uv = sqrt(noise_write_uv^2 + noise_read_uv^2 + noise_reset_uv^2)
-print kelvin sum_ratio
+print kelvin sum_ratio island_ff cell_ff noise_read_low_uv
 print noise_read_buffer_uv noise_read_zero_uv noise_read_amp_uv noise_read_vbias_uv noise_read_rest_uv noise_path_uv
 print noise_reset_amp_uv noise_reset_switch_uv
 print noise_write_uv noise_read_uv noise_reset_uv total_uv
