@@ -2,6 +2,8 @@
 .include build/xschem/input_gate.spice
 .include build/xschem/memory_cell.spice
 
+.options klu
+
 Vdd vdda 0 {vdd}
 Ven en 0 {vdd}
 Vcom vcom_src 0 0.65
@@ -117,6 +119,34 @@ alter @vlevel[sin] = [ 0.9 0.4 93.75meg ]
 * harmonics near -60 dBc need a tighter reltol than the steps
 option reltol=1e-4
 tran 5.2083333p 85.333333n 42.666667n 5.2083333p
+
+* delay on the sine: bus against pin and against the source, at five levels on both edges, each
+* taken at the first crossing after the source crosses
+let sine_delays = vector(10)
+let sine_source_delays = vector(10)
+let index = 0
+foreach lvl 0.6 0.75 0.9 1.05 1.2
+  foreach edge rise fall
+    let t_src = 1
+    let t_vin = 1
+    let t_bus = 1
+    meas tran t_src when v(src)=$lvl $edge=1 td=64n
+    meas tran t_vin when v(vin)=$lvl $edge=1 td=$&t_src
+    meas tran t_bus when v(bus)=$lvl $edge=1 td=$&t_src
+    let sine_delays[index] = (t_bus - t_vin) * 1e12
+    let sine_source_delays[index] = (t_bus - t_src) * 1e12
+    let index = index + 1
+  end
+end
+print sine_delays sine_source_delays
+* A failed crossing leaves its placeholder of 1 s, and the figures are then not printed.
+if vecmax(abs(sine_source_delays)) < 1e3
+  let sine_delay_spread_ps = vecmax(sine_delays) - vecmin(sine_delays)
+  let sine_source_delay_spread_ps = vecmax(sine_source_delays) - vecmin(sine_source_delays)
+  echo "sine_delay_spread_ps = $&sine_delay_spread_ps"
+  echo "sine_source_delay_spread_ps = $&sine_source_delay_spread_ps"
+end
+
 linearize vin
 let samples = 8192
 let pin = vin[0,samples - 1]
