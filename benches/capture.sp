@@ -19,7 +19,7 @@ Rvbias vbias_src vbias 1k
 
 * input: two waves at 0.5 V, then a 25 mV/ns ramp from 1 ns before cell 0 of the third wave
 * opens, 0.525 V at cell 0 and 1.3 V at cell 31. The previous wave's cells all hold 0.5 V, so
-* the ghost they leave is linear in the level and the fit removes it.
+* the charge they draw grows linearly along the ramp.
 Vin vin_src 0 PWL(0 0.5 71.6n 0.5 105.6n 1.35)
 Rin vin_src vin 50
 xgate vdda 0 vin bus gate_on input_gate
@@ -119,14 +119,14 @@ Cload vout 0 1p
 
 .control
 set num_threads=1
-save v(vout) v(bus) v(xdut.xcell0.b) v(xdut.xcell1.b) v(xdut.xcell2.b) v(xdut.xcell3.b)
+save v(vout) v(xdut.xcell0.b) v(xdut.xcell1.b) v(xdut.xcell2.b) v(xdut.xcell3.b)
 + v(xdut.xcell4.b) v(xdut.xcell5.b) v(xdut.xcell6.b) v(xdut.xcell7.b) v(xdut.xcell8.b)
 + v(xdut.xcell9.b) v(xdut.xcell10.b) v(xdut.xcell11.b) v(xdut.xcell12.b) v(xdut.xcell13.b)
 + v(xdut.xcell14.b) v(xdut.xcell15.b) v(xdut.xcell16.b) v(xdut.xcell17.b) v(xdut.xcell18.b)
 + v(xdut.xcell19.b) v(xdut.xcell20.b) v(xdut.xcell21.b) v(xdut.xcell22.b) v(xdut.xcell23.b)
 + v(xdut.xcell24.b) v(xdut.xcell25.b) v(xdut.xcell26.b) v(xdut.xcell27.b) v(xdut.xcell28.b)
 + v(xdut.xcell29.b) v(xdut.xcell30.b) v(xdut.xcell31.b)
-* a 0.5 ns longest step, as in the ghost bench
+* A 0.5 ns longest step: reltol 1e-5 with a 0.1 ns step moved the figure by 0.04 mV at ss_cold.
 tran 50p 3216n 0 0.5n
 
 * Stored values, bus minus b, at 110 ns, after the end cells of the last wave have opened and
