@@ -35,12 +35,12 @@ Rin vin_src vin_off 50
 xgate vdda 0 vin_off bus off input_gate
 
 * output buffer into 1 pF
-xbuf vdda_buffer 0 ibias_buf aout vout output_buffer
+xbuf vdda_buffer 0 ibias_buf bus vout vdda_buffer output_buffer
 Cload vout 0 1p
 
 xdut vdda 0 vcom vbias bus aout ibias rst busen
 + wr0 off off off off off off off off off off off off off off off
-+ off off off off off off off off off off off off off off off off
++ off off off off off off off off off off off off off off off off off off
 + rd0 rd1 off off off off off off off off off off off off off off
 + off off off off off off off off off off off off off off off off
 + core
