@@ -5,7 +5,8 @@ The plan of the macro was reviewed before design work by reviewers who had only 
 specification and the plan. They worked concrete cases through it by hand and with
 single-block simulations of their own sizes, and reported the faults below. A second
 reading of the plan added S1 to S3, a review of the first whole-macro circuits added V1 to
-V11, and a review of the plan's second revision added V12 to V16. The plan carries every fix. Each fault is covered by
+V11, a review of the plan's second revision added V12 to V16, and a review of the repaired
+circuits added W1 to W13. The plan carries every fix. Each fault is covered by
 a bench or test of this project, and the last column gives the result of that run as it
 stands. Results come from schematic simulations (no layout is drawn yet). A bench that
 has not been run yet is said to be so.
@@ -277,6 +278,101 @@ a row is near its limit, *margin* means a figure is degraded but the row holds.
      - blocks
      - The latch of V8.
      - ``make en_pulse``
+     - see `Results`_
+
+   * - W1
+     - READY rose in the alternate-launch regime of LOCK, while the wave is captured with a
+       launch on every edge, so the captured span was still re-settling (26.9 ps of instant
+       spread at fs_cold) and the wake-up was judged before READY.
+     - blocks
+     - LOCK in two parts: 6 coarse cycles on alternate edges, then 7 fine cycles with a launch
+       and a comparison on every edge, READY at the end of the fine part. The wake-up is judged
+       after READY.
+     - ``pattern`` (``captured_span_error_pct``, ``instant_rms_ps``), ``wakeup``
+     - see `Results`_
+   * - W2
+     - The loop gain per comparison spread from 0.21 to 0.56, so LOCK needed 24 cycles.
+     - risk
+     - Measure the starving bias's settling and the gain from a set step, then centre the gain
+       at 0.55 to 1.05.
+     - servo step bench, ``wakeup``
+     - see `Results`_
+   * - W3
+     - ``bias_start`` loaded IB_AMP with about 0.1 pF instead of the readout amplifier.
+     - blocks
+     - The readout amplifier and the output buffer are the bench's loads, and the amplifier's
+       tail current is judged.
+     - ``bias_start`` at every corner
+     - see `Results`_
+   * - W4
+     - ``droop`` compared two cells with different bus histories.
+     - blocks
+     - Each cell is compared with itself, written the same way and read right after writing
+       from the same bus level.
+     - ``droop`` at every corner
+     - see `Results`_
+   * - W5
+     - The noise estimate took kT/C on 200 fF and left out the band below 1 MHz.
+     - risk
+     - Write term from the island's capacitance at the corner, band from 300 kHz, the part
+       below 1 MHz printed.
+     - ``noise`` at every corner at 85 C
+     - see `Results`_
+   * - W6
+     - The input gate's switched wells had no junction diodes.
+     - risk
+     - Junctions with areas from the planned layout, the deep n-well on VDDA, and the delay
+       spread on a full-scale 93.75 MHz sine with HD2 and HD3 of the pin.
+     - ``gate_delay`` at every corner
+     - see `Results`_
+   * - W7
+     - A STOP on the first two edges of ACQUIRE was dropped.
+     - blocks
+     - STOP is latched and taken on the third edge.
+     - order check in ``tests/test_sequencer_order.py``; the sequencer bench is not built yet
+     - see `Results`_
+   * - W8
+     - Cells 30 and 31 missed the next wave's turn-on kick, up to 4.6 mV at ss_cold.
+     - risk
+     - Two end cells written on every wave with taps 33 and 34 and never read; their pulse
+       gates take the places of the dummy loads on those taps.
+     - ``pattern`` at every corner, ``capture`` (project row, 1 mV)
+     - see `Results`_
+   * - W9
+     - Settling missed at ff, 1.89 V, 85 C with high passives (63.9 ns).
+     - risk
+     - The output buffer follows BUS instead of AOUT, so its slewing no longer kicks the
+       summing node as the reset ends.
+     - ``settling`` at ff_rc_high, ``make crossed``
+     - see `Results`_
+   * - W10
+     - No lever found brought CI to 240 CPU-minutes.
+     - blocks
+     - Shorter LOCK, read selects from the sequencer in place of the decoder, wake-up ending
+       four waves after READY, a generated record of every run's CPU time.
+     - ``doc/runs/ci.md``
+     - see `Results`_
+   * - W11
+     - Open items and records that were not exact, and tests that a changed threshold or a
+       worst in the last position would pass.
+     - honesty
+     - Items and records corrected; tests of the 10 mV threshold, a worst in every position,
+       the end-code selection and the 2 % gate of ``wakeup_ns``.
+     - project tests
+     - see `Results`_
+   * - W12
+     - ``preset_dac.sch`` was 2,494 lines of label stubs, and benches carried hand-typed PWL
+       tables.
+     - style
+     - The preset DAC is drawn with vector instances, and the core benches write with PULSE
+       sources.
+     - reading
+     - see `Results`_
+   * - W13
+     - VOUT rose to 2.37 V, 0.57 V above VDDA, for about 150 ns at wake.
+     - blocks
+     - The buffer holds its first stage and VOUT at VDDA until the sequencer leaves OFF.
+     - ``pattern`` prints ``vout_margin_mv`` (project row, 0 mV)
      - see `Results`_
 
 Results
