@@ -15,3 +15,21 @@ a loosely integrated LOCK.
 Fix: the pattern and resume decks run at reltol 1e-4 with gear and `set xtrtol=7`, which holds
 every figure within a tenth of its limit of the reference (doc/runs/accuracy.md). The readback
 error at tt is then 1.22 mV, within its row. A pattern run costs about twice as much as before.
+
+## The comparison behind the setting
+
+`doc/runs/accuracy.md` is the output of `make accuracy` as written, from runs on the circuits of
+commit eb70350, before the end cells and the two-part LOCK. The bench column is the deck with
+the settings that it carries (gear, reltol 1e-4, `set xtrtol=7`, 2 ns longest step), and five
+other settings were given to the comparison as extra runs. The former settings (reltol 1e-3)
+moved the readback error by 1.05 mV and the rms of the sampling instants by 6.5 ps. Tightening
+the truncation tolerance alone (trtol 1) or the relative tolerance part way (3e-4 with xtrtol 3)
+brought the readback error in but left the instants 3 to 10 ps off, and 10 ps steps forced over
+the captured wave mended neither. The instants follow the span of the captured wave, which the
+servo sets over LOCK, so every comparison of LOCK has to be integrated as well as the reference
+does.
+
+The reference of that record runs at reltol 1e-4 itself, so it shows what the method, trtol and
+the step limit change, and not whether reltol 1e-4 is tight enough. A reference at reltol 1e-5
+with a 0.1 ns longest step has not been run on these circuits, and the tolerances are not yet
+chosen per phase of the run. Both stay in the open items.
