@@ -55,7 +55,8 @@ a row is near its limit, *margin* means a figure is degraded but the row holds.
      - Detector held in reset while the servo is open and released on a falling edge
        after the first launch, no launch during the preset, return from READ through
        LOCK with READY low.
-     - ``pattern`` second capture
+     - ``make resume`` (the return through LOCK and a second capture, outside CI), the
+       order check of the sequencer
      - see `Results`_
    * - R5
      - 10 uA into 2 pF gave 1 to 3 corrections per error, a limit cycle above 2.
@@ -270,7 +271,8 @@ a row is near its limit, *margin* means a figure is degraded but the row holds.
    * - V15
      - A 16-cycle LOCK raised READY about 2.4% off.
      - risk
-     - LOCK of 24 cycles, sized from the lowest loop gain and the largest trimmed-code error.
+     - LOCK sized from the lowest loop gain and the largest trimmed-code error (since W1, a
+       coarse and a fine part).
      - ``wakeup`` (``loop_gain``), ``pattern`` lock error
      - see `Results`_
    * - V16
