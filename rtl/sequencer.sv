@@ -1,12 +1,14 @@
 `timescale 1ns / 1ps
 
-// Read sequencer of the waveform memory. It wakes the servo from its preset, locks the
-// chain with launches on alternate edges, acquires with a launch on every edge until STOP,
-// then reads the 32 cells one at a time by address and returns through LOCK. The rising edge runs the
-// states, and the falling edge times the detector release, the reset-to-read hand-over and
-// VALID, so that no reset starts near the falling edge on which the host samples VOUT.
-// The enable comes from the macro's power-down latch, which clears the synchroniser at once
-// and is released only by the OFF output, so every low pulse on EN ends in a new WAKE.
+// Read sequencer of the waveform memory. It wakes the servo from its preset and locks the chain
+// in two parts: launches and comparisons on alternate edges for the capture range, then on every
+// edge as in ACQUIRE, so READY rises with the starving bias under the load of the captured wave.
+// It acquires until STOP, reads the 32 cells one at a time by address and returns through LOCK.
+// The rising edge runs the states, and the falling edge times the detector release, the
+// reset-to-read hand-over and VALID, so that no reset starts near the falling edge on which the
+// host samples VOUT. The enable comes from the macro's power-down latch, which clears the
+// synchroniser at once and is released only by the OFF output, so every low pulse on EN ends in
+// a new WAKE.
 module sequencer (
     input  logic        clk,
     input  logic        rst_n,
@@ -27,8 +29,10 @@ module sequencer (
     output logic        off
 );
 
+  // LOCK lengths from the lowest loop gain and the worst code-16 start
   localparam int WAKE_CYCLES = 8;
-  localparam int LOCK_CYCLES = 24;
+  localparam int COARSE_CYCLES = 6;
+  localparam int FINE_CYCLES = 7;
   localparam int CELLS = 32;
 
   typedef enum logic [2:0] {
@@ -48,6 +52,7 @@ module sequencer (
   logic       launched;
   logic       reset_rise;
   logic       reset_hold;
+  logic       stop_seen;
 
   // The amplifier reset rises on a rising edge (reset_rise) and falls on a falling edge
   // (reset_hold), and the two never change together.
@@ -78,6 +83,7 @@ module sequencer (
       ready      <= 1'b0;
       bus_en     <= 1'b0;
       launched   <= 1'b0;
+      stop_seen  <= 1'b0;
       reset_rise <= 1'b1;
     end else if (!en_sync[1]) begin
       state      <= OFF;
@@ -89,6 +95,7 @@ module sequencer (
       ready      <= 1'b0;
       bus_en     <= 1'b0;
       launched   <= 1'b0;
+      stop_seen  <= 1'b0;
       reset_rise <= 1'b1;
     end else begin
       // The reference gate passes the edge one period after each launched edge.
@@ -111,11 +118,13 @@ module sequencer (
           end
         end
 
-        // TRIM keeps the servo open, so the count starts again when it is dropped.
+        // TRIM keeps the servo open in the coarse part, so the count starts again when it is
+        // dropped. The last coarse cycle carries the reference of the last alternate launch and
+        // sets the launch for every edge after it.
         LOCK: begin
-          launch_en <= !launch_en;
           count     <= trim ? '0 : count + 1'b1;
-          if (!trim && count == LOCK_CYCLES - 1) begin
+          launch_en <= (!trim && count >= COARSE_CYCLES - 1) || !launch_en;
+          if (!trim && count == COARSE_CYCLES + FINE_CYCLES - 1) begin
             state     <= ACQUIRE;
             count     <= '0;
             ready     <= 1'b1;
@@ -123,15 +132,17 @@ module sequencer (
           end
         end
 
-        // A STOP on the first two edges is ignored, so the captured wave always follows
-        // a whole wave launched on consecutive edges.
+        // STOP is taken on the third edge or after it, so the captured wave always follows a
+        // whole wave launched on consecutive edges. A STOP on the first two edges is kept.
         ACQUIRE: begin
           if (count != 2) count <= count + 1'b1;
-          if (stop && count == 2) begin
+          stop_seen <= stop_seen || stop;
+          if ((stop || stop_seen) && count == 2) begin
             state     <= DRAIN;
             count     <= '0;
             launch_en <= 1'b0;
             ready     <= 1'b0;
+            stop_seen <= 1'b0;
           end
         end
 

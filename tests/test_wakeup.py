@@ -65,29 +65,57 @@ def test_loop_gain_ignores_a_static_offset():
 
 
 def test_cycle_counts_come_from_the_sequencer(tmp_path):
-    assert wakeup.sequencer_cycles() == (8, 24)
+    assert wakeup.sequencer_cycles() == (8, 6, 7)
     source = tmp_path / "sequencer.sv"
-    source.write_text("localparam int WAKE_CYCLES = 4;\n")
-    with pytest.raises(wakeup.WakeupError, match="LOCK_CYCLES"):
+    source.write_text("localparam int WAKE_CYCLES = 4;\nlocalparam int COARSE_CYCLES = 6;\n")
+    with pytest.raises(wakeup.WakeupError, match="FINE_CYCLES"):
         wakeup.sequencer_cycles(source)
-    source.write_text("localparam int WAKE_CYCLES = 4;\nlocalparam int WAKE_CYCLES = 5;\nlocalparam int LOCK_CYCLES = 2;\n")
+    source.write_text("localparam int WAKE_CYCLES = 4;\nlocalparam int WAKE_CYCLES = 5;\n"
+                      "localparam int COARSE_CYCLES = 2;\nlocalparam int FINE_CYCLES = 3;\n")
     with pytest.raises(wakeup.WakeupError, match="WAKE_CYCLES"):
         wakeup.sequencer_cycles(source)
+    source.write_text("localparam int FINE_CYCLES = 3;\nlocalparam int COARSE_CYCLES = 2;\n"
+                      "localparam int WAKE_CYCLES = 5;\n")
+    assert wakeup.sequencer_cycles(source) == (5, 2, 3)
 
 
 def test_control_waveforms_follow_the_sequencer_order():
-    controls = wakeup.control_waveforms(8, 24)
+    controls = wakeup.control_waveforms(8, 6, 7)
     # preset from the falling edge after WAKE is entered until the falling edge after LOCK is entered
     assert controls["preset_en"] == [(wakeup.fall(2), "vdd"), (wakeup.fall(10), "vdd*trim")]
     launch = controls["launch_en"]
     assert launch[0] == (wakeup.rise(10), "vdd")
     assert launch[1] == (wakeup.rise(11), "0")
-    # after READY the launches run on every edge unless TRIM holds the servo open
-    assert launch[24 + 1] == (wakeup.rise(35), "vdd*(1-trim)")
+    # coarse launches on alternate edges, then every edge unless TRIM holds the servo open
+    assert [level for _, level in launch[:8]] == ["vdd", "0", "vdd", "0", "vdd", "0", "vdd", "vdd*(1-trim)"]
+    assert launch[7][0] == pytest.approx(wakeup.rise(17))
+    assert all(level in ("vdd", "vdd*(1-trim)") for _, level in launch[6:])
     reference = controls["ref_en"]
     assert all(ref[0] == pytest.approx(own[0] + 32) and ref[1] == own[1] for own, ref in zip(launch, reference))
     # the detector is released on the falling edge after the first launch
     assert controls["det_rst"] == [(wakeup.fall(11), "0")]
+    assert wakeup.ready_edge(8, 6, 7) == 23
+
+
+def test_waves_after_ready_leave_after_its_edge():
+    starts = (wakeup.rise(np.arange(18, 30)) + 4.0) * 1e-9
+    delays = np.full(starts.size, 32e-9) * (1 + 0.01 * np.arange(starts.size))
+    chosen, chosen_delays = wakeup.after_ready(starts, delays, 23)
+    # the wave launched on the READY edge itself belongs to LOCK
+    assert chosen[0] == pytest.approx((wakeup.rise(24) + 4.0) * 1e-9)
+    assert chosen.size == 6
+    assert chosen_delays[0] == pytest.approx(delays[6])
+
+
+def test_in_band_needs_four_still_waves():
+    still = 32e-9 * np.array([1.05, 1.0, 1.0004, 0.9998, 1.0001, 1.0])
+    assert wakeup.in_band(still)
+    # a wave 0.3 % off among the last four is still moving, whichever it is
+    for position in range(-4, 0):
+        moving = still.copy()
+        moving[position] *= 1.003
+        assert not wakeup.in_band(moving)
+    assert not wakeup.in_band(still[-3:])
 
 
 def test_probes_read_slow_once_per_two_launches():

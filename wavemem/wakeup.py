@@ -24,9 +24,11 @@ WAKE_EDGE = 2
 SETTLED_PCT = 0.5
 LOCKED_PCT = 2.0
 LAST_EDGE = 68
-CHUNK_CYCLES = 4
+IN_BAND_WAVES = 4
 TRIM_VDD = 1.8
 TRIM_TEMP = 27
+SEARCH_RELTOL = 1e-3
+WAKE_RELTOL = 1e-4
 
 
 class WakeupError(Exception):
@@ -34,15 +36,20 @@ class WakeupError(Exception):
 
 
 def sequencer_cycles(path=ROOT / "rtl" / "sequencer.sv"):
-    """WAKE and LOCK cycle counts, read from the sequencer's own source."""
+    """WAKE cycles and the coarse and fine LOCK cycles, read from the sequencer's own source."""
     text = Path(path).read_text()
-    counts = {}
-    for name in ("WAKE_CYCLES", "LOCK_CYCLES"):
+    counts = []
+    for name in ("WAKE_CYCLES", "COARSE_CYCLES", "FINE_CYCLES"):
         found = re.findall(rf"localparam\s+int\s+{name}\s*=\s*(\d+)\s*;", text)
         if len(found) != 1:
             raise WakeupError(f"{path} does not define {name} exactly once")
-        counts[name] = int(found[0])
-    return counts["WAKE_CYCLES"], counts["LOCK_CYCLES"]
+        counts.append(int(found[0]))
+    return tuple(counts)
+
+
+def ready_edge(wake_cycles, coarse_cycles, fine_cycles):
+    """The rising edge on which READY rises."""
+    return WAKE_EDGE + wake_cycles + coarse_cycles + fine_cycles
 
 
 def rise(edge):
@@ -65,20 +72,20 @@ def pwl(levels, initial="0"):
     return "PWL(" + " ".join(points) + ")"
 
 
-def control_waveforms(wake_cycles, lock_cycles):
+def control_waveforms(wake_cycles, coarse_cycles, fine_cycles):
     """Sequencer outputs from EN high at ENABLE_NS, as the RTL drives them.
 
     WAKE is entered on the third rising edge after EN. The levels are written with the
     parameter trim: in TRIM the preset stays on and the launches alternate for ever, and
-    otherwise the launches run on every edge once READY rises.
+    otherwise the launches run on every edge from the fine part of LOCK on.
     """
     lock_edge = WAKE_EDGE + wake_cycles
-    ready_edge = lock_edge + lock_cycles
+    fine_edge = lock_edge + coarse_cycles
     launch = []
     reference = []
     for edge in range(lock_edge, LAST_EDGE):
         alternate = (edge - lock_edge) % 2 == 0
-        level = "vdd" if alternate else ("0" if edge < ready_edge else "vdd*(1-trim)")
+        level = "vdd" if alternate else ("0" if edge < fine_edge else "vdd*(1-trim)")
         launch.append((rise(edge), level))
         reference.append((rise(edge + 1), level))
     return {
@@ -96,7 +103,7 @@ def probe_edges(wake_cycles, probes):
     return [first + 4 * probe for probe in range(probes)]
 
 
-def deck(wake_cycles, lock_cycles, code):
+def deck(wake_cycles, coarse_cycles, fine_cycles, code):
     bits = "\n".join(
         f"Vp{bit} p{bit}_src 0 {{vdd * (floor(code / {1 << bit}) - 2 * floor(code / {2 << bit}))}}\n"
         f"xbp{bit} p{bit}_src 0 0 vddd vddd p{bit} sky130_fd_sc_hd__buf_2"
@@ -105,10 +112,10 @@ def deck(wake_cycles, lock_cycles, code):
     controls = "\n".join(
         f"V{name} {name}_src 0 {pwl(levels, 'vdd' if name == 'det_rst' else '0')}\n"
         f"xb{name} {name}_src 0 0 vddd vddd {name} sky130_fd_sc_hd__buf_2"
-        for name, levels in control_waveforms(wake_cycles, lock_cycles).items()
+        for name, levels in control_waveforms(wake_cycles, coarse_cycles, fine_cycles).items()
     )
-    wires = " ".join(f"wr{index}" for index in range(32))
-    loads = "\n".join(f"Cwr{index} wr{index} 0 20f" for index in range(32))
+    wires = " ".join(f"wr{index}" for index in range(34))
+    loads = "\n".join(f"Cwr{index} wr{index} 0 20f" for index in range(34))
     return f"""* wake-up bench: chain, servo and bias with the sequencer's waveforms
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
@@ -153,11 +160,11 @@ save v(xchain.gclk) v(xchain.tap4) v(xchain.tap36) v(slow)
 class Session:
     """One interactive ngspice run, fed through its pipe."""
 
-    def __init__(self, folder, text):
+    def __init__(self, folder, text, name="wakeup"):
         self.folder = Path(folder)
-        path = self.folder / "wakeup.sp"
+        path = self.folder / f"{name}.sp"
         path.write_text(text)
-        self.log = open(self.folder / "wakeup.log", "w")
+        self.log = open(self.folder / f"{name}.log", "w")
         self.process = subprocess.Popen(
             ["stdbuf", "-oL", "ngspice", "-p", path.name], cwd=self.folder, text=True,
             stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
@@ -174,14 +181,14 @@ class Session:
         while True:
             line = self.process.stdout.readline()
             if not line:
-                raise WakeupError("ngspice ended in the middle of the session; see wakeup.log")
+                raise WakeupError(f"ngspice ended in the middle of the session; see {self.log.name}")
             self.log.write(line)
             if line.strip() == mark:
                 break
             output.append(line)
         text = "".join(output)
         if re.search(r"(?m)^\s*(Error|error)\b|[Ee]rror:", text):
-            raise WakeupError(f"ngspice reported an error; see wakeup.log: {text.strip()[-300:]}")
+            raise WakeupError(f"ngspice reported an error; see {self.log.name}: {text.strip()[-300:]}")
         return text
 
     def value(self, expression):
@@ -191,9 +198,10 @@ class Session:
             raise WakeupError(f"no single value printed for {expression}")
         return float(found[0])
 
-    def run_until(self, time_ns, first=False):
-        self.command("delete all", f"stop when time > {time_ns}n",
-                     f"tran 0.1n {rise(LAST_EDGE)}n 0 1n" if first else "resume")
+    def run_until(self, time_ns, first=False, reltol=None):
+        """Run to time_ns; a first run starts a new transient at reltol, which resume keeps."""
+        start = [f"option reltol={reltol}", f"tran 0.1n {rise(LAST_EDGE)}n 0 1n"] if first else ["resume"]
+        self.command("delete all", f"stop when time > {time_ns}n", *start)
         now = self.value("time[length(time)-1]") / 1e-9
         if now < time_ns - 1e-3:
             raise WakeupError(f"the transient stopped at {now:.3f} ns, before {time_ns} ns")
@@ -304,7 +312,7 @@ def search_code(session, wake_cycles):
 
     def slow_of_code(code):
         set_code(session, code, TRIM_VDD)
-        session.run_until(fall(next(reads)), first=not started)
+        session.run_until(fall(next(reads)), first=not started, reltol=SEARCH_RELTOL)
         started.append(code)
         return session.value("v(slow)[length(v(slow))-1]") > TRIM_VDD / 2
 
@@ -316,62 +324,76 @@ def set_code(session, code, vdd):
         session.command(f"alter vp{bit} dc={vdd if code >> bit & 1 else 0}")
 
 
-def wake(session, code, vdd, temperature, wake_cycles, last_edge=None):
-    """Wake from a discharged loop capacitor with the code, up to last_edge or until the span has settled.
+def in_band(delays, tail=IN_BAND_WAVES):
+    """Whether the last tail delays have stopped moving, by the test that settle_time applies."""
+    last = np.asarray(delays[-tail:], float)
+    return len(last) == tail and np.ptp(last) <= last.mean() * SETTLED_PCT / 200
 
-    Returns the wave start times and spans, the settling result or None, and the last edge run.
+
+def after_ready(starts, delays, ready_edge_index):
+    """Waves launched after the edge on which READY rises, in the regime that acquires."""
+    chosen = np.asarray(starts) > (rise(ready_edge_index) + PERIOD_NS / 2) * 1e-9
+    return np.asarray(starts)[chosen], np.asarray(delays)[chosen]
+
+
+def wake(session, code, vdd, temperature, wake_cycles, ready_edge_index):
+    """Wake from a discharged loop capacitor with the code until IN_BAND_WAVES waves after READY
+    hold their band, or until LAST_EDGE.
+
+    Returns the wave start times and spans and the last edge run.
     """
     session.command(f"alterparam vdd={vdd}", "alterparam trim=0", f"alterparam code={code}", "reset",
                     f"option temp={temperature}")
     set_code(session, code, vdd)
     launch = rise(WAKE_EDGE + wake_cycles + 1)
-    edge = WAKE_EDGE + wake_cycles + 8
-    session.run_until(fall(edge), first=True)
-    settled = None
-    while edge + CHUNK_CYCLES < (last_edge or LAST_EDGE):
-        edge += CHUNK_CYCLES
-        session.run_until(fall(edge))
+    # the k-th wave after READY leaves on edge ready + k and reaches tap 36 before the next fall
+    edge = ready_edge_index + IN_BAND_WAVES + 1
+    session.run_until(fall(edge), first=True, reltol=WAKE_RELTOL)
+    while True:
         starts, delays = spans(session, vdd, launch)
-        if last_edge is None and len(delays) > 8:
-            try:
-                settled = settle_time(starts, delays, ENABLE_NS * 1e-9)
-                break
-            except WakeupError:
-                pass
-    starts, delays = spans(session, vdd, launch)
-    return starts, delays, settled, edge
+        if in_band(after_ready(starts, delays, ready_edge_index)[1]) or edge + 1 >= LAST_EDGE:
+            return starts, delays, edge
+        edge += 1
+        session.run_until(fall(edge))
 
 
 def error_pct(span):
     return (span / 1e-9 - PERIOD_NS) / PERIOD_NS * 100
 
 
-def wakeup_figures(session, vdd, temperature, wake_cycles):
-    code = search_code(session, wake_cycles)
-    starts, delays, settled, edge = wake(session, code, vdd, temperature, wake_cycles)
+def wakeup_figures(session, vdd, temperature, cycles):
+    code = search_code(session, cycles[0])
+    ready = ready_edge(*cycles)
+    starts, delays, edge = wake(session, code, vdd, temperature, cycles[0], ready)
     print(f"trim_code = {code}")
     print(f"close_error_pct = {error_pct(delays[0]):.4g}")
-    print(f"loop_gain = {loop_gain(delays):.4g}")
+    try:
+        print(f"loop_gain = {loop_gain(delays):.4g}")
+    except WakeupError as error:
+        print(f"wakeup: no loop gain, {error}", file=sys.stderr)
     print(f"simulated_ns = {fall(edge):.5g}")
-    if settled is None:
-        print(f"wakeup: the span did not hold its {SETTLED_PCT}% band by {fall(edge):.0f} ns", file=sys.stderr)
+    _, acquiring = after_ready(starts, delays, ready)
+    if not in_band(acquiring):
+        print(f"wakeup: the waves after READY did not hold their {SETTLED_PCT}% band by {fall(edge):.0f} ns",
+              file=sys.stderr)
         return
-    settle, final = settled
+    # the final delay is that of the acquiring waves after READY
+    settle, final = settle_time(starts, delays, ENABLE_NS * 1e-9, tail=IN_BAND_WAVES)
     print(f"final_error_pct = {error_pct(final):.4g}")
+    print(f"ready_ns = {rise(ready) + OUTPUT_DELAY_NS - ENABLE_NS:.5g}")
     if abs(error_pct(final)) <= LOCKED_PCT:
         print(f"wakeup_ns = {settle / 1e-9:.5g}")
     else:
         print(f"wakeup: final span {final / 1e-9:.3f} ns is not within {LOCKED_PCT}% of one period", file=sys.stderr)
 
 
-def ends_figures(session, vdd, temperature, wake_cycles, lock_cycles):
+def ends_figures(session, vdd, temperature, cycles):
     """Lock error of the first four waves after READY, woken from the end codes of the string."""
-    ready = rise(WAKE_EDGE + wake_cycles + lock_cycles)
+    ready = ready_edge(*cycles)
     worst = []
     for code in (0, 31):
-        starts, delays, _, _ = wake(session, code, vdd, temperature, wake_cycles,
-                                    last_edge=WAKE_EDGE + wake_cycles + lock_cycles + 10)
-        after = delays[starts > ready * 1e-9][:4]
+        starts, delays, _ = wake(session, code, vdd, temperature, cycles[0], ready)
+        after = after_ready(starts, delays, ready)[1][:4]
         if len(after) < 4:
             raise WakeupError(f"only {len(after)} waves after READY from code {code}")
         errors = [error_pct(span) for span in after]
@@ -386,17 +408,17 @@ def main(argv=None):
     vdd = float(os.environ["SIGNOFF_VDD"])
     temperature = float(os.environ["SIGNOFF_TEMP"])
     try:
-        wake_cycles, lock_cycles = sequencer_cycles()
-        session = Session(folder, deck(wake_cycles, lock_cycles, 16))
+        cycles = sequencer_cycles()
+        session = Session(folder, deck(*cycles, 16))
     except (WakeupError, OSError) as error:
         print(f"wakeup: {error}", file=sys.stderr)
         return 1
 
     try:
         if argv == ["ends"]:
-            ends_figures(session, vdd, temperature, wake_cycles, lock_cycles)
+            ends_figures(session, vdd, temperature, cycles)
         else:
-            wakeup_figures(session, vdd, temperature, wake_cycles)
+            wakeup_figures(session, vdd, temperature, cycles)
     except (WakeupError, trim.TrimError) as error:
         print(f"wakeup: {error}", file=sys.stderr)
         return 1
