@@ -1,0 +1,36 @@
+# Wake-up judged after READY
+
+The wake-up bench drives chain, servo and bias with the sequencer's control waveforms, now a
+coarse part of LOCK on alternate edges and a fine part on every edge (see the sequencer's LOCK
+note). It runs the tester's code search in TRIM, then wakes from a discharged loop capacitor with
+the found code and runs until four waves launched after the READY edge have stopped moving
+(spread within 0.25 % of their mean). Their mean is the final span, because those waves run in
+the regime that acquires. `wakeup_ns` is the time from EN to the first wave after which every
+span stays within 0.5 % of that final span, and it is printed only when the final span lies
+within 2 % of 32 ns. The bench also prints `ready_ns`, the time from EN to READY.
+
+Earlier the wake ended at the first settled window of LOCK, before READY, so the final span was
+that of waves launched on alternate edges, and the run went on in chunks of four cycles.
+
+## Tolerances
+
+The search only reads SLOW after each probe and runs at reltol 1e-3. The wake runs at reltol
+1e-4 with gear and a 1 ns longest step. At sf_hot with reltol 1e-3, a run of the previous cut saw
+the detector's DN flip-flop set at 616.9 ns with no rising edge on REF or TAP, after which VCTL
+fell and the loop settled at two periods. The same deck at reltol 1e-4 woke normally. Every node
+of the detector's reset path is driven by a static kit gate (OR2, NAND2, delay buffer, AND2B, and
+the flip-flops' own clocked feedback), so reading the netlist finds no weakly held node there,
+and we take the spurious DN as a time-step error of the looser setting.
+
+## Runs
+
+Schematic, `wakeup` bench, circuits of this cut:
+
+| Corner | Code | Start | ready_ns | wakeup_ns | Final span error | CPU minutes |
+|---|---|---|---|---|---|---|
+| sf_hot | 1 | +23.75 % | 742.25 | 714.44 | +0.088 % | 20.5 |
+
+The spans of the sf_hot wake, as errors against 32 ns: +23.75, +14.84, +9.09 and +5.59 % in the
+coarse part, then +3.64, +2.17, +1.28, +0.72, +0.43, +0.22 % in the fine part and +0.14, +0.09,
++0.07, +0.06 % after READY. Each comparison removes about 0.4 of the error in both parts, so the
+span is still 0.1 % long when the captured wave would leave.
