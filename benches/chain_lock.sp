@@ -39,7 +39,7 @@ Xbp3 p3_src 0 0 vlogic vlogic p3 sky130_fd_sc_hd__buf_2
 Xbp4 p4_src 0 0 vlogic vlogic p4 sky130_fd_sc_hd__buf_2
 
 * blocks
-Xchain vchain 0 clk launch ref wren vctl refclk tap wr0 wr1 wr2 wr3 wr4 wr5 wr6 wr7 wr8 wr9 wr10 wr11 wr12 wr13 wr14 wr15 wr16 wr17 wr18 wr19 wr20 wr21 wr22 wr23 wr24 wr25 wr26 wr27 wr28 wr29 wr30 wr31 chain
+Xchain vchain 0 clk launch ref wren vctl refclk tap wr0 wr1 wr2 wr3 wr4 wr5 wr6 wr7 wr8 wr9 wr10 wr11 wr12 wr13 wr14 wr15 wr16 wr17 wr18 wr19 wr20 wr21 wr22 wr23 wr24 wr25 wr26 wr27 wr28 wr29 wr30 wr31 wr32 wr33 chain
 Xservo vservo vservo 0 en tap refclk detrst preset p0 p1 p2 p3 p4 vctl slow servo
 
 * write switch gate and wire per cell
@@ -75,6 +75,8 @@ Cwr28 wr28 0 10f
 Cwr29 wr29 0 10f
 Cwr30 wr30 0 10f
 Cwr31 wr31 0 10f
+Cwr32 wr32 0 10f
+Cwr33 wr33 0 10f
 
 .control
 set num_threads=1

@@ -20,7 +20,7 @@ Vclk clk_src 0 PULSE(0 {vdd} 0 100p 100p 15.9n 32n)
 Rclk clk_src clk 50
 Vrst rst_src 0 PWL(0 0 5n 0 5.1n {vdd})
 Rrst rst_src rst_n 50
-Ven en_src 0 PWL(0 0 10n 0 10.1n {vdd} 1190n {vdd} 1190.05n 0 {1190.05n + pulse} 0 {1190.1n + pulse} {vdd})
+Ven en_src 0 PWL(0 0 10n 0 10.1n {vdd} 838n {vdd} 838.05n 0 {838.05n + pulse} 0 {838.1n + pulse} {vdd})
 Ren en_src en 50
 Vstop stop 0 0
 Vtrim trim 0 0
@@ -48,16 +48,16 @@ Cslow slow 0 5f
 .control
 save v(ready) v(half) v(xdut.preset_en) v(xdut.enable) v(xdut.xchain.tap4) v(xdut.xchain.tap36) v(xdut.xchain.gclk)
 set xtrtol=7
-tran 1n 2560n 0 2n
+tran 1n 1900n 0 2n
 
 * A TRIG or TARG level must be a number, not a vector.
 let half_level = v(half)[0]
 
 * the pulse must take READY low, pass through WAKE and raise READY again
-meas tran t_down WHEN v(ready)=v(half) FALL=1 FROM=1190n
-meas tran t_wake WHEN v(xdut.preset_en)=v(half) RISE=1 FROM=1190n
-meas tran t_ready WHEN v(ready)=v(half) RISE=1 FROM=1190n
-let relock_ns = (t_ready - 1190e-9) * 1e9
+meas tran t_down WHEN v(ready)=v(half) FALL=1 FROM=838n
+meas tran t_wake WHEN v(xdut.preset_en)=v(half) RISE=1 FROM=838n
+meas tran t_ready WHEN v(ready)=v(half) RISE=1 FROM=838n
+let relock_ns = (t_ready - 838e-9) * 1e9
 print relock_ns
 
 * lock span of the first four waves launched after READY

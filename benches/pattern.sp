@@ -21,7 +21,7 @@ Vrst rst_src 0 PWL(0 0 5n 0 5.1n {vdd})
 Rrst rst_src rst_n 50
 Ven en_src 0 PWL(0 0 10n 0 10.1n {vdd})
 Ren en_src en 50
-Vstop stop_src 0 PWL(0 0 1200n 0 1200.1n {vdd} 1232n {vdd} 1232.1n 0)
+Vstop stop_src 0 PWL(0 0 848n 0 848.1n {vdd} 880n {vdd} 880.1n 0)
 Rstop stop_src stop 50
 Vtrim trim 0 0
 Vp4 preset4 0 {vdd}
@@ -31,12 +31,12 @@ Vp1 preset1 0 0
 Vp0 preset0 0 0
 
 * input
-* With 8 WAKE and 24 LOCK cycles READY rises on the edge at 1120 ns, and STOP is taken on the
-* third edge of ACQUIRE (1216 ns). That edge launches the last wave, which samples from about
-* 1220 to 1251 ns. The ramp spans that window, and a full-scale 25 MHz sine keeps the input
-* moving through the readout, whose last VALID falls at about 4336 ns.
-Vramp ramp 0 PWL(0 0.5 1214n 0.5 1256n 1.3 1264n 1.3 1279n 0.9)
-Vsine vin_src ramp SIN(0 0.4 25e6 1284n)
+* With 8 WAKE cycles and a LOCK of 6 coarse and 7 fine cycles READY rises on the edge at 768 ns,
+* and STOP is taken on the third edge of ACQUIRE (864 ns). That edge launches the last wave, which
+* samples from about 868 to 899 ns. The ramp spans that window, and a full-scale 25 MHz sine keeps
+* the input moving through the readout, whose last VALID falls at about 3984 ns.
+Vramp ramp 0 PWL(0 0.5 862n 0.5 904n 1.3 912n 1.3 927n 0.9)
+Vsine vin_src ramp SIN(0 0.4 25e6 932n)
 Rin vin_src vin 50
 
 * the macro and its loads
@@ -59,14 +59,14 @@ save v(vin) v(vout) v(valid) v(half) v(xdut.xchain.gclk) v(xdut.xchain.tap4) v(x
 + v(xdut.wr16) v(xdut.wr17) v(xdut.wr18) v(xdut.wr19) v(xdut.wr20) v(xdut.wr21) v(xdut.wr22) v(xdut.wr23)
 + v(xdut.wr24) v(xdut.wr25) v(xdut.wr26) v(xdut.wr27) v(xdut.wr28) v(xdut.wr29) v(xdut.wr30) v(xdut.wr31)
 set xtrtol=7
-tran 1n 4344n 0 2n
+tran 1n 3992n 0 2n
 
 * A TRIG or TARG level must be a number, not a vector.
 let half_level = v(half)[0]
 
 * last launch, lock span and acquisition power of the three ACQUIRE waves
-* ACQUIRE launches on three edges only, since STOP is taken on its third edge, and the edge
-* before it launched nothing (LOCK launches on alternate edges).
+* ACQUIRE launches on three edges only, since STOP is taken on its third edge. Wave 0 is the
+* captured one.
 meas tran t_launch WHEN v(xdut.xchain.gclk)=v(half) RISE=LAST
 let first_wave = t_launch - 64e-9
 meas tran idda AVG i(Vdda) FROM=$&first_wave TO=$&t_launch

@@ -21,8 +21,8 @@ Vrst rst_src 0 PWL(0 0 5n 0 5.1n {vdd})
 Rrst rst_src rst_n 50
 Ven en_src 0 PWL(0 0 10n 0 10.1n {vdd})
 Ren en_src en 50
-Vstop stop_src 0 PWL(0 0 1200n 0 1200.1n {vdd} 1232n {vdd} 1232.1n 0
-+ 5200n 0 5200.1n {vdd} 5232n {vdd} 5232.1n 0)
+Vstop stop_src 0 PWL(0 0 848n 0 848.1n {vdd} 880n {vdd} 880.1n 0
++ 4496n 0 4496.1n {vdd} 4528n {vdd} 4528.1n 0)
 Rstop stop_src stop 50
 Vtrim trim 0 0
 Vp4 preset4 0 {vdd}
@@ -32,13 +32,14 @@ Vp1 preset1 0 0
 Vp0 preset0 0 0
 
 * input
-* The first capture is the pattern bench's. After the readout the input sits at 1.3 V, so the
-* second window, launched at 5216 ns, follows waves of another level. A 25 MHz sine moves the
-* input through both readouts, 77 whole periods each.
-Vramp ramp 0 PWL(0 0.5 1214n 0.5 1256n 1.3 1264n 1.3 1279n 0.9 4364n 0.9 4374n 1.3 5214n 1.3 5256n 0.5
-+ 5264n 0.5 5279n 0.9)
-Bsine vin_src ramp V = 0.4 * sin(6.283185307e6 * 25 * (time - 1284e-9)) * (time > 1284e-9) * (time < 4364e-9)
-+ + 0.4 * sin(6.283185307e6 * 25 * (time - 5284e-9)) * (time > 5284e-9) * (time < 8364e-9)
+* The first capture is the pattern bench's. The readout returns to LOCK on the edge at 4000 ns,
+* and the second window is launched on the third ACQUIRE edge after it, at 4512 ns. After the
+* first readout the input sits at 1.3 V, so that window follows waves of another level. A 25 MHz
+* sine moves the input through both readouts, 77 whole periods each.
+Vramp ramp 0 PWL(0 0.5 862n 0.5 904n 1.3 912n 1.3 927n 0.9 4012n 0.9 4022n 1.3 4510n 1.3 4552n 0.5
++ 4560n 0.5 4575n 0.9)
+Bsine vin_src ramp V = 0.4 * sin(6.283185307e6 * 25 * (time - 932e-9)) * (time > 932e-9) * (time < 4012e-9)
++ + 0.4 * sin(6.283185307e6 * 25 * (time - 4580e-9)) * (time > 4580e-9) * (time < 7660e-9)
 Rin vin_src vin 50
 
 * the macro and its loads
@@ -61,14 +62,14 @@ save v(vin) v(vout) v(valid) v(half) v(xdut.xchain.gclk) v(xdut.xchain.tap4) v(x
 + v(xdut.wr16) v(xdut.wr17) v(xdut.wr18) v(xdut.wr19) v(xdut.wr20) v(xdut.wr21) v(xdut.wr22) v(xdut.wr23)
 + v(xdut.wr24) v(xdut.wr25) v(xdut.wr26) v(xdut.wr27) v(xdut.wr28) v(xdut.wr29) v(xdut.wr30) v(xdut.wr31)
 set xtrtol=7
-tran 1n 8344n 0 2n
+tran 1n 7640n 0 2n
 
 * A TRIG or TARG level must be a number, not a vector.
 let half_level = v(half)[0]
 
 * last launch of the second capture, lock span and acquisition power of its three ACQUIRE waves
-* ACQUIRE launches on three edges only, since STOP is taken on its third edge, and the edge
-* before it launched nothing (LOCK launches on alternate edges).
+* ACQUIRE launches on three edges only, since STOP is taken on its third edge. Wave 0 is the
+* captured one.
 meas tran t_launch WHEN v(xdut.xchain.gclk)=v(half) RISE=LAST
 let first_wave = t_launch - 64e-9
 meas tran idda AVG i(Vdda) FROM=$&first_wave TO=$&t_launch

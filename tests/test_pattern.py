@@ -58,6 +58,25 @@ def test_lock_error_is_the_worst_span_in_both_orders(tmp_path):
     assert fast["lock_signed_pct"][0] == pytest.approx(-2.0, abs=1e-6)
 
 
+def test_captured_span_is_wave_0_whatever_the_others(tmp_path):
+    short = run(ramp_table(tmp_path / "short.txt", spans=(31.936, 32.32, 32.0)))
+    assert short["captured_span_error_pct"][0] == pytest.approx(0.2, abs=1e-6)
+    assert short["captured_span_signed_pct"][0] == pytest.approx(-0.2, abs=1e-6)
+    assert short["lock_error_pct"][0] == pytest.approx(1.0, abs=1e-6)
+    long = run(ramp_table(tmp_path / "long.txt", spans=(32.32, 31.936, 32.0)))
+    assert long["captured_span_error_pct"][0] == pytest.approx(1.0, abs=1e-6)
+    assert long["captured_span_signed_pct"][0] == pytest.approx(1.0, abs=1e-6)
+
+
+def test_main_prints_the_captured_span_as_a_magnitude(tmp_path, monkeypatch, capsys):
+    ramp_table(tmp_path / "pattern.txt", spans=(31.84, 32.0, 32.0))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert pattern.main([]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
+    assert float(printed["captured_span_error_pct"]) == pytest.approx(0.5, abs=1e-4)
+    assert float(printed["captured_span_signed_pct"]) == pytest.approx(-0.5, abs=1e-4)
+
+
 def test_instant_spread_of_one_late_cell(tmp_path):
     # one instant 32 ps late among 32: rms about the mean is 32 ps * sqrt(31) / 32
     result = run(ramp_table(tmp_path / "pattern.txt", instants={9: 32e-12}))

@@ -90,9 +90,13 @@ def fit_errors(inputs, reads):
     return reads - matrix @ coefficients
 
 
+def span_errors_pct(spans):
+    return (np.asarray(spans) / 1e-9 - PERIOD_NS) / PERIOD_NS * 100
+
+
 def lock_error_pct(spans):
     """The tap-4 to tap-36 span error of the wave furthest from one period, signed, in percent."""
-    errors = (np.asarray(spans) / 1e-9 - PERIOD_NS) / PERIOD_NS * 100
+    errors = span_errors_pct(spans)
     return float(errors[np.argmax(np.abs(errors))])
 
 
@@ -105,7 +109,7 @@ def instant_rms_ps(times):
 
 def figures(samples, reads, spans):
     result = {"readback_error_mv": [], "cells_correct": [], "lock_error_pct": [], "lock_signed_pct": [],
-              "instant_rms_ps": []}
+              "captured_span_error_pct": [], "captured_span_signed_pct": [], "instant_rms_ps": []}
     for capture in range(len(reads)):
         inputs = samples[capture, :, 1]
         residuals = fit_errors(inputs, reads[capture]) * 1e3
@@ -114,6 +118,10 @@ def figures(samples, reads, spans):
         signed = lock_error_pct(spans[capture])
         result["lock_error_pct"].append(abs(signed))
         result["lock_signed_pct"].append(signed)
+        # the deck writes the captured wave, the last launched, as wave 0
+        captured = float(span_errors_pct(spans[capture, 0]))
+        result["captured_span_error_pct"].append(abs(captured))
+        result["captured_span_signed_pct"].append(captured)
         result["instant_rms_ps"].append(instant_rms_ps(samples[capture, :, 0]))
     return result
 
