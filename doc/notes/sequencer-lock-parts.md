@@ -46,3 +46,22 @@ keeps the coarse part and READY low, and that a whole LOCK follows when TRIM dro
 It prints ORDER CHECK PASS. The previous sequencer (24 LOCK cycles on alternate edges, STOP taken
 only when high on the third edge) fails it on ten checks. The self-checking sequencer testbench
 is still to be written.
+
+## Pattern run at tt
+
+The whole-macro pattern bench at tt (schematic, gear, reltol 1e-4, `xtrtol` 7, 2 ns longest
+step, KLU) with this LOCK and the end cells:
+
+| Figure | Value |
+|---|---|
+| cells_correct | 32 |
+| readback_error_mv | 0.891 |
+| lock_error_pct (worst of the three ACQUIRE waves) | 0.086 |
+| captured_span_error_pct | 0.009 (span 32.003 ns) |
+| instant_rms_ps | 7.65 |
+| acq_power_mw | 1.816 |
+| CPU time | 39.2 minutes |
+
+The three ACQUIRE spans were 32.027, 32.011 and 32.003 ns, so the loop was still taking out
+the last tenth of a percent while the macro acquired. The run took 39.2 CPU-minutes against 63 to
+67 with 24 LOCK cycles. The other corners have not been run with this LOCK.
