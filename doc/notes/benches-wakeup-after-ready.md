@@ -29,8 +29,13 @@ Schematic, `wakeup` bench, circuits of this cut:
 | Corner | Code | Start | ready_ns | wakeup_ns | Final span error | CPU minutes |
 |---|---|---|---|---|---|---|
 | sf_hot | 1 | +23.75 % | 742.25 | 714.44 | +0.088 % | 20.5 |
+| tt | 8 | -4.07 % | 742.25 | 650.41 | +0.032 % | 24.0 |
 
-The spans of the sf_hot wake, as errors against 32 ns: +23.75, +14.84, +9.09 and +5.59 % in the
-coarse part, then +3.64, +2.17, +1.28, +0.72, +0.43, +0.22 % in the fine part and +0.14, +0.09,
-+0.07, +0.06 % after READY. Each comparison removes about 0.4 of the error in both parts, so the
-span is still 0.1 % long when the captured wave would leave.
+The spans of the sf_hot wake, as errors against 32 ns, were +23.75, +14.84 and +9.09 % in the
+coarse part, +5.59, +3.64, +2.17, +1.28, +0.72, +0.43 and +0.22 % in the fine part, and +0.14,
++0.09, +0.07 and +0.06 % after READY. Each comparison removes about 0.4 of the error in both
+parts, so the span is still 0.1 % long when the captured wave would leave. At tt they were -4.07,
+-2.76 and -1.55 % in the coarse part, -0.88, -0.90, -0.50, -0.18, -0.03, +0.01 and +0.02 % in the
+fine part, and +0.05, +0.06, 0.00 and +0.03 % after READY. The change to launches on every edge
+holds the second fine wave at the first one's error, as the starving bias takes the load of the
+extra edges in flight.
