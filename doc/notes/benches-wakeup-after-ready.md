@@ -22,6 +22,13 @@ of the detector's reset path is driven by a static kit gate (OR2, NAND2, delay b
 the flip-flops' own clocked feedback), so reading the netlist finds no weakly held node there,
 and we take the spurious DN as a time-step error of the looser setting.
 
+The wake's setting was compared with a tighter run: the same wake at sf_hot from code 1 at
+reltol 1e-5 (schematic, the bench's deck and session run by hand, 39.0 CPU-minutes for the wake
+alone). Wave by wave the spans of the two runs differ by at most 0.095 % of 32 ns in the coarse
+part and the first fine waves, where the loop forgets it, and by at most 0.014 % after READY.
+The final span error is +0.088 % at 1e-4 and +0.092 % at 1e-5, and `wakeup_ns` is 714.44 and
+714.43 ns, so reltol 1e-4 holds both figures far inside their limits.
+
 ## Runs
 
 Schematic, `wakeup` bench, circuits of this cut:
