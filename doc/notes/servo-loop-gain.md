@@ -40,3 +40,21 @@ the spread is about 1.7 to 1.9 between ss_cold and ff_hot, which is at the edge 
 allows. 2 pF puts ss_cold near 0.3 and ff_hot near 0.5; a larger capacitor would take ss_cold
 below 0.3 and slow the preset and the trim probes. Narrowing the spread needs a pump current
 that tracks the chain's sensitivity more closely than a replica of the starving NMOS does.
+
+## Gain from a set step
+
+The servo step bench gives the gain per comparison from a known step of the loop capacitor's
+charge, in the regime that acquires, so the figure no longer hangs on how close the trimmed code
+started. At tt (schematic) it reads 0.50, with the starving bias reaching 86 % of a VCTL step one
+period later and a delay sensitivity of 95 ns/V at the code-16 level (see the servo step bench
+note). The wake-up bench on the coarse and fine LOCK printed 0.43 at tt and 0.39 at sf_hot
+(schematic), the median of its first six ratios over both parts.
+
+The range of 0.55 to 1.05 at every corner is not reached yet. The present pump carries twice the
+current of one replica of the starving NMOS into 2 pF. Doubling the pump's mirror ratio (or
+halving the loop capacitor) would put tt near 1.0, and with the spread of 1.7 to 1.9 between
+corners that this note found from code-16 wakes the lowest corner would land near 0.55. Neither
+change has been simulated, and the bench has run at tt only, so the spread of the set-step gain
+over the corners is still to be measured. The bias settling (86 % in one period, a time constant
+of about 16 ns) bounds the usable gain: by the estimate of the design review (W2) a gain of 1.3 with 86 % of each
+correction in place keeps a pole radius near 0.43, so a gain up to about 1 is safe at tt.
