@@ -36,3 +36,24 @@ about 100 ns to reach 1 %, so a precharge of IB_AMP in the bias block alone cann
 A fix has to place IB_AMP and `vbp` near their final levels at EN, for example by keeping both
 biased at a trickle while the macro is down, or by a start-up boost of both mirrors that ends
 on a comparison rather than after a fixed time. This is open.
+
+## A held bias, tried and not yet taken
+
+A cut that keeps the IREF mirror and the 10 uA into IB_AMP running while EN is low, and powers
+the readout amplifier down with two NMOS switches of its own (200/0.15 between the tail device
+and the tail node, 20/0.15 under the folding mirrors), keeps IB_AMP, `vbp`, `vbpc` and `vbnc` at
+their final levels while the macro is down. The tail current then only follows its own switch
+and the kick that its closing gives IB_AMP (about 30 mV at sf_hot). On the bias_start bench it
+met the row at every corner (schematic): 35.9 ns (tt), 32.9 (ss_cold), 40.8 (ff_hot), 46.8
+(sf_hot) and 23.4 ns (fs_cold), with the buffer's pin current within 1 % in about 12.5 ns. The
+readout phase margin moved from 69.3 to 68.5 degrees at tt and the saturation margin at fs_cold
+from 6.0 to 5.7 mV, and noise and settling held.
+
+Its cost is the standby current: about 60 uA of the bias block, amplifier and buffer while EN is
+low (the IREF diode, the bias block's PMOS diode, IB_AMP and the amplifier's three bias diodes,
+10 uA each), against the 10 uA of IREF alone. A cut of the pattern deck to its first 400 ns drew
+67 to 77 uA from VDDA while down at four corners and 162 uA at ss_cold, which is not explained.
+That cut was not run through the whole pattern bench. The macro is powered down between echoes,
+so six times the standby current is a trade for the product, not a repair, and we keep the
+row open until a start-up boost that ends on a comparison of IB_AMP and `vbp` with their replica
+levels has been weighed against it.
