@@ -232,3 +232,51 @@ C {devices/lab_pin.sym} 740 -560 0 0 {name=l51 lab=enable_n}
 C {devices/lab_pin.sym} 780 -530 0 1 {name=l52 lab=VSS}
 C {devices/lab_pin.sym} 780 -560 0 1 {name=l53 lab=VSS}
 T {off: holds the NMOS gate at VSS} 700 -515 0 0 0.2 0.2 {}
+C {devices/diode.sym} 1020 -760 0 0 {name=XD1
+model=well_junction_pw2dn
+area=224
+perim=60
+format="@name @pinlist @model area=@area perim=@perim"
+}
+C {devices/lab_pin.sym} 1020 -790 0 0 {name=l54 lab=pwell}
+C {devices/lab_pin.sym} 1020 -730 0 0 {name=l55 lab=VDDA}
+T {p-well to deep n-well: 16 x 14 um around M1, M7 and the tie} 960 -700 0 0 0.2 0.2 {}
+C {devices/diode.sym} 1280 -760 0 0 {name=XD2
+model=well_junction_ps2dn
+area=440
+perim=84
+format="@name @pinlist @model area=@area perim=@perim"
+}
+C {devices/lab_pin.sym} 1280 -790 0 0 {name=l56 lab=VSS}
+C {devices/lab_pin.sym} 1280 -730 0 0 {name=l57 lab=VDDA}
+T {deep n-well to substrate: 22 x 20 um with its n-well ring, on VDDA} 1220 -700 0 0 0.2 0.2 {}
+C {devices/diode.sym} 1540 -760 0 0 {name=XD3
+model=well_junction_ps2dn
+area=1792
+perim=184
+format="@name @pinlist @model area=@area perim=@perim"
+}
+C {devices/lab_pin.sym} 1540 -790 0 0 {name=l58 lab=VSS}
+C {devices/lab_pin.sym} 1540 -730 0 0 {name=l59 lab=well}
+T {n-well to substrate: 64 x 28 um around M2, M6 and the ties. The kit has no n-well to substrate model in the set we sign off with, so the substrate to deep n-well card stands in (7 % more capacitance at zero bias)} 1480 -700 0 0 0.2 0.2 {}
+C {devices/code_shown.sym} 180 -1000 0 0 {name=junctions only_toplevel=false value=".subckt well_junction_pw2dn a c area=1 perim=1
+D1 a c pw2dn_junction area=\{area\} pj=\{perim\}
+.model pw2dn_junction d
++ level=3 tlevc=1 area=1e12 cj=\{sw_pw_dnw_cj*1e-12\}
++ mj=0.33982 pb=0.58758 cjsw=\{3.743e-010*1e-6*sw_func_pw_dnw_cj\} mjsw=0.23357
++ php=0.5348 cta=0.0016157 ctp=0.0008 tpb=0.0025003
++ tphp=0.001675 js=1.4693e-017 jsw=7.41e-018 n=1.0791
++ ik=\{2.08e-009/1e-12\} bv=\{16.38/(1+0.3*(sw_func_pw_dnw_cj-1))\} ibv=0.00106
++ eg=1.17 xti=3.0 tref=30
+.ends
+.subckt well_junction_ps2dn a c area=1 perim=1
+D1 a c ps2dn_junction area=\{area\} pj=\{perim\}
+.model ps2dn_junction d
++ level=3 tlevc=1 area=1e12 cj=\{sw_dnw_sub_cj*1e-12\}
++ mj=0.49 pb=0.5348 cjsw=\{8.1664e-010*1e-6*sw_func_dnw_sub_cj\} mjsw=0.20024
++ php=0.5348 cta=0.0016157 ctp=0.0008 tpb=0.0025003
++ tphp=0.001675 js=6.1049e-017 jsw=8.1115e-016 n=1.0791
++ ik=\{2.08e-009/1e-12\} bv=\{16.95/(1+0.2*(sw_func_dnw_sub_cj-1))\} ibv=0.00106
++ eg=1.17 xti=1.0 tref=30
+.ends"}
+T {The kit's pw2dn and ps2dn cards with rs left out. The kit divides rs by the area in um2, which leaves a few pico-ohms in series, and that node made the transient stop with timestep too small} 180 -1040 0 0 0.2 0.2 {}
