@@ -58,7 +58,7 @@ circuits, the CI benches or the listed rows. Worst means the worst corner or mis
 | Model agreement, SNDR (model) | 1 mV, 54 dB | no figure | | open: the model is not built |
 | Sequencer bench, reset test, flow | | no figure | | open: not built |
 | Hold droop, worst patterns (project row) | 1 mV | 0.31 mV | ss_cold | met |
-| Input gate delay spread, pin to bus (project row) | 10 ps | 7.41 ps | ss_cold | met |
+| Input gate delay spread, pin to bus (project row) | 10 ps | 8.09 ps | ss_cold | met |
 | Read disturbance by a moving input (project row) | 0.5 mV | 0.19 mV | sf_hot | met |
 | Amplifier saturation margin (project row) | 0 mV | 6.0 mV | fs_cold | met |
 | Bias start after EN (project row) | 100 ns | 40.0 ns | sf_hot | met |
