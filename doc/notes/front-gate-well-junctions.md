@@ -72,3 +72,23 @@ The gate therefore uses copies of the two kit cards, placed in the schematic, wi
 and every other parameter kept, including the corner parameters (`sw_pw_dnw_cj`,
 `sw_dnw_sub_cj`). A few pico-ohms in series with a junction changes no figure, and no simulator
 setting was loosened.
+
+## Other benches with the junctions
+
+The other benches that hold the gate were run at every corner with the junctions in (schematic).
+The table gives the worst corner of each. Settling at ss_cold read 42.225 ns without the
+junctions, noise at ff_hot did not move, and the capture error at tt went from 0.541 to 0.500 mV.
+
+| Bench | Figure | Worst | Corner |
+|---|---|---|---|
+| droop | droop | 0.078 mV | sf_hot |
+| levels | amplifier saturation margin | 6.0 mV | fs_cold |
+| settling | settling time | 42.2 ns | ss_cold |
+| noise | total output noise at 85 C | 445.2 uV | ff_hot |
+| stability | readout amplifier phase margin | 65.9 deg | ss_cold |
+| stability | output buffer phase margin | 66.8 deg | ff_hot |
+| ghost | ghost of the previous wave | 10.16 mV | ss_cold |
+| capture | capture error | 2.02 mV | ss_cold |
+
+Every row is met except ghost (a printed stretch aim) and capture at ss_cold, which were missed in
+the same way before the junctions.
