@@ -60,7 +60,7 @@ accuracy: all
 # each block's shortest bench at the crossed corners, recorded in doc/runs whether it passes or fails
 JOBS ?= $(shell nproc)
 CROSSED_CORNERS := ss_cold_high ss_hot ff_hot_low ff_cold sf_cold fs_hot ff_rc_high ss_rc_low
-CROSSED_BENCHES := gate_delay settling stability levels droop bias_start servo_offset wakeup
+CROSSED_BENCHES := gate_delay settling stability levels droop bias_start capture servo_offset wakeup
 crossed: all
 	@mkdir -p doc/runs build/crossed
 	@for corner in $(CROSSED_CORNERS); do for bench in $(CROSSED_BENCHES); do \
