@@ -381,73 +381,72 @@ Results
 -------
 
 Every figure below is from schematic simulations; no layout is drawn yet. *CI run* is the whole
-``bash .ci/run`` of commit 8463b44 on a clean clone (SIGNOFF OPEN), *block run* a ``signoff sim`` of one bench at
-one corner on the same circuits, *crossed* the ``make crossed`` record in ``doc/runs/crossed.md``
-(eight benches at eight crossings, 64 runs on the circuits of commit eb70350, which are those of
-this commit).
+``bash .ci/run`` of commit 3e7f3bb on a clean clone (SIGNOFF OPEN, ``doc/runs/ci.md``), *block
+run* a ``signoff sim`` of one bench at one corner on the same circuits unless it says otherwise,
+*crossed* the ``make crossed`` record in ``doc/runs/crossed.md``.
 
-- R1: readout phase margin 65.0 (ss_cold) to 71.2 degrees, buffer 66.9 (ff_hot) to 85.4 degrees (CI run). The amplifier's gain at 1.45 V
-  falls to 46 to 52 dB at the 1.71 V corners (block runs of ``levels``), an accuracy risk for the
-  pattern rather than a row.
-- R2: ``droop_mv`` 0.11 to 0.31 mV (CI run), 0.15 to 0.48 mV at the crossed corners.
-- R3, R4, S3: the pattern bench locks from code 16 at every corner with lock errors of +0.09% (ss_cold) to -0.55% (ff_hot)
-  (CI run, reltol 1e-4). The wake-up bench locks from the searched code at tt, ss_cold, sf_hot and fs_cold in
-  554 ns (fs_cold) to 874 ns (ss_cold, sf_hot) (CI run), and at ff_hot in 1194 ns from code 4, after the detector's reset net stopped
-  sharing a name with the servo's port (``doc/notes/servo-detector-reset.md``). At the crossed
-  corners it wakes in 426 to 1194 ns (ff_cold). Woken from the end codes 0 and 31 (``make servo_ends``,
-  ``doc/runs/servo_ends.txt``) the first four waves after READY are within 0.08 (fs_cold) to 0.83 %
-  (ff_hot) of 32 ns, so ``servo_ends`` is met at every corner, outside CI.
-- R5, V15: ``loop_gain`` is 0.21 (ff_hot), 0.31 (ss_cold), 0.35 (fs_cold), 0.37 (sf_hot) and 0.56 (tt) (CI run), so the range 0.3 to 0.5 is not met at every corner
-  (``doc/notes/servo-loop-gain.md``). LOCK stays 24 cycles, which brings the loop from code 16 to
-  within 1% at every corner in the pattern bench.
-- R6: ``close_error_pct`` -4.4% (tt) to +24.2% (sf_hot) (CI run).
-- R7, R14: the pattern bench reads VOUT 1 ns after VALID falls; STOP is taken on the third edge
-  of ACQUIRE, and the bench now places it there (``doc/notes/pattern-stop-missed.md``).
-- R8: ``ghost_mv`` 2.0 to 10.2 mV (ss_cold) (CI run), above the 3 mV at which the review asks for a cell clear,
-  which is still to be decided. The ghost reaches a cell as a kick on VCOM from the next wave's cells
-  (``doc/notes/pattern-late-cells-cause.md``).
-- R9, V7, V13: ``delay_spread_ps`` 1.4 to 7.4 ps from the pin (CI run); HD2 and HD3 are printed at
-  every corner and stay short of the -60 dBc goal. All crossed corners stay within 10 ps.
+- R1: readout phase margin 65.9 (ss_cold) to 71.7 degrees, buffer 66.8 (ff_hot) to 85.3 degrees
+  (CI run). The amplifier's gain at 1.45 V falls to 46 to 52 dB at the 1.71 V corners (block runs
+  of ``levels`` on earlier circuits), an accuracy risk for the pattern rather than a row.
+- R2, W4: each cell is compared with itself; ``droop_mv`` 0.011 to 0.078 mV (sf_hot) (CI run).
+- R3, R4, S3, W1: the pattern bench locks from code 16 at every corner with lock errors of 0.018
+  (sf_hot) to 0.17 % (ff_hot) over the three ACQUIRE waves, and the captured wave's span is
+  within 0.17 % (ff_hot) (CI run). The wake-up bench, judged against the four waves after READY,
+  wakes in 554 (fs_cold) to 714 ns (sf_hot), READY at 742 ns (CI run). The return through LOCK
+  (``make resume``) and the end codes (``make servo_ends``) have not been run on these circuits;
+  their records are from the circuits before the end cells and the two-part LOCK.
+- R5, V15, W2: the servo step bench reads 0.50 per comparison at tt from a set step, with the
+  starving bias taking 86 % of a VCTL step within one period (block run); the wake-up bench's
+  ratio of successive errors reads 0.31 (fs_cold) to 0.58 (ff_hot) (CI run). The gain is not yet
+  centred on 0.55 to 1.05, listed as ``loop_gain``. LOCK is 6 coarse and 7 fine cycles.
+- R6: ``close_error_pct`` -4.1 % (tt) to +23.8 % (sf_hot) from the searched codes (CI run).
+- R7, R14, W7: the pattern bench reads VOUT 1 ns after VALID falls; a STOP on any of the first three
+  ACQUIRE edges ends ACQUIRE after exactly three waves in the order check
+  (``tests/test_sequencer_order.py``), which also checks the LOCK launches and READY.
+- R8: ``ghost_mv`` 2.0 to 10.2 mV (ss_cold) (CI run), a printed stretch row. A clear of each cell
+  before its write was weighed and not taken; the ghost stays in the model
+  (``doc/notes/core-ghost-clear.md``).
+- R9, V7, V13, W6: ``delay_spread_ps`` 1.6 to 8.1 ps (ss_cold) from the pin with the well
+  junctions in the gate; on a full-scale 93.75 MHz sine 4.9 to 12.4 ps (ss_cold), printed; HD2
+  -36.5 to -53.1 dBc and HD3 -43.2 to -63.8 dBc, short of the -60 dBc goal (CI run).
 - R10: not covered yet, the model is not built.
-- R11, V4: ``total_uv`` 392.8 (ss_cold) to 435.1 uV (ff_hot) at 85 C (CI run), with the bias path's share printed at 0 uV.
-- R12, V1, V14: every run prints its own CPU time, CI tabulates it and the README copies it. The
-  whole CI took 495.2 CPU-minutes, 327 of them in five pattern runs of 63 to 67 at reltol 1e-4,
-  above 200 and the 240 bound, listed as ``ci_time`` and ``run_time``.
+- R11, V4, W5: ``total_uv`` 391.5 (ss_cold) to 445.2 uV (ff_hot) at 85 C (CI run), with the write
+  term on the island's capacitance (206 to 269 fF) and the band from 300 kHz; the bias path's
+  share is printed at 0 uV.
+- R12, V1, V14, W10: the CI run took 408.2 CPU-minutes and 57 minutes on 8 cores, with pattern runs
+  of 43.5 to 46.2 and wake-up runs of 26.9 to 28.2 CPU-minutes; above the plan of 300 and the aim
+  of 240, listed as ``ci_time`` and ``run_time``. The read selects from the sequencer took 74
+  transistors out of each whole-macro deck.
 - R13: ``tests/test_trim.py`` passes, and the wake-up bench runs the search through the pipe at
-  every corner (CI run, codes 4, 8, 16, 1 and 18 at ff_hot, tt, ss_cold, sf_hot and fs_cold).
-- R15, V3: ``settle_ns`` 40.8 ns at ss_cold against the history-free read (CI run). At the
-  crossed corner ff, 1.89 V, 85 C with high passives the history is 0.54 mV and settling 63.9 ns,
-  which is listed as open.
+  every corner (CI run, codes 8, 16, 4, 1 and 18 at tt, ss_cold, ff_hot, sf_hot and fs_cold).
+- R15, V3, W9: ``settle_ns`` 42.2 ns at ss_cold against the history-free read (CI run). With the
+  output buffer on BUS the crossing ff, 1.89 V, 85 C with high passives settles in 40.5 ns (block
+  run, ``doc/notes/core-settling-crossed.md``).
 - R16, V11: every sampling instant and input comes from one ``FIND ... WHEN`` measure of the
-  cell's last write pulse, a failed span measure is written as -1, and
-  ``tests/test_pattern.py`` checks that a missing, repeated or failed value fails.
+  cell's last write pulse, and ``tests/test_pattern.py`` checks that a missing, repeated or failed
+  value fails.
 - S1: ``off_leak_na`` at most 0.28 nA (sf_hot, block run of the first revision's gate bench).
 - S2: the code is searched at 1.80 V and 27 C in TRIM in the same ngspice session that then
   wakes the macro at the corner.
-- V2: ``make accuracy`` at tt (``doc/runs/accuracy.md``): the former settings (reltol 1e-3) read
-  the readback error 1.05 mV and ``instant_rms_ps`` 6.5 ps away from the reference, and trtol 1
-  or reltol 3e-4 still left the instants 3 to 10 ps off. The pattern and resume decks now run at
-  reltol 1e-4, which holds every figure within a tenth of its limit (readback 1.216 against
-  1.226 mV, instants 23.49 against 23.60 ps, lock error 0.30 against 0.40%), at about twice the
-  cost (``doc/notes/pattern-tolerance.md``). The cells and droop benches moved to a 1 ns step,
-  and the feedthrough and ghost benches to a 0.5 ns longest step, after the comparisons in
-  ``doc/runs/time-step.md``.
-- V5: ``feedthrough_mv`` 0.14 to 0.19 mV against 0.5 mV (CI run, 0.5 ns longest step); the pattern
-  input moves through the whole readout.
-- V6, V12: tap 36 is locked against the reference through a matched gate and four dummy
-  stages. ``instant_rms_ps`` is 7.4 (ss_cold) to 26.9 ps (fs_cold) (CI run) against 10 ps, open, set by
-  the span of the captured wave, 0.1 to 0.55% short; the detector offset
-  is 6.6 to 17.2 ps (sf_hot) and the hold buffer's phase margin 70.1 to 74.3 degrees (CI run),
-  3.4 to 17.9 ps and 69.2 degrees and up at the crossed corners.
-- V8, V16: the latch is built and the sequencer releases it from OFF. In ``make en_pulse`` at tt
-  (``doc/runs/en_pulse.txt``) an EN pulse of 20 ns and one of 0.3 ns during ACQUIRE each take the
-  macro through WAKE, READY returns 1146 ns after the pulse, and the first four waves after it are
-  within 0.17 and 0.20 % of 32 ns.
-- V9: the LOCK count is held at zero while TRIM is high (RTL). The sequencer bench is not built.
-- V10: at reltol 1e-4 the readback error at tt is 1.22 mV (CI run and time-step comparison run), within
-  2 mV, so ``function_typical`` is met; at the other corners it is 0.62 to 4.24 mV (ss_cold); cells 0 to 29 lie within 0.4 mV of the fit and cells 30 and 31 read 0.9 to 1.2 mV high.
-  Cause found on a core bench and a truncated pattern deck (``doc/notes/pattern-late-cells-cause.md``):
-  every cell but the last two opens while the next wave's cells draw the previous wave's charge
-  through VCOM, and after STOP cells 30 and 31 open without it. The fix, two end cells written on
-  every wave and never read, was tried on copies of the core and chain and is not in the circuits
-  yet (listed as ``late_cells``). ``make resume`` has not been run.
+- V2, W11: ``make accuracy`` ran on the circuits before the end cells and the two-part LOCK, and
+  its reference shares reltol 1e-4; the record is as its generator wrote it, with the commentary
+  in ``doc/notes/pattern-tolerance.md``. A reference at reltol 1e-5 is listed as open.
+- V5: ``feedthrough_mv`` 0.14 to 0.19 mV against 0.5 mV (CI run); the pattern input moves through
+  the whole readout.
+- V6, V12: ``instant_rms_ps`` 7.1 (sf_hot) to 15.6 ps (ff_hot) (CI run), met at tt, ss_cold and
+  sf_hot and listed at fs_cold and ff_hot; the detector offset is 6.7 to 17.2 ps (sf_hot) and the
+  hold buffer's phase margin 70.1 to 74.3 degrees (CI run).
+- V8, V16: the latch is built and the sequencer releases it from OFF. ``make en_pulse`` relocked
+  within 0.2 % on the circuits before the end cells and the two-part LOCK and has not been run on
+  these.
+- V9: the LOCK count is held at zero while TRIM is high. The order check holds TRIM from the wake
+  and sees a whole LOCK after it drops; TRIM raised in the middle of LOCK waits for the sequencer
+  bench.
+- V10, W8: the end cells are in. ``capture_error_mv`` 0.50 to 0.71 mV and 2.02 mV at ss_cold, listed
+  (CI run). The readback error at tt is 0.76 mV and 0.42 to 1.96 mV at the other corners; cells 30
+  and 31 no longer stand out, and cell 1 reads 0.76 to 1.96 mV high (``doc/notes/pattern-first-cells.md``).
+- W3: with the readout amplifier as the load ``bias_start_ns`` is 411 to 531 ns (CI run), listed;
+  a held bias met it on the bench at a standby cost that is not yet taken (``doc/notes/core-bias-start.md``).
+- W12: ``preset_dac.sch`` is drawn with vector instances (458 lines), and the core benches write
+  with PULSE sources. The chain lock bench still carries a hand-typed PWL table.
+- W13: ``vout_margin_mv`` 68.5 (ff_hot) to 93.2 mV (CI run); VOUT sits at VDDA while the macro is down.

@@ -12,7 +12,13 @@ that only the sequencer's OFF state releases, so every wake starts from a fresh 
 The cell is the one of Haller and Wooley (An Analog Memory Integrated Circuit for Waveform
 Acquisition up to 900 MHz, section II). Its write switch opens with both ends at VCOM, so the
 pedestal does not depend on the input, and readout places the same capacitor in the amplifier's
-feedback, so the gain does not depend on capacitor matching.
+feedback, so the gain does not depend on capacitor matching. Two end cells after cell 31 are
+written on every wave and never read, so that the last cells of the window open while two cells
+that still hold the previous wave turn on, as every other cell does.
+
+The servo locks in two parts. A coarse part launches and compares on alternate edges, which gives
+the capture range of 0 to 2 periods, and a fine part launches and compares on every edge, as
+ACQUIRE does, so READY rises with the starving bias under the load of the captured wave.
 
 ```
             PRESET[4:0]  TRIM                    CLK   EN  STOP  RST_N
@@ -23,102 +29,99 @@ IREF ---> | servo: PD, CP,    |--------->| chain: 37 starved stages,    |
   |       | string preset     | tap 36,  | and 4 dummy stages, pulse    |
   |       +-------------------+ ref 4    | gates; EN power-down latch   |
   v                                      +--------------+---------------+
- bias ---> core, buffer                         WR[31:0] |
+ bias ---> core, buffer                         WR[33:0] |
                             +---------------------------v------------------+
-VIN --[input_gate]-- bus -->| core: 32 cells (MIM, write, read switches)   |--> [output_buffer] --> VOUT (1 pF)
-VCOM ---------------------->|       readout amp, reset and bus switches    |
-VBIAS --------------------->+----------------------------------------------+
-                                        ^ RD[31:0], RST, BUSEN
-          sequencer (SystemVerilog) and read drivers --> READY VALID ADDR[4:0]      servo --> SLOW
+VIN --[input_gate]-- bus -->| core: 32 cells and 2 end cells (MIM, write   |
+VCOM ---------------------->|       and read switches), readout amp,       |
+VBIAS --------------------->|       reset and bus switches                 |
+                            +------------------------------+---------------+
+                                        ^ RD[31:0], RST     | bus
+          sequencer (SystemVerilog: states, read selects)   +--> [output_buffer] --> VOUT (1 pF)
+          and read drivers --> READY VALID ADDR[4:0]              servo --> SLOW
 ```
 
 ## Results
 
 All figures are from schematic simulations; no layout is drawn yet. Unless a row says otherwise,
 each comes from the whole CI run (`bash .ci/run` with CI=true and an empty HOME) on a clean clone
-of commit 8463b44, which ended SIGNOFF OPEN with exit code 0 in 84 minutes on 8 cores. The later
-commits change the EN-pulse bench, which CI does not run, the long make targets, the names of
-two runtime tests, documents and the reasons of the project's own open items, and not the
-circuits, the CI benches or the listed rows. Worst means the worst corner or mismatch sample.
+of commit 3e7f3bb, which ended SIGNOFF OPEN with exit code 0 in 57 minutes on 8 cores. Its
+generated record is `doc/runs/ci.md`. The later commits change documents, records, the make
+targets that run outside CI and the reasons in `signoff/pending`, not the circuits, the CI benches
+or the configuration. Worst means the worst corner or mismatch sample.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Chain-delay error after lock, code 16, tap 4 to tap 36 | 2 % | 0.55 % | ff_hot | met |
+| Chain-delay error after lock, code 16, tap 4 to tap 36 | 2 % | 0.17 % | ff_hot | met |
+| Wake-up from EN, trimmed code, judged after READY | 2 us | 714 ns | sf_hot | met |
+| Cell spread after baseline, 8 samples | 1 mV rms | 0.034 mV | tt | met (not yet extracted) |
+| Cell gain spread, 8 samples | 0.1 % rms | 0.0037 % | tt | met |
+| Readout settling to 0.5 mV of the history-free read | 50 ns | 42.2 ns | ss_cold | met (not yet extracted) |
+| Total output noise at 85 C, from 300 kHz | 500 uV | 445.2 uV | ff_hot | met |
+| Acquisition power | 4 mW | 1.81 mW | tt | met |
 | Cells read back within 10 mV, whole macro | 32 cells | 32 | every corner | met |
-| Readback error at tt, offset and gain fitted out | 2 mV | 1.22 mV | tt | met |
-| Acquisition power | 4 mW | 1.79 mW | tt | met |
-| Sampling instants, rms from a uniform grid (project row) | 10 ps | 26.9 ps (7.4 at ss_cold) | fs_cold | not met, listed |
-| Wake-up from EN, trimmed code | 2 us | 1194 ns | ff_hot | met |
-| Cell spread after baseline, 8 samples | 1 mV rms | 0.052 mV | tt | met (not yet extracted) |
-| Cell gain spread, 8 samples | 0.1 % rms | 0.0052 % | tt | met |
-| Readout settling to 0.5 mV of the history-free read | 50 ns | 40.8 ns | ss_cold | met (not yet extracted) |
-| Total output noise at 85 C | 500 uV | 435.1 uV | ff_hot | met |
-| Readout amplifier phase margin | 60 deg | 65.0 deg | ss_cold | met |
-| Output buffer phase margin | 60 deg | 66.9 deg | ff_hot | met |
+| Readback error at tt, offset and gain fitted out | 2 mV | 0.76 mV | tt | met |
+| Readout amplifier phase margin | 60 deg | 65.9 deg | ss_cold | met |
+| Output buffer phase margin | 60 deg | 66.8 deg | ff_hot | met |
 | Model agreement, SNDR (model) | 1 mV, 54 dB | no figure | | open: the model is not built |
 | Sequencer bench, reset test, flow | | no figure | | open: not built |
-| Hold droop, worst patterns (project row) | 1 mV | 0.31 mV | ss_cold | met |
+| Sampling instants, rms from a uniform grid (project row) | 10 ps | 15.6 ps (7.1 at sf_hot) | ff_hot | not met, listed |
+| Captured wave's span error (printed) | | 0.17 % | ff_hot | printed |
+| Hold droop, each cell against itself (project row) | 1 mV | 0.078 mV | sf_hot | met |
 | Input gate delay spread, pin to bus (project row) | 10 ps | 8.09 ps | ss_cold | met |
 | Read disturbance by a moving input (project row) | 0.5 mV | 0.19 mV | sf_hot | met |
 | Amplifier saturation margin (project row) | 0 mV | 6.0 mV | fs_cold | met |
-| Bias start after EN (project row) | 100 ns | 40.0 ns | sf_hot | met |
+| Bias start after EN, amplifier tail current (project row) | 100 ns | 531 ns | ss_cold | not met, listed |
+| Stored error of a captured ramp, core (project row) | 1 mV | 2.02 mV (0.50 to 0.71 elsewhere) | ss_cold | not met, listed |
+| VOUT margin to the rails from EN through WAKE (project row) | 0 mV | 68.5 mV | ff_hot | met |
 | Static offset of detector and pump (project row) | 20 ps | 17.2 ps | sf_hot | met |
 | Phase margin of the pump's hold buffer (project row) | 60 deg | 70.1 deg | ff_hot | met |
 | Ghost of the previous wave (stretch, printed) | 3 mV | 10.2 mV | ss_cold | printed, gates nothing |
-| Wakes from codes 0 and 31 (project row) | 2 % | 0.83 % | ff_hot | met in `make servo_ends`, outside CI |
-| Second capture after the return through LOCK (project rows) | 2 %, 2 mV | no figure | | open: `make resume`, not run |
-| Relock after an EN pulse of 20 ns or 0.3 ns in ACQUIRE (project aim) | 2 % | 0.20 % | tt | met in `make en_pulse`, outside CI |
 
-The pattern bench runs at reltol 1e-4, the setting that holds every one of its figures within a
-tenth of its limit of a trapezoidal, trtol 1 reference (`doc/runs/accuracy.md`). On the former
-setting the readback error at tt read 2.27 mV. At the other corners the readback error, which is
-held only at tt, is 0.62 (ff_hot) to 4.24 mV (ss_cold): cells 30 and 31 of the window open without
-the kick that every other cell gets from the next wave's cells through VCOM
-(`doc/notes/pattern-late-cells-cause.md`). Two end cells that remove it were tried on copies of the
-core and chain and are listed as the open item `late_cells`.
+The pattern bench captures the wave after a LOCK of 6 coarse and 7 fine cycles. At tt, ss_cold
+and sf_hot the instants lie within 10 ps of a uniform grid (7.5, 9.4 and 7.1 ps), and at fs_cold
+and ff_hot they do not (13.1 and 15.6 ps). At ff_hot the captured span is still 0.17 % long,
+because the loop gain per comparison is lowest there and seven fine cycles do not take out the
+step that the change to launches on every edge gives it. The readback error is 0.42 (sf_hot) to
+1.96 mV (ff_hot) at the other corners, where only the function row (10 mV) holds it. Cells 30
+and 31 no longer stand out, but cell 1 reads 0.76 (tt) to 1.96 mV (ff_hot) high, which is
+suspected to be the end cells opening two gate delays after it (`doc/notes/pattern-first-cells.md`).
+`doc/pattern_tt.png` shows the capture at tt from the CI run.
 
-The wake-up bench printed loop gains per comparison of 0.21 (ff_hot), 0.31 (ss_cold), 0.35
-(fs_cold), 0.37 (sf_hot) and 0.56 (tt), so the aim of 0.3 to 0.5 is not met at every corner and
-stands in `signoff/pending`. `make crossed` ran eight benches at eight crossings of process,
-supply, temperature and passives with one miss, readout settling at ff, 1.89 V, 85 C with high
-passives (63.9 ns, `doc/runs/crossed.md`), which is listed. `doc/pattern_tt.png` shows the capture
-at tt from the CI run above.
+The wake-up bench wakes from the searched code and judges the wake against the span of the four
+waves after READY. It printed loop gains per comparison from the wake of 0.31 (fs_cold) to 0.58
+(ff_hot), and the servo step bench (`make servo_step`) read 0.50 at tt from a set step, so the
+gain is not yet centred on 0.55 to 1.05. The input gate's HD2 at 93.75 MHz from 50 ohm is -36.5
+(ss_cold) to -53.1 dBc (ff_hot) against the -60 dBc goal, and its delay spread on that sine is
+4.9 to 12.4 ps (ss_cold), printed only. These stand in `signoff/pending`.
 
 ## Simulation cost
 
-Every run is one single-threaded ngspice process, and every deck (and the wake-up driver) prints
-that process's CPU time at its end. CI tabulates it from the run folders, and the table below is
-that print from the CI run above, in which signoff ran eight simulations at a time on 8 cores. The
-planted fault's runs are not in that print, and their row comes from the same run's folders.
+Every run is one single-threaded ngspice process, and every deck (and each command bench's
+driver) prints that process's CPU time at its end. The table is the record of the CI run above
+(`doc/runs/ci.md`), in which signoff ran eight simulations at a time on 8 cores.
 
-| Bench | Runs | CPU minutes per run | CPU minutes in all | Wall minutes in all |
-|---|---|---|---|---|
-| pattern (whole macro) | 5 | 63.4 to 66.6 | 326.9 | 406.5 |
-| wakeup (chain side, search and wake) | 5 | 17.9 to 29.4 | 116.0 | 151.1 |
-| servo_offset | 5 | 3.4 to 3.8 | 17.9 | 21.1 |
-| cells | 8 | 0.9 to 1.1 | 7.8 | 8.9 |
-| ghost | 5 | 1.5 to 1.6 | 7.6 | 9.3 |
-| gate_delay | 5 | 1.2 to 1.6 | 7.1 | 8.6 |
-| feedthrough | 5 | 0.9 to 1.1 | 5.0 | 6.2 |
-| droop | 5 | 0.3 to 0.4 | 1.6 | 2.0 |
-| stability, levels, noise, bias_start, settling | 21 | 0.1 to 0.9 | 3.7 | 5.1 |
-| stability with the planted fault | 5 | 0.2 to 0.4 | 1.4 | 1.5 |
-| **sum** | 69 | | **495.2** | **620.1** |
+| Bench | Runs | CPU minutes per run | CPU minutes in all |
+|---|---|---|---|
+| pattern (whole macro) | 5 | 43.5 to 46.2 | 222.8 |
+| wakeup (chain side, search and wake) | 5 | 26.9 to 28.2 | 139.3 |
+| servo_offset | 5 | 2.4 to 2.8 | 12.9 |
+| ghost | 5 | 1.3 to 1.6 | 7.3 |
+| capture | 5 | 1.1 to 1.3 | 6.0 |
+| cells | 8 | 0.7 to 0.8 | 5.8 |
+| gate_delay | 5 | 0.7 to 1.0 | 4.3 |
+| feedthrough | 5 | 0.5 to 0.9 | 3.8 |
+| droop | 5 | 0.4 to 0.5 | 2.1 |
+| stability, levels, noise, bias_start, settling | 21 | 0.1 to 0.5 | 2.9 |
+| stability with the planted fault | 5 | 0.2 | 0.9 |
+| **sum** | 74 | | **408.2** |
 
-The sum is far above the aim of 200 CPU-minutes and the bound of 240, and every pattern run is
-over the 30 minutes that one run may take, so CI fits its 120-minute limit on an 8-core machine
-(84 minutes here) but not on a 2-core one. The pattern runs doubled when the deck moved to reltol
-1e-4, which the time-step comparison requires; the feedthrough and ghost benches moved to a 0.5 ns
-longest step after their own comparison (`doc/runs/time-step.md`). The aims stay in
-`signoff/pending`. The resume, servo-end and EN-pulse benches run as make targets.
-
-Since the CI run above, the sequencer registers one read select per cell and the address decoder
-is gone from the read drivers, so a whole-macro deck holds 1,979 transistors instead of 2,053
-(`doc/notes/sequencer-read-window.md`). Every read line still needs a kit gate to keep its gap
-to the reset, which is why only 74 transistors go. A copy of the pattern bench cut after three
-reads took 35.1 CPU-minutes on this circuit and 37.6 on the decoder's at tt, on a shared
-machine, and each read minus its sampled input agreed within 0.05 mV. The whole pattern
-bench has not been rerun.
+The sum is above the plan of 300 CPU-minutes and the aim of 240, and every pattern run is over
+the 30 minutes that one run may take, so CI fits its limit on an 8-core machine (57 minutes)
+but not on a 2-core one. The two-part LOCK brought a pattern run from 63 to 67 down to 44 to 46
+CPU-minutes, and the read selects that the sequencer now registers took 74 transistors out of
+every whole-macro deck. Tolerances chosen per phase of a run, against a reference at reltol 1e-5,
+are the next lever and are not built yet. The aims stay in `signoff/pending`. The resume,
+servo-end, servo-step and EN-pulse benches run as make targets.
 
 ## Commands
 
@@ -137,8 +140,9 @@ Longer sweeps are make targets whose results are recorded in `doc/runs/`, failur
 `make accuracy` (time-step settings of the whole-macro decks against a tight reference),
 `make crossed` (each block's shortest bench at the crossed corners), `make servo_ends` (wakes
 from the end codes), `make en_pulse` (EN pulses of 20 ns and 0.3 ns during ACQUIRE on the
-whole macro) and `make read_order` (the read lines against RST and VALID from the sequencer and
-read drivers alone). `make runtimes` prints the minutes of every run of the last sign-off, and
+whole macro), `make servo_step` (the starving bias's settling and the loop gain from a set step
+on the chain side) and `make read_order` (the read lines against RST and VALID from the sequencer
+and read drivers alone). `make runtimes` prints the minutes of every run of the last sign-off, and
 `make check` writes the CI record `doc/runs/ci.md` (the commit, every configuration's table and
 values, and the minutes of every run, the planted fault's included).
 

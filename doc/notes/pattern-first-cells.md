@@ -4,16 +4,18 @@
 
 With the end cells and the two-part LOCK, cells 30 and 31 no longer stand out in the pattern
 bench, but cell 1 does, and cell 0 reads a little low. Residuals of the reads after the offset
-and gain fit, in mV (schematic, pattern bench, runs of the merged chain, servo and sequencer
-before the output buffer moved to BUS):
+and gain fit, in mV (schematic, pattern bench, whole CI run of commit 3e7f3bb):
 
 | Corner | Cell 0 | Cell 1 | Cells 2 to 29 | Cell 30 | Cell 31 | readback_error_mv |
 |---|---|---|---|---|---|---|
-| tt | -0.32 | +0.89 | -0.24 to +0.06 | +0.32 | +0.31 | 0.89 |
-| ss_cold | +0.36 | +0.33 | -0.62 to +0.53 | +0.81 | +0.95 | 0.95 |
-| ff_hot | -0.51 | +2.03 | -0.23 to +0.12 | +0.24 | +0.35 | 2.03 |
-| sf_hot | -0.22 | -0.14 | -0.44 to +0.29 | +0.67 | +0.77 | 0.77 |
-| fs_cold | -0.39 | +1.17 | -0.49 to +0.31 | +0.61 | +0.57 | 1.17 |
+| tt | -0.29 | +0.76 | -0.16 to +0.10 | +0.25 | +0.23 | 0.76 |
+| ss_cold | +0.30 | +0.31 | -0.57 to +0.52 | +0.79 | +0.76 | 0.79 |
+| ff_hot | -0.38 | +1.96 | -0.35 to +0.19 | +0.24 | +0.26 | 1.96 |
+| sf_hot | -0.32 | -0.19 | -0.32 to +0.22 | +0.42 | +0.25 | 0.42 |
+| fs_cold | -0.32 | +1.05 | -0.39 to +0.33 | +0.66 | +0.61 | 1.05 |
+
+Block runs of the same bench before the output buffer moved to BUS gave cell 1 at +0.89 (tt),
++2.03 (ff_hot) and +1.17 mV (fs_cold), so the buffer change plays no part.
 
 Every cell is well inside the 10 mV of the function row, and the readback error at tt is within
 the 2 mV of its row, so no locked row is missed. The capture bench, which writes the core on an
