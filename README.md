@@ -89,8 +89,8 @@ suspected to be the end cells opening two gate delays after it (`doc/notes/patte
 
 The wake-up bench wakes from the searched code and judges the wake against the span of the four
 waves after READY. It printed loop gains per comparison from the wake of 0.31 (fs_cold) to 0.58
-(ff_hot), and the servo step bench (`make servo_step`) read 0.50 at tt from a set step, so the
-gain is not yet centred on 0.55 to 1.05. The input gate's HD2 at 93.75 MHz from 50 ohm is -36.5
+(ff_hot), and a block run of the servo step bench read 0.50 at tt from a set step, so the gain
+is not yet centred on 0.55 to 1.05. The input gate's HD2 at 93.75 MHz from 50 ohm is -36.5
 (ss_cold) to -53.1 dBc (ff_hot) against the -60 dBc goal, and its delay spread on that sine is
 4.9 to 12.4 ps (ss_cold), printed only. These stand in `signoff/pending`.
 
