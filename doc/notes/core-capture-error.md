@@ -38,3 +38,13 @@ level dependent response to these charges. This is not yet shown and the row sta
 An earlier form of the bench used the pattern's ramp, which starts 6 ns before the captured
 wave at 19 mV/ns, so that the last cells of the previous wave already hold the start of the
 ramp. It gave 0.62 (tt), 1.96 (ss_cold), 0.32 (ff_hot), 1.03 (sf_hot) and 1.15 mV (fs_cold).
+
+## The crossed corners point at the supply
+
+`make crossed` runs the capture bench at the crossings of process, supply, temperature and
+passives (doc/runs/crossed.md). Slow transistors at 1.89 V and 0 C give 0.47 mV, while slow
+transistors at 1.71 V give 1.28 mV at 85 C and 2.02 mV at 0 C (the locked ss_cold). Every other
+crossing lies between 0.64 and 0.72 mV. So the bow follows the low supply at slow transistors,
+where the input gate and the write switches have the least overdrive, more than it follows
+temperature. The next run is the same bench at ss_cold with the gate's drive and well-tie
+levels printed across the ramp.
