@@ -395,10 +395,11 @@ run* a ``signoff sim`` of one bench at one corner on the same circuits unless it
   wakes in 554 (fs_cold) to 714 ns (sf_hot), READY at 742 ns (CI run). The return through LOCK
   (``make resume``) and the end codes (``make servo_ends``) have not been run on these circuits;
   their records are from the circuits before the end cells and the two-part LOCK.
-- R5, V15, W2: the servo step bench reads 0.50 per comparison at tt from a set step, with the
-  starving bias taking 86 % of a VCTL step within one period (block run); the wake-up bench's
-  ratio of successive errors reads 0.31 (fs_cold) to 0.58 (ff_hot) (CI run). The gain is not yet
-  centred on 0.55 to 1.05, listed as ``loop_gain``. LOCK is 6 coarse and 7 fine cycles.
+- R5, V15, W2: ``make servo_step`` (``doc/runs/servo_step.txt``) reads the gain per comparison
+  from a set step as 0.31 (ss_cold) to 0.74 (ff_hot), with the starving bias taking 81 to 87 % of a
+  VCTL step within one period; the wake-up bench's ratio of successive errors reads 0.31 (fs_cold)
+  to 0.58 (ff_hot) (CI run). The gain is not yet centred on 0.55 to 1.05, listed as
+  ``loop_gain``. LOCK is 6 coarse and 7 fine cycles.
 - R6: ``close_error_pct`` -4.1 % (tt) to +23.8 % (sf_hot) from the searched codes (CI run).
 - R7, R14, W7: the pattern bench reads VOUT 1 ns after VALID falls; a STOP on any of the first three
   ACQUIRE edges ends ACQUIRE after exactly three waves in the order check
@@ -434,7 +435,8 @@ run* a ``signoff sim`` of one bench at one corner on the same circuits unless it
 - V5: ``feedthrough_mv`` 0.14 to 0.19 mV against 0.5 mV (CI run); the pattern input moves through
   the whole readout.
 - V6, V12: ``instant_rms_ps`` 7.1 (sf_hot) to 15.6 ps (ff_hot) (CI run), met at tt, ss_cold and
-  sf_hot and listed at fs_cold and ff_hot; the detector offset is 6.7 to 17.2 ps (sf_hot) and the
+  sf_hot and listed at fs_cold and ff_hot. At ff_hot the captured wave, which has no wave launched
+  after it, is 0.17 % long while the waves before it lie within 0.03 %; the detector offset is 6.7 to 17.2 ps (sf_hot) and the
   hold buffer's phase margin 70.1 to 74.3 degrees (CI run).
 - V8, V16: the latch is built and the sequencer releases it from OFF. ``make en_pulse`` relocked
   within 0.2 % on the circuits before the end cells and the two-part LOCK and has not been run on

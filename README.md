@@ -79,18 +79,19 @@ or the configuration. Worst means the worst corner or mismatch sample.
 
 The pattern bench captures the wave after a LOCK of 6 coarse and 7 fine cycles. At tt, ss_cold
 and sf_hot the instants lie within 10 ps of a uniform grid (7.5, 9.4 and 7.1 ps), and at fs_cold
-and ff_hot they do not (13.1 and 15.6 ps). At ff_hot the captured span is still 0.17 % long,
-because the loop gain per comparison is lowest there and seven fine cycles do not take out the
-step that the change to launches on every edge gives it. The readback error is 0.42 (sf_hot) to
+and ff_hot they do not (13.1 and 15.6 ps). At ff_hot the captured wave's span is 0.17 % long
+while the two ACQUIRE waves before it lie within 0.03 %, so it is the last wave, the one with no
+wave launched after it, that moves; the cause is not found yet. The readback error is 0.42 (sf_hot) to
 1.96 mV (ff_hot) at the other corners, where only the function row (10 mV) holds it. Cells 30
 and 31 no longer stand out, but cell 1 reads 0.76 (tt) to 1.96 mV (ff_hot) high, which is
 suspected to be the end cells opening two gate delays after it (`doc/notes/pattern-first-cells.md`).
 `doc/pattern_tt.png` shows the capture at tt from the CI run.
 
 The wake-up bench wakes from the searched code and judges the wake against the span of the four
-waves after READY. It printed loop gains per comparison from the wake of 0.31 (fs_cold) to 0.58
-(ff_hot), and a block run of the servo step bench read 0.50 at tt from a set step, so the gain
-is not yet centred on 0.55 to 1.05. The input gate's HD2 at 93.75 MHz from 50 ohm is -36.5
+waves after READY. `make servo_step` (`doc/runs/servo_step.txt`) reads the loop gain per
+comparison from a set step as 0.31 (ss_cold), 0.41 (sf_hot), 0.45 (fs_cold), 0.51 (tt) and
+0.74 (ff_hot), so it is not yet centred on 0.55 to 1.05, and the starving bias takes 81 to 87 %
+of a VCTL step within one period (90 % in 37 to 50 ns). The input gate's HD2 at 93.75 MHz from 50 ohm is -36.5
 (ss_cold) to -53.1 dBc (ff_hot) against the -60 dBc goal, and its delay spread on that sine is
 4.9 to 12.4 ps (ss_cold), printed only. These stand in `signoff/pending`.
 
