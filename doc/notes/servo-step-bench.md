@@ -56,5 +56,8 @@ The change of `vp` follows a time constant of about 16 ns: 39 % after 8 ns, 63 %
 the final span change.
 
 The settling part alone took 25 CPU-minutes, because two chains with a launch on every edge
-make about twice the time points of one, so the bench is over the 30 CPU-minutes that one run
-may take. It is in the sign-off configuration with no row of its own.
+make about twice the time points of one, so a corner costs about 50 CPU-minutes and the bench
+runs as `make servo_step`, outside CI. Its record at every corner (`doc/runs/servo_step.txt`)
+gives a loop gain of 0.31 (ss_cold), 0.41 (sf_hot), 0.45 (fs_cold), 0.51 (tt) and 0.74
+(ff_hot). At ff_hot the third ratio falls below zero, where the error has reached the level of
+the wave-to-wave scatter, so that figure rests on the first two comparisons.
