@@ -396,7 +396,7 @@ run* a ``signoff sim`` of one bench at one corner on the same circuits unless it
   (``make resume``) and the end codes (``make servo_ends``) have not been run on these circuits;
   their records are from the circuits before the end cells and the two-part LOCK.
 - R5, V15, W2: ``make servo_step`` (``doc/runs/servo_step.txt``) reads the gain per comparison
-  from a set step as 0.31 (ss_cold) to 0.74 (ff_hot), with the starving bias taking 81 to 87 % of a
+  from a set step as 0.31 (ss_cold) to 0.74 (ff_hot, 0.55 from its first two comparisons), with the starving bias taking 81 to 87 % of a
   VCTL step within one period; the wake-up bench's ratio of successive errors reads 0.31 (fs_cold)
   to 0.58 (ff_hot) (CI run). The gain is not yet centred on 0.55 to 1.05, listed as
   ``loop_gain``. LOCK is 6 coarse and 7 fine cycles.

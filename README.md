@@ -90,7 +90,7 @@ suspected to be the end cells opening two gate delays after it (`doc/notes/patte
 The wake-up bench wakes from the searched code and judges the wake against the span of the four
 waves after READY. `make servo_step` (`doc/runs/servo_step.txt`) reads the loop gain per
 comparison from a set step as 0.31 (ss_cold), 0.41 (sf_hot), 0.45 (fs_cold), 0.51 (tt) and
-0.74 (ff_hot), so it is not yet centred on 0.55 to 1.05, and the starving bias takes 81 to 87 %
+0.74 (ff_hot, 0.55 from its first two comparisons), so it is not yet centred on 0.55 to 1.05, and the starving bias takes 81 to 87 %
 of a VCTL step within one period (90 % in 37 to 50 ns). The input gate's HD2 at 93.75 MHz from 50 ohm is -36.5
 (ss_cold) to -53.1 dBc (ff_hot) against the -60 dBc goal, and its delay spread on that sine is
 4.9 to 12.4 ps (ss_cold), printed only. These stand in `signoff/pending`.

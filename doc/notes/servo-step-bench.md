@@ -59,5 +59,6 @@ The settling part alone took 25 CPU-minutes, because two chains with a launch on
 make about twice the time points of one, so a corner costs about 50 CPU-minutes and the bench
 runs as `make servo_step`, outside CI. Its record at every corner (`doc/runs/servo_step.txt`)
 gives a loop gain of 0.31 (ss_cold), 0.41 (sf_hot), 0.45 (fs_cold), 0.51 (tt) and 0.74
-(ff_hot). At ff_hot the third ratio falls below zero, where the error has reached the level of
-the wave-to-wave scatter, so that figure rests on the first two comparisons.
+(ff_hot). At ff_hot the third ratio falls below zero, where the error has reached the wave-to-wave
+scatter, and it is in the mean, so 0.74 overstates the gain there; the first two ratios alone
+give 0.55.
