@@ -421,8 +421,9 @@ run* a ``signoff sim`` of one bench at one corner on the same circuits unless it
 - R13: ``tests/test_trim.py`` passes, and the wake-up bench runs the search through the pipe at
   every corner (CI run, codes 8, 16, 4, 1 and 18 at tt, ss_cold, ff_hot, sf_hot and fs_cold).
 - R15, V3, W9: ``settle_ns`` 42.2 ns at ss_cold against the history-free read (CI run). With the
-  output buffer on BUS the crossing ff, 1.89 V, 85 C with high passives settles in 40.5 ns (block
-  run, ``doc/notes/core-settling-crossed.md``).
+  output buffer on BUS the crossing ff, 1.89 V, 85 C with high passives settles in 40.5 ns, and
+  every crossing in 32.3 to 43.6 ns (crossed, 72 runs on these circuits, whose other misses are
+  bias start at every crossing and the capture error at ss_hot and ss_rc_low, both listed).
 - R16, V11: every sampling instant and input comes from one ``FIND ... WHEN`` measure of the
   cell's last write pulse, and ``tests/test_pattern.py`` checks that a missing, repeated or failed
   value fails.

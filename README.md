@@ -87,6 +87,13 @@ and 31 no longer stand out, but cell 1 reads 0.76 (tt) to 1.96 mV (ff_hot) high,
 suspected to be the end cells opening two gate delays after it (`doc/notes/pattern-first-cells.md`).
 `doc/pattern_tt.png` shows the capture at tt from the CI run.
 
+`make crossed` ran the shortest bench of every block at the eight crossings of process, supply,
+temperature and passives that the locked corners leave out, on these circuits (72 runs,
+`doc/runs/crossed.md`). Settling is 32.3 to 43.6 ns there, and 40.5 ns at fast transistors, 1.89 V,
+85 C with high passives, where the earlier circuits took 63.9 ns. The wake-up takes 618 to 747 ns.
+The misses are bias start at every crossing (423 to 510 ns) and the capture error at slow
+transistors and 1.71 V (1.28 mV at 85 C, 1.33 mV at 0 C with low passives), both listed.
+
 The wake-up bench wakes from the searched code and judges the wake against the span of the four
 waves after READY. `make servo_step` (`doc/runs/servo_step.txt`) reads the loop gain per
 comparison from a set step as 0.31 (ss_cold), 0.41 (sf_hot), 0.45 (fs_cold), 0.51 (tt) and

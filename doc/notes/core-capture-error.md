@@ -43,8 +43,8 @@ ramp. It gave 0.62 (tt), 1.96 (ss_cold), 0.32 (ff_hot), 1.03 (sf_hot) and 1.15 m
 
 `make crossed` runs the capture bench at the crossings of process, supply, temperature and
 passives (doc/runs/crossed.md). Slow transistors at 1.89 V and 0 C give 0.47 mV, while slow
-transistors at 1.71 V give 1.28 mV at 85 C and 2.02 mV at 0 C (the locked ss_cold). Every other
-crossing lies between 0.64 and 0.72 mV. So the bow follows the low supply at slow transistors,
+transistors at 1.71 V give 1.28 mV at 85 C, 1.33 mV at 0 C with low passives and 2.02 mV at
+0 C with high passives (the locked ss_cold). Every other crossing lies between 0.64 and 0.72 mV. So the bow follows the low supply at slow transistors,
 where the input gate and the write switches have the least overdrive, more than it follows
 temperature. The next run is the same bench at ss_cold with the gate's drive and well-tie
 levels printed across the ramp.

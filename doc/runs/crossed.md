@@ -7,30 +7,30 @@ corner, and a run that failed or missed a row says so.
 
 | Bench | Corner | Rows | Miss |
 |---|---|---|---|
-| gate_delay | ss_cold_high | gate_delay, met: 3.049 ps (at most 10) at ss_cold_high | no |
-| gate_delay | ss_hot | gate_delay, met: 5.4048 ps (at most 10) at ss_hot | no |
-| gate_delay | ff_hot_low | gate_delay, met: 2.3448 ps (at most 10) at ff_hot_low | no |
-| gate_delay | ff_cold | gate_delay, met: 0.5305 ps (at most 10) at ff_cold | no |
-| gate_delay | sf_cold | gate_delay, met: 4.9524 ps (at most 10) at sf_cold | no |
-| gate_delay | fs_hot | gate_delay, met: 2.0802 ps (at most 10) at fs_hot | no |
-| gate_delay | ff_rc_high | gate_delay, met: 1.7634 ps (at most 10) at ff_rc_high | no |
-| gate_delay | ss_rc_low | gate_delay, met: 6.0861 ps (at most 10) at ss_rc_low | no |
-| settling | ss_cold_high | settling, met: 40.625 ns (at most 50) at ss_cold_high | no |
-| settling | ss_hot | settling, met: 42.175 ns (at most 50) at ss_hot | no |
-| settling | ff_hot_low | settling, met: 35.125 ns (at most 50) at ff_hot_low | no |
-| settling | ff_cold | settling, met: 31.225 ns (at most 50) at ff_cold | no |
-| settling | sf_cold | settling, met: 32.775 ns (at most 50) at sf_cold | no |
-| settling | fs_hot | settling, met: 38.675 ns (at most 50) at fs_hot | no |
-| settling | ff_rc_high | settling, missed: 63.925 ns (at most 50) at ff_rc_high | yes |
-| settling | ss_rc_low | settling, met: 35.075 ns (at most 50) at ss_rc_low | no |
-| stability | ss_cold_high | readout_stability, met: 71.1289 deg (at least 60) at ss_cold_high; buffer_stability, met: 86.7473 deg (at least 60) at ss_cold_high | no |
-| stability | ss_hot | readout_stability, met: 72.0828 deg (at least 60) at ss_hot; buffer_stability, met: 81.6169 deg (at least 60) at ss_hot | no |
-| stability | ff_hot_low | readout_stability, met: 67.7322 deg (at least 60) at ff_hot_low; buffer_stability, met: 66.1726 deg (at least 60) at ff_hot_low | no |
-| stability | ff_cold | readout_stability, met: 66.0248 deg (at least 60) at ff_cold; buffer_stability, met: 70.487 deg (at least 60) at ff_cold | no |
-| stability | sf_cold | readout_stability, met: 67.2813 deg (at least 60) at sf_cold; buffer_stability, met: 79.1171 deg (at least 60) at sf_cold | no |
-| stability | fs_hot | readout_stability, met: 70.7858 deg (at least 60) at fs_hot; buffer_stability, met: 75.0678 deg (at least 60) at fs_hot | no |
-| stability | ff_rc_high | readout_stability, met: 71.7812 deg (at least 60) at ff_rc_high; buffer_stability, met: 84.0885 deg (at least 60) at ff_rc_high | no |
-| stability | ss_rc_low | readout_stability, met: 65.8318 deg (at least 60) at ss_rc_low; buffer_stability, met: 67.41 deg (at least 60) at ss_rc_low | no |
+| gate_delay | ss_cold_high | gate_delay, met: 3.4583 ps (at most 10) at ss_cold_high | no |
+| gate_delay | ss_hot | gate_delay, met: 5.8992 ps (at most 10) at ss_hot | no |
+| gate_delay | ff_hot_low | gate_delay, met: 2.5997 ps (at most 10) at ff_hot_low | no |
+| gate_delay | ff_cold | gate_delay, met: 0.553 ps (at most 10) at ff_cold | no |
+| gate_delay | sf_cold | gate_delay, met: 5.4458 ps (at most 10) at sf_cold | no |
+| gate_delay | fs_hot | gate_delay, met: 2.5484 ps (at most 10) at fs_hot | no |
+| gate_delay | ff_rc_high | gate_delay, met: 1.8508 ps (at most 10) at ff_rc_high | no |
+| gate_delay | ss_rc_low | gate_delay, met: 6.9076 ps (at most 10) at ss_rc_low | no |
+| settling | ss_cold_high | settling, met: 41.975 ns (at most 50) at ss_cold_high | no |
+| settling | ss_hot | settling, met: 43.625 ns (at most 50) at ss_hot | no |
+| settling | ff_hot_low | settling, met: 36.375 ns (at most 50) at ff_hot_low | no |
+| settling | ff_cold | settling, met: 32.325 ns (at most 50) at ff_cold | no |
+| settling | sf_cold | settling, met: 33.975 ns (at most 50) at sf_cold | no |
+| settling | fs_hot | settling, met: 40.075 ns (at most 50) at fs_hot | no |
+| settling | ff_rc_high | settling, met: 40.525 ns (at most 50) at ff_rc_high | no |
+| settling | ss_rc_low | settling, met: 36.425 ns (at most 50) at ss_rc_low | no |
+| stability | ss_cold_high | readout_stability, met: 71.698 deg (at least 60) at ss_cold_high; buffer_stability, met: 86.6559 deg (at least 60) at ss_cold_high | no |
+| stability | ss_hot | readout_stability, met: 72.6105 deg (at least 60) at ss_hot; buffer_stability, met: 81.5308 deg (at least 60) at ss_hot | no |
+| stability | ff_hot_low | readout_stability, met: 68.0296 deg (at least 60) at ff_hot_low; buffer_stability, met: 66.0875 deg (at least 60) at ff_hot_low | no |
+| stability | ff_cold | readout_stability, met: 66.221 deg (at least 60) at ff_cold; buffer_stability, met: 70.3946 deg (at least 60) at ff_cold | no |
+| stability | sf_cold | readout_stability, met: 67.4209 deg (at least 60) at sf_cold; buffer_stability, met: 79.0228 deg (at least 60) at sf_cold | no |
+| stability | fs_hot | readout_stability, met: 70.9847 deg (at least 60) at fs_hot; buffer_stability, met: 74.9855 deg (at least 60) at fs_hot | no |
+| stability | ff_rc_high | readout_stability, met: 71.9119 deg (at least 60) at ff_rc_high; buffer_stability, met: 84.0124 deg (at least 60) at ff_rc_high | no |
+| stability | ss_rc_low | readout_stability, met: 66.6419 deg (at least 60) at ss_rc_low; buffer_stability, met: 67.3136 deg (at least 60) at ss_rc_low | no |
 | levels | ss_cold_high | amp_saturation, met: 19.0776 mV (at least 0) at ss_cold_high | no |
 | levels | ss_hot | amp_saturation, met: 21.1365 mV (at least 0) at ss_hot | no |
 | levels | ff_hot_low | amp_saturation, met: 26.358 mV (at least 0) at ff_hot_low | no |
@@ -38,38 +38,46 @@ corner, and a run that failed or missed a row says so.
 | levels | sf_cold | amp_saturation, met: 50.6125 mV (at least 0) at sf_cold | no |
 | levels | fs_hot | amp_saturation, met: 37.1329 mV (at least 0) at fs_hot | no |
 | levels | ff_rc_high | amp_saturation, met: 56.9907 mV (at least 0) at ff_rc_high | no |
-| levels | ss_rc_low | amp_saturation, met: 18.0782 mV (at least 0) at ss_rc_low | no |
-| droop | ss_cold_high | droop, met: 0.268 mV (at most 1) at ss_cold_high | no |
-| droop | ss_hot | droop, met: 0.371 mV (at most 1) at ss_hot | no |
-| droop | ff_hot_low | droop, met: 0.212 mV (at most 1) at ff_hot_low | no |
-| droop | ff_cold | droop, met: 0.137 mV (at most 1) at ff_cold | no |
-| droop | sf_cold | droop, met: 0.177 mV (at most 1) at sf_cold | no |
-| droop | fs_hot | droop, met: 0.138 mV (at most 1) at fs_hot | no |
-| droop | ff_rc_high | droop, met: 0.082 mV (at most 1) at ff_rc_high | no |
-| droop | ss_rc_low | droop, met: 0.197 mV (at most 1) at ss_rc_low | no |
-| bias_start | ss_cold_high | bias_start, met: 37.2719 ns (at most 100) at ss_cold_high | no |
-| bias_start | ss_hot | bias_start, met: 40.203 ns (at most 100) at ss_hot | no |
-| bias_start | ff_hot_low | bias_start, met: 38.7974 ns (at most 100) at ff_hot_low | no |
-| bias_start | ff_cold | bias_start, met: 36.2204 ns (at most 100) at ff_cold | no |
-| bias_start | sf_cold | bias_start, met: 37.2412 ns (at most 100) at sf_cold | no |
-| bias_start | fs_hot | bias_start, met: 38.7696 ns (at most 100) at fs_hot | no |
-| bias_start | ff_rc_high | bias_start, met: 38.5505 ns (at most 100) at ff_rc_high | no |
-| bias_start | ss_rc_low | bias_start, met: 37.5332 ns (at most 100) at ss_rc_low | no |
+| levels | ss_rc_low | amp_saturation, met: 18.0783 mV (at least 0) at ss_rc_low | no |
+| droop | ss_cold_high | droop, met: 0.017 mV (at most 1) at ss_cold_high | no |
+| droop | ss_hot | droop, met: 0.008 mV (at most 1) at ss_hot | no |
+| droop | ff_hot_low | droop, met: 0.025 mV (at most 1) at ff_hot_low | no |
+| droop | ff_cold | droop, met: 0.052 mV (at most 1) at ff_cold | no |
+| droop | sf_cold | droop, met: 0.015 mV (at most 1) at sf_cold | no |
+| droop | fs_hot | droop, met: 0.04 mV (at most 1) at fs_hot | no |
+| droop | ff_rc_high | droop, met: 0.022 mV (at most 1) at ff_rc_high | no |
+| droop | ss_rc_low | droop, met: 0.007 mV (at most 1) at ss_rc_low | no |
+| bias_start | ss_cold_high | bias_start, missed: 510.147 ns (at most 100) at ss_cold_high | yes |
+| bias_start | ss_hot | bias_start, missed: 501.752 ns (at most 100) at ss_hot | yes |
+| bias_start | ff_hot_low | bias_start, missed: 423.294 ns (at most 100) at ff_hot_low | yes |
+| bias_start | ff_cold | bias_start, missed: 440.076 ns (at most 100) at ff_cold | yes |
+| bias_start | sf_cold | bias_start, missed: 469.885 ns (at most 100) at sf_cold | yes |
+| bias_start | fs_hot | bias_start, missed: 459.719 ns (at most 100) at fs_hot | yes |
+| bias_start | ff_rc_high | bias_start, missed: 457.892 ns (at most 100) at ff_rc_high | yes |
+| bias_start | ss_rc_low | bias_start, missed: 473.216 ns (at most 100) at ss_rc_low | yes |
+| capture | ss_cold_high | capture_error, met: 0.473972 mV (at most 1) at ss_cold_high | no |
+| capture | ss_hot | capture_error, missed: 1.27643 mV (at most 1) at ss_hot | yes |
+| capture | ff_hot_low | capture_error, met: 0.645408 mV (at most 1) at ff_hot_low | no |
+| capture | ff_cold | capture_error, met: 0.637523 mV (at most 1) at ff_cold | no |
+| capture | sf_cold | capture_error, met: 0.67749 mV (at most 1) at sf_cold | no |
+| capture | fs_hot | capture_error, met: 0.694136 mV (at most 1) at fs_hot | no |
+| capture | ff_rc_high | capture_error, met: 0.72142 mV (at most 1) at ff_rc_high | no |
+| capture | ss_rc_low | capture_error, missed: 1.32747 mV (at most 1) at ss_rc_low | yes |
 | servo_offset | ss_cold_high | detector_offset, met: 12.27872 ps (at most 20) at ss_cold_high; pump_buffer_stability, met: 73.2041 deg (at least 60) at ss_cold_high | no |
 | servo_offset | ss_hot | detector_offset, met: 12.01278 ps (at most 20) at ss_hot; pump_buffer_stability, met: 74.8098 deg (at least 60) at ss_hot | no |
-| servo_offset | ff_hot_low | detector_offset, met: 6.951872 ps (at most 20) at ff_hot_low; pump_buffer_stability, met: 70.667 deg (at least 60) at ff_hot_low | no |
-| servo_offset | ff_cold | detector_offset, met: 9.395546 ps (at most 20) at ff_cold; pump_buffer_stability, met: 69.2338 deg (at least 60) at ff_cold | no |
+| servo_offset | ff_hot_low | detector_offset, met: 6.975089 ps (at most 20) at ff_hot_low; pump_buffer_stability, met: 70.667 deg (at least 60) at ff_hot_low | no |
+| servo_offset | ff_cold | detector_offset, met: 9.385593 ps (at most 20) at ff_cold; pump_buffer_stability, met: 69.2338 deg (at least 60) at ff_cold | no |
 | servo_offset | sf_cold | detector_offset, met: 17.87072 ps (at most 20) at sf_cold; pump_buffer_stability, met: 73.6944 deg (at least 60) at sf_cold | no |
-| servo_offset | fs_hot | detector_offset, met: 3.356643 ps (at most 20) at fs_hot; pump_buffer_stability, met: 71.0494 deg (at least 60) at fs_hot | no |
-| servo_offset | ff_rc_high | detector_offset, met: 7.744946 ps (at most 20) at ff_rc_high; pump_buffer_stability, met: 72.8358 deg (at least 60) at ff_rc_high | no |
+| servo_offset | fs_hot | detector_offset, met: 3.362522 ps (at most 20) at fs_hot; pump_buffer_stability, met: 71.0494 deg (at least 60) at fs_hot | no |
+| servo_offset | ff_rc_high | detector_offset, met: 7.757009 ps (at most 20) at ff_rc_high; pump_buffer_stability, met: 72.8358 deg (at least 60) at ff_rc_high | no |
 | servo_offset | ss_rc_low | detector_offset, met: 15.19608 ps (at most 20) at ss_rc_low; pump_buffer_stability, met: 71.5062 deg (at least 60) at ss_rc_low | no |
-| wakeup | ss_cold_high | wakeup, met: 810.52 ns (at most 2000) at ss_cold_high | no |
-| wakeup | ss_hot | wakeup, met: 1066.6 ns (at most 2000) at ss_hot | no |
-| wakeup | ff_hot_low | wakeup, met: 746.28 ns (at most 2000) at ff_hot_low | no |
-| wakeup | ff_cold | wakeup, met: 1194.3 ns (at most 2000) at ff_cold | no |
-| wakeup | sf_cold | wakeup, met: 746.45 ns (at most 2000) at sf_cold | no |
-| wakeup | fs_hot | wakeup, met: 426.22 ns (at most 2000) at fs_hot | no |
-| wakeup | ff_rc_high | wakeup, met: 426.17 ns (at most 2000) at ff_rc_high | no |
-| wakeup | ss_rc_low | wakeup, met: 810.67 ns (at most 2000) at ss_rc_low | no |
+| wakeup | ss_cold_high | wakeup, met: 682.46 ns (at most 2000) at ss_cold_high | no |
+| wakeup | ss_hot | wakeup, met: 746.52 ns (at most 2000) at ss_hot | no |
+| wakeup | ff_hot_low | wakeup, met: 618.26 ns (at most 2000) at ff_hot_low | no |
+| wakeup | ff_cold | wakeup, met: 618.25 ns (at most 2000) at ff_cold | no |
+| wakeup | sf_cold | wakeup, met: 682.43 ns (at most 2000) at sf_cold | no |
+| wakeup | fs_hot | wakeup, met: 618.15 ns (at most 2000) at fs_hot | no |
+| wakeup | ff_rc_high | wakeup, met: 618.1 ns (at most 2000) at ff_rc_high | no |
+| wakeup | ss_rc_low | wakeup, met: 682.65 ns (at most 2000) at ss_rc_low | no |
 
-Runs with a miss or no figures: 1 of 64.
+Runs with a miss or no figures: 10 of 72.
