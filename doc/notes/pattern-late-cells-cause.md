@@ -33,8 +33,7 @@ fix below gives all 32 cells the same transfer. It does not make the ghost small
 
 ## Fix
 
-The fix below was tried on copies of the core, chain and top under a scratch folder and is not
-yet in the project's circuits. The core gets two end cells after cell 31 (cells 32 and 33, each a `memory_cell`). They are
+The fix was first tried on copies of the core, chain and top, and the circuits now carry it. The core has two end cells after cell 31 (cells 32 and 33, each a `memory_cell`). They are
 never read, and their read switches go to VCOM. Two more pulse gates in the chain write them on
 every wave. They turn on with tap 33 and tap 34, as cells 0 and 1 of the next wave do, and they
 hold the previous wave as those cells would. Their NAND3 inputs replace the dummy gates on tap

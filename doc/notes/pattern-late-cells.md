@@ -37,5 +37,7 @@ the old scatter was numerical, and the two late cells are what remains of the ci
 They are the two cells whose write pulses end on stages 34 and 35, after the reference edge at
 launch + 32 ns.
 
-The cause, the missing turn-on kick of the next wave's cells, and the fix tried on copies are in
-doc/notes/pattern-late-cells-cause.md.
+The cause, the missing turn-on kick of the next wave's cells, and the fix, two end cells that the
+circuits now carry, are in doc/notes/pattern-late-cells-cause.md. With them, cells 30 and 31 lie
+within 0.8 mV of the fit at every corner in the CI run of 3e7f3bb, and cell 1 stands out instead
+(doc/notes/pattern-first-cells.md).
