@@ -19,8 +19,8 @@ When the runs were made to reach their measures, two faults of the control scrip
 
 ## Fix
 
-STOP is now one clock cycle wide around the edge at 1216 ns, and the ramp, the sine and the end
-of the run follow it (the resume bench likewise, 4000 ns later for its second capture). The
-levels are taken from a scalar (`half_level`), and each value is copied into a plain vector
-before it is written. A pattern run at tt now takes about 28 CPU-minutes, about 18 of them for
-WAKE, LOCK and ACQUIRE, and the readout about 2.5 time points per ns.
+STOP was made one clock cycle wide around the third ACQUIRE edge (1216 ns with that LOCK), and
+the ramp, the sine and the end of the run followed it. The levels are taken from a scalar
+(`half_level`), and each value is copied into a plain vector before it is written. With the
+two-part LOCK of 13 cycles the same edge falls at 864 ns, and the sequencer now also keeps a STOP
+seen on the first two ACQUIRE edges, so the bench's STOP spans 848 to 880 ns.
