@@ -65,19 +65,22 @@ meas tran supply avg v(vdda) from=10n to=20n
 let core_power_uw = -idd * supply * 1e6
 print core_power_uw
 
-* amplifier at three output levels
+* amplifier and bus switch over the output range
+* The bus switch has the least overdrive on both devices near 0.9 V, so the middle of the
+* range is sampled finely.
 setplot const
 let ron_bus_ohm = 0
 let sat_margin_mv = 1e3
-let gains = vector(4)
-let outs = vector(4)
+let gains = vector(9)
+let outs = vector(9)
 let k = 0
-foreach lvl 0.6 1.0 1.4 1.45
+foreach lvl 0.6 0.85 0.875 0.9 0.925 0.95 1.0 1.4 1.45
   alterparam reset=0
   alterparam level=$lvl
   reset
   op
   let ron_bus = 1 / (@m.xdut.xbusn.msky130_fd_pr__nfet_01v8[gds] + @m.xdut.xbusp.msky130_fd_pr__pfet_01v8[gds])
+  print ron_bus
   let level_margin = 1e3
   foreach dev xmbias xmtail xminp xminn xmcasn1 xmcasn2 xmmirror1 xmmirror2 xmbiasp xmdiodenc xmbiaspc
     let margin = 1e3 * (@m.xdut.xamp.{$dev}.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xamp.{$dev}.msky130_fd_pr__nfet_01v8[vdsat])
@@ -114,9 +117,9 @@ end
 
 setplot const
 let amp_gain_db_0p6 = gains[0]
-let amp_gain_db_1p0 = gains[1]
-let amp_gain_db_1p4 = gains[2]
-let amp_gain_db_1p45 = gains[3]
+let amp_gain_db_1p0 = gains[6]
+let amp_gain_db_1p4 = gains[7]
+let amp_gain_db_1p45 = gains[8]
 print outs
 print amp_gain_db_0p6 amp_gain_db_1p0 amp_gain_db_1p4 amp_gain_db_1p45
 print sat_margin_mv ron_bus_ohm

@@ -63,8 +63,9 @@ let pm_worst = 180
 * input pair couple VBIAS straight onto the summing node near 300 MHz.
 * A: AC on VBIAS, A = v(aout) / (v(vbias) - v(sum)).
 * beta: VBIAS quiet, AC current into AOUT, beta = v(sum) / v(aout).
-* level 0 stands for the reset configuration
-foreach lvl 0.0 0.6 1.0 1.2 1.4 1.45
+* level 0 stands for the reset configuration; the levels near 0.9 V are where the bus switch
+* has the least overdrive on both devices
+foreach lvl 0.0 0.6 0.85 0.875 0.9 0.925 0.95 1.0 1.2 1.4 1.45
   if $lvl = 0.0
     alterparam reset=1
   else
