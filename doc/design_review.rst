@@ -6,10 +6,10 @@ specification and the plan. They worked concrete cases through it by hand and wi
 single-block simulations of their own sizes, and reported the faults below. A second
 reading of the plan added S1 to S3, a review of the first whole-macro circuits added V1 to
 V11, a review of the plan's second revision added V12 to V16, and a review of the repaired
-circuits added W1 to W13. The plan carries every fix. Each fault is covered by
-a bench or test of this project, and the last column gives the result of that run as it
-stands. Results come from schematic simulations (no layout is drawn yet). A bench that
-has not been run yet is said to be so.
+circuits added W1 to W13. A loop-gain run across the middle of the output range added W14.
+The plan carries every fix. Each fault is covered by a bench or test of this project, and
+the last column gives the result of that run as it stands. Results come from schematic
+simulations (no layout is drawn yet). A bench that has not been run yet is said to be so.
 
 Severity: *blocks* means a row of the specification fails without the fix, *risk* means
 a row is near its limit, *margin* means a figure is degraded but the row holds.
@@ -375,6 +375,13 @@ a row is near its limit, *margin* means a figure is degraded but the row holds.
      - blocks
      - The buffer holds its first stage and VOUT at VDDA until the sequencer leaves OFF.
      - ``pattern`` prints ``vout_margin_mv`` (project row, 0 mV)
+     - see `Results`_
+   * - W14
+     - The read loop had 55.6 degrees at ss_cold near 0.9 V, where the bus switch is
+       weakest, between the levels that ``stability`` sampled.
+     - risk
+     - Bus switch and its drivers doubled, 0.85 to 0.95 V sampled.
+     - ``stability``, ``levels`` at every corner
      - see `Results`_
 
 Results

@@ -75,11 +75,13 @@ Xrloadcap rload VSS sky130_fd_pr__cap_mim_m3_1 W=27 L=27 MF=1 m=1
 * Open during every reset, so that the reset settles AOUT and the summing node alone
 * and leaves the bus at the previous read until the next read drives it.
 xbusinv BUSEN VSS VSS VDDA VDDA busen_b sky130_fd_sc_hd__inv_1
-xbusgate RST busen_b VSS VSS VDDA VDDA bus_on sky130_fd_sc_hd__nor2_1
-xbusoff bus_on VSS VSS VDDA VDDA bus_off sky130_fd_sc_hd__inv_1
-* 16/0.15 and 48/0.15: at most 1.5 kohm over 0.6 to 1.4 V, at ss_cold
-Xbusn AOUT bus_on BUS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-Xbusp AOUT bus_off BUS VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=48 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+xbusgate RST busen_b VSS VSS VDDA VDDA bus_on sky130_fd_sc_hd__nor2_2
+xbusoff bus_on VSS VSS VDDA VDDA bus_off sky130_fd_sc_hd__inv_2
+* 32/0.15 and 96/0.15: at most 2 kohm at ss_cold near 0.9 V, where both devices have the least
+* overdrive. The switch and the bus behind it put a pole in the read loop, and this keeps it
+* far enough above the 31 MHz crossing for 60 degrees.
+Xbusn AOUT bus_on BUS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+Xbusp AOUT bus_off BUS VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=96 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22
 
 * reference decoupling
 * VBIAS comes through about 1 kohm, and each read kicks it through the input pair.

@@ -20,6 +20,8 @@ The reset switch is a transmission gate. After a 1.3 V read AOUT starts the rese
 
 The bus switch is open whenever RST is high, so during each reset the amplifier settles only AOUT and the summing node while the bus stays at the previous read. A 1.46 pF MIM capacitor joins AOUT through a transmission gate while RST is high. It keeps the reset loop stable with the light load, and since it holds VBIAS between resets it pulls AOUT most of the way back by charge sharing. The next read then drives the bus from the previous level to the new one.
 
+The bus switch is a transmission gate of nfet 32/0.15 and pfet 96/0.15, driven by kit gates (nor2_2, inv_2). In a read it sits in the feedback path between AOUT and the cell's capacitor, so its resistance is a pole of the read loop. Both devices have the least overdrive near 0.9 V, where the switch reaches 2.0 kohm at ss_cold.
+
 ## Readout amplifier
 
 The amplifier is a folded cascode with an NMOS input pair in weak inversion, + input on VBIAS and - input on `sum`. All currents are mirrored from the 10 uA that the bias block sends into IBIAS, which ends in a diode-connected nfet.
@@ -58,8 +60,8 @@ Every bench uses the input gate and the output buffer with 1 pF, VCOM from 10 oh
 
 | Bench | Figures | Notes |
 |---|---|---|
-| levels | ron_write_ohm, ron_read_ohm, ron_reset_ohm, ron_bus_ohm, amp_gain_db_0p6, amp_gain_db_1p0, amp_gain_db_1p4, sat_margin_mv, core_power_uw | bus switch at its worst of 0.6, 1.0 and 1.4 V |
-| stability | readout_pm_deg | worst of reset and read at 0.6, 1.0, 1.2 and 1.4 V |
+| levels | ron_write_ohm, ron_read_ohm, ron_reset_ohm, ron_bus_ohm, amp_gain_db_0p6, amp_gain_db_1p0, amp_gain_db_1p4, amp_gain_db_1p45, sat_margin_mv, core_power_uw | bus switch at its worst of 0.6, 0.85 to 0.95 in steps of 25 mV, 1.0, 1.4 and 1.45 V, saturation margin over the same levels |
+| stability | readout_pm_deg | worst of reset and read at 0.6, 0.85 to 0.95 in steps of 25 mV, 1.0, 1.2, 1.4 and 1.45 V |
 | settling | settle_ns, history_up_mv, history_down_mv | 1.3 V cell after a 0.5 V cell and the reverse, from RD at half supply until VOUT stays within 0.5 mV of the same cell read after a long reset, up to the ADC sample 65 ns after the reset opens |
 | noise | noise_write_uv, noise_read_uv, noise_reset_uv, total_uv, the shares of buffer transistors, nulling resistor, amplifier, VBIAS source, reset switch and bias path | integrated from 1 MHz to 10 GHz |
 | droop | droop_step_mv, droop_wait_mv, droop_mv | see below |
@@ -71,33 +73,39 @@ The droop bench measures two patterns. For the wait, cell 30 and cell 31 are wri
 
 ## Results
 
-Schematic runs of `signoff sim` on the benches above. Noise is at 85 C in every corner. The cells figures are the range of 8 mismatch samples at tt.
+Schematic block runs (`signoff sim`, one bench at one corner) of the benches above on the core
+with the 32/96 bus switch. Noise is at 85 C in every corner. The cells figures are the range of 8
+mismatch samples at tt.
 
 | Figure | tt | ss_cold | ff_hot | sf_hot | fs_cold | Limit |
 |---|---|---|---|---|---|---|
-| settle_ns | 34.2 | 39.3 | | | | 50 at ss_cold |
-| history_down_mv (0.5 V cell after 1.3 V) | 0.16 | 0.28 | | | | |
-| readout_pm_deg | 69.0 | 64.4 | 67.2 | 69.1 | 70.7 | 60 |
-| total_uv | 409 | 394 | 437 | 408 | 420 | 500 |
-| noise_read_uv | 307 | 300 | 325 | 308 | 313 | |
-| noise_reset_uv | 220 | 201 | 246 | 217 | 232 | |
-| noise_read_buffer_uv | 196 | 194 | 202 | 195 | 195 | |
-| noise_read_zero_uv | 88 | 91 | 85 | 87 | 88 | |
-| noise_read_amp_uv | 207 | 194 | 228 | 207 | 212 | |
+| settle_ns | 39.2 | 44.5 | | | | 50 at ss_cold |
+| history_down_mv (0.5 V cell after 1.3 V) | 0.25 | 0.05 | | | | |
+| readout_pm_deg | 69.5 | 63.7 | 67.7 | 69.6 | 71.2 | 60 |
+| total_uv | 409 | 389 | 441 | 406 | 421 | 500 |
+| noise_read_uv | 302 | 293 | 320 | 300 | 308 | |
+| noise_reset_uv | 220 | 202 | 247 | 217 | 233 | |
+| noise_write_uv | 166 | 156 | 177 | 166 | 166 | |
+| noise_read_buffer_uv | 197 | 195 | 203 | 196 | 196 | |
+| noise_read_zero_uv | 88 | 91 | 84 | 86 | 87 | |
+| noise_read_amp_uv | 201 | 186 | 222 | 198 | 207 | |
 | noise_path_uv | 0 | 0 | 0 | 0 | 0 | |
-| droop_mv | 0.19 | 0.28 | 0.19 | 0.09 | 0.22 | 1 |
-| amp_gain_db_0p6 | 63.4 | 64.6 | 60.1 | 61.1 | 63.7 | |
-| amp_gain_db_1p0 | 66.8 | 65.7 | 68.1 | 68.4 | 64.0 | |
-| amp_gain_db_1p4 | 64.3 | 58.7 | 68.5 | 58.4 | 57.0 | |
-| amp_gain_db_1p45 | 62.5 | 52.4 | 67.6 | 46.5 | 51.0 | |
+| droop_mv | 0.021 | 0.005 | 0.041 | 0.078 | 0.012 | 1 |
+| amp_gain_db_0p6 | 63.3 | 64.5 | 60.0 | 61.0 | 63.7 | |
+| amp_gain_db_1p0 | 66.9 | 65.7 | 68.1 | 68.5 | 64.1 | |
+| amp_gain_db_1p4 | 64.5 | 58.7 | 68.3 | 58.5 | 57.1 | |
+| amp_gain_db_1p45 | 62.7 | 52.4 | 67.4 | 46.5 | 51.0 | |
 | sat_margin_mv | 40 | 18 | 57 | 21 | 6 | 0 |
 | ron_write_ohm | 270 | 451 | 235 | 344 | 423 | |
-| ron_read_ohm | 1656 | 3799 | 1130 | 2231 | 4467 | |
+| ron_read_ohm | 1656 | 3799 | 1130 | 2230 | 4467 | |
 | ron_reset_ohm | 316 | 790 | 204 | 408 | 793 | |
-| ron_bus_ohm | 497 | 1490 | 145 | 416 | 397 | |
+| ron_bus_ohm | 269 | 1996 | 73 | 246 | 625 | |
 | core_power_uw | 464 | 420 | 517 | 447 | 421 | |
-| spread_mv | 0.069 to 0.100 | | | | | 1 |
-| gain_spread_pct | 0.008 to 0.011 | | | | | 0.1 |
+| spread_mv | 0.040 to 0.050 | | | | | 1 |
+| gain_spread_pct | 0.0047 to 0.0059 | | | | | 0.1 |
+
+The read loop's margin is lowest near 0.9 V at ss_cold, where the bus switch is weakest
+(`doc/notes/core-read-loop-bus-switch.md`).
 
 ## Open problems
 
