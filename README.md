@@ -40,6 +40,20 @@ VBIAS --------------------->|       reset and bus switches                 |
           and read drivers --> READY VALID ADDR[4:0]              servo --> SLOW
 ```
 
+## Analog pins
+
+The references and the bias current come from outside the macro, at the levels below. VALID
+rises 32 ns into a read, before a full-range step has settled at the slow corner (see the
+settling row of the results), so its rising edge is not a sampling point.
+
+| Pin | Level | Source or load |
+|---|---|---|
+| VCOM | 0.65 V | 10 ohm or less, as in every bench, because each write draws the input's change from it |
+| VBIAS | 0.75 V | high impedance (1 kohm in the benches) |
+| IREF | 10 uA into the pin | |
+| VIN | 0.5 to 1.3 V | 50 ohm in the benches |
+| VOUT | 0.6 to 1.45 V | 1 pF; the host samples it on the falling edge of VALID, 64 ns after the read switch closes |
+
 ## Results
 
 All figures are from schematic simulations; no layout is drawn yet. Unless a row says otherwise,
