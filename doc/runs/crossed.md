@@ -15,22 +15,22 @@ corner, and a run that failed or missed a row says so.
 | gate_delay | fs_hot | gate_delay, met: 2.5484 ps (at most 10) at fs_hot | no |
 | gate_delay | ff_rc_high | gate_delay, met: 1.8508 ps (at most 10) at ff_rc_high | no |
 | gate_delay | ss_rc_low | gate_delay, met: 6.9076 ps (at most 10) at ss_rc_low | no |
-| settling | ss_cold_high | settling, met: 41.975 ns (at most 50) at ss_cold_high | no |
-| settling | ss_hot | settling, met: 43.625 ns (at most 50) at ss_hot | no |
-| settling | ff_hot_low | settling, met: 36.375 ns (at most 50) at ff_hot_low | no |
-| settling | ff_cold | settling, met: 32.325 ns (at most 50) at ff_cold | no |
-| settling | sf_cold | settling, met: 33.975 ns (at most 50) at sf_cold | no |
-| settling | fs_hot | settling, met: 40.075 ns (at most 50) at fs_hot | no |
-| settling | ff_rc_high | settling, met: 40.525 ns (at most 50) at ff_rc_high | no |
-| settling | ss_rc_low | settling, met: 36.425 ns (at most 50) at ss_rc_low | no |
-| stability | ss_cold_high | readout_stability, met: 71.698 deg (at least 60) at ss_cold_high; buffer_stability, met: 86.6559 deg (at least 60) at ss_cold_high | no |
-| stability | ss_hot | readout_stability, met: 72.6105 deg (at least 60) at ss_hot; buffer_stability, met: 81.5308 deg (at least 60) at ss_hot | no |
-| stability | ff_hot_low | readout_stability, met: 68.0296 deg (at least 60) at ff_hot_low; buffer_stability, met: 66.0875 deg (at least 60) at ff_hot_low | no |
-| stability | ff_cold | readout_stability, met: 66.221 deg (at least 60) at ff_cold; buffer_stability, met: 70.3946 deg (at least 60) at ff_cold | no |
-| stability | sf_cold | readout_stability, met: 67.4209 deg (at least 60) at sf_cold; buffer_stability, met: 79.0228 deg (at least 60) at sf_cold | no |
-| stability | fs_hot | readout_stability, met: 70.9847 deg (at least 60) at fs_hot; buffer_stability, met: 74.9855 deg (at least 60) at fs_hot | no |
-| stability | ff_rc_high | readout_stability, met: 71.9119 deg (at least 60) at ff_rc_high; buffer_stability, met: 84.0124 deg (at least 60) at ff_rc_high | no |
-| stability | ss_rc_low | readout_stability, met: 66.6419 deg (at least 60) at ss_rc_low; buffer_stability, met: 67.3136 deg (at least 60) at ss_rc_low | no |
+| settling | ss_cold_high | settling, met: 44.075 ns (at most 50) at ss_cold_high | no |
+| settling | ss_hot | settling, met: 46.025 ns (at most 50) at ss_hot | no |
+| settling | ff_hot_low | settling, met: 39.075 ns (at most 50) at ff_hot_low | no |
+| settling | ff_cold | settling, met: 34.675 ns (at most 50) at ff_cold | no |
+| settling | sf_cold | settling, met: 36.025 ns (at most 50) at sf_cold | no |
+| settling | fs_hot | settling, met: 42.625 ns (at most 50) at fs_hot | no |
+| settling | ff_rc_high | settling, met: 42.525 ns (at most 50) at ff_rc_high | no |
+| settling | ss_rc_low | settling, met: 39.325 ns (at most 50) at ss_rc_low | no |
+| stability | ss_cold_high | readout_stability, met: 71.8216 deg (at least 60) at ss_cold_high; buffer_stability, met: 86.6559 deg (at least 60) at ss_cold_high | no |
+| stability | ss_hot | readout_stability, met: 73.4768 deg (at least 60) at ss_hot; buffer_stability, met: 81.5308 deg (at least 60) at ss_hot | no |
+| stability | ff_hot_low | readout_stability, met: 68.1982 deg (at least 60) at ff_hot_low; buffer_stability, met: 66.0875 deg (at least 60) at ff_hot_low | no |
+| stability | ff_cold | readout_stability, met: 66.4209 deg (at least 60) at ff_cold; buffer_stability, met: 70.3946 deg (at least 60) at ff_cold | no |
+| stability | sf_cold | readout_stability, met: 67.5953 deg (at least 60) at sf_cold; buffer_stability, met: 79.0228 deg (at least 60) at sf_cold | no |
+| stability | fs_hot | readout_stability, met: 71.1323 deg (at least 60) at fs_hot; buffer_stability, met: 74.9855 deg (at least 60) at fs_hot | no |
+| stability | ff_rc_high | readout_stability, met: 72.0369 deg (at least 60) at ff_rc_high; buffer_stability, met: 84.0124 deg (at least 60) at ff_rc_high | no |
+| stability | ss_rc_low | readout_stability, met: 64.6618 deg (at least 60) at ss_rc_low; buffer_stability, met: 67.3136 deg (at least 60) at ss_rc_low | no |
 | levels | ss_cold_high | amp_saturation, met: 19.0776 mV (at least 0) at ss_cold_high | no |
 | levels | ss_hot | amp_saturation, met: 21.1365 mV (at least 0) at ss_hot | no |
 | levels | ff_hot_low | amp_saturation, met: 26.358 mV (at least 0) at ff_hot_low | no |
@@ -39,14 +39,14 @@ corner, and a run that failed or missed a row says so.
 | levels | fs_hot | amp_saturation, met: 37.1329 mV (at least 0) at fs_hot | no |
 | levels | ff_rc_high | amp_saturation, met: 56.9907 mV (at least 0) at ff_rc_high | no |
 | levels | ss_rc_low | amp_saturation, met: 18.0783 mV (at least 0) at ss_rc_low | no |
-| droop | ss_cold_high | droop, met: 0.017 mV (at most 1) at ss_cold_high | no |
-| droop | ss_hot | droop, met: 0.008 mV (at most 1) at ss_hot | no |
-| droop | ff_hot_low | droop, met: 0.025 mV (at most 1) at ff_hot_low | no |
-| droop | ff_cold | droop, met: 0.052 mV (at most 1) at ff_cold | no |
-| droop | sf_cold | droop, met: 0.015 mV (at most 1) at sf_cold | no |
-| droop | fs_hot | droop, met: 0.04 mV (at most 1) at fs_hot | no |
-| droop | ff_rc_high | droop, met: 0.022 mV (at most 1) at ff_rc_high | no |
-| droop | ss_rc_low | droop, met: 0.007 mV (at most 1) at ss_rc_low | no |
+| droop | ss_cold_high | droop, met: 0.018 mV (at most 1) at ss_cold_high | no |
+| droop | ss_hot | droop, met: 0.013 mV (at most 1) at ss_hot | no |
+| droop | ff_hot_low | droop, met: 0.028 mV (at most 1) at ff_hot_low | no |
+| droop | ff_cold | droop, met: 0.017 mV (at most 1) at ff_cold | no |
+| droop | sf_cold | droop, met: 0.014 mV (at most 1) at sf_cold | no |
+| droop | fs_hot | droop, met: 0.045 mV (at most 1) at fs_hot | no |
+| droop | ff_rc_high | droop, met: 0.028 mV (at most 1) at ff_rc_high | no |
+| droop | ss_rc_low | droop, met: 0.015 mV (at most 1) at ss_rc_low | no |
 | bias_start | ss_cold_high | bias_start, missed: 510.147 ns (at most 100) at ss_cold_high | yes |
 | bias_start | ss_hot | bias_start, missed: 501.752 ns (at most 100) at ss_hot | yes |
 | bias_start | ff_hot_low | bias_start, missed: 423.294 ns (at most 100) at ff_hot_low | yes |
@@ -55,14 +55,14 @@ corner, and a run that failed or missed a row says so.
 | bias_start | fs_hot | bias_start, missed: 459.719 ns (at most 100) at fs_hot | yes |
 | bias_start | ff_rc_high | bias_start, missed: 457.892 ns (at most 100) at ff_rc_high | yes |
 | bias_start | ss_rc_low | bias_start, missed: 473.216 ns (at most 100) at ss_rc_low | yes |
-| capture | ss_cold_high | capture_error, met: 0.473972 mV (at most 1) at ss_cold_high | no |
-| capture | ss_hot | capture_error, missed: 1.27643 mV (at most 1) at ss_hot | yes |
-| capture | ff_hot_low | capture_error, met: 0.645408 mV (at most 1) at ff_hot_low | no |
-| capture | ff_cold | capture_error, met: 0.637523 mV (at most 1) at ff_cold | no |
-| capture | sf_cold | capture_error, met: 0.67749 mV (at most 1) at sf_cold | no |
-| capture | fs_hot | capture_error, met: 0.694136 mV (at most 1) at fs_hot | no |
-| capture | ff_rc_high | capture_error, met: 0.72142 mV (at most 1) at ff_rc_high | no |
-| capture | ss_rc_low | capture_error, missed: 1.32747 mV (at most 1) at ss_rc_low | yes |
+| capture | ss_cold_high | capture_error, met: 0.415052 mV (at most 1) at ss_cold_high | no |
+| capture | ss_hot | capture_error, missed: 1.28372 mV (at most 1) at ss_hot | yes |
+| capture | ff_hot_low | capture_error, met: 0.666044 mV (at most 1) at ff_hot_low | no |
+| capture | ff_cold | capture_error, met: 0.651684 mV (at most 1) at ff_cold | no |
+| capture | sf_cold | capture_error, met: 0.663565 mV (at most 1) at sf_cold | no |
+| capture | fs_hot | capture_error, met: 0.52399 mV (at most 1) at fs_hot | no |
+| capture | ff_rc_high | capture_error, met: 0.584964 mV (at most 1) at ff_rc_high | no |
+| capture | ss_rc_low | capture_error, missed: 1.31471 mV (at most 1) at ss_rc_low | yes |
 | servo_offset | ss_cold_high | detector_offset, met: 12.27872 ps (at most 20) at ss_cold_high; pump_buffer_stability, met: 73.2041 deg (at least 60) at ss_cold_high | no |
 | servo_offset | ss_hot | detector_offset, met: 12.01278 ps (at most 20) at ss_hot; pump_buffer_stability, met: 74.8098 deg (at least 60) at ss_hot | no |
 | servo_offset | ff_hot_low | detector_offset, met: 6.975089 ps (at most 20) at ff_hot_low; pump_buffer_stability, met: 70.667 deg (at least 60) at ff_hot_low | no |
