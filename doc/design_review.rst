@@ -388,17 +388,17 @@ Results
 -------
 
 Every figure below is from schematic simulations; no layout is drawn yet. *CI run* is the whole
-``bash .ci/run`` of commit 3e7f3bb on a clean clone (SIGNOFF OPEN, ``doc/runs/ci.md``), *block
+``bash .ci/run`` of commit d23179e on a clean clone (SIGNOFF OPEN, ``doc/runs/ci.md``), *block
 run* a ``signoff sim`` of one bench at one corner on the same circuits unless it says otherwise,
 *crossed* the ``make crossed`` record in ``doc/runs/crossed.md``.
 
-- R1: readout phase margin 65.9 (ss_cold) to 71.7 degrees, buffer 66.8 (ff_hot) to 85.3 degrees
-  (CI run). The amplifier's gain at 1.45 V falls to 46 to 52 dB at the 1.71 V corners (block runs
+- R1: readout phase margin 63.7 (ss_cold) to 71.2 degrees over the reset and 10 read levels,
+  buffer 66.8 (ff_hot) to 85.3 degrees (CI run). The amplifier's gain at 1.45 V falls to 46 to 52 dB at the 1.71 V corners (block runs
   of ``levels`` on earlier circuits), an accuracy risk for the pattern rather than a row.
-- R2, W4: each cell is compared with itself; ``droop_mv`` 0.011 to 0.078 mV (sf_hot) (CI run).
-- R3, R4, S3, W1: the pattern bench locks from code 16 at every corner with lock errors of 0.018
-  (sf_hot) to 0.17 % (ff_hot) over the three ACQUIRE waves, and the captured wave's span is
-  within 0.17 % (ff_hot) (CI run). The wake-up bench, judged against the four waves after READY,
+- R2, W4: each cell is compared with itself; ``droop_mv`` 0.005 to 0.078 mV (sf_hot) (CI run).
+- R3, R4, S3, W1: the pattern bench locks from code 16 at every corner with lock errors of 0.041
+  (sf_hot) to 0.16 % (ss_cold) over the three ACQUIRE waves, and the captured wave's span is
+  within 0.16 % (ff_hot) (CI run). The wake-up bench, judged against the four waves after READY,
   wakes in 554 (fs_cold) to 714 ns (sf_hot), READY at 742 ns (CI run). The return through LOCK
   (``make resume``) and the end codes (``make servo_ends``) have not been run on these circuits;
   their records are from the circuits before the end cells and the two-part LOCK.
@@ -411,26 +411,26 @@ run* a ``signoff sim`` of one bench at one corner on the same circuits unless it
 - R7, R14, W7: the pattern bench reads VOUT 1 ns after VALID falls; a STOP on any of the first three
   ACQUIRE edges ends ACQUIRE after exactly three waves in the order check
   (``tests/test_sequencer_order.py``), which also checks the LOCK launches and READY.
-- R8: ``ghost_mv`` 2.0 to 10.2 mV (ss_cold) (CI run), a printed stretch row. A clear of each cell
+- R8: ``ghost_mv`` 2.1 to 10.2 mV (ss_cold) (CI run), a printed stretch row. A clear of each cell
   before its write was weighed and not taken; the ghost stays in the model
   (``doc/notes/core-ghost-clear.md``).
 - R9, V7, V13, W6: ``delay_spread_ps`` 1.6 to 8.1 ps (ss_cold) from the pin with the well
   junctions in the gate; on a full-scale 93.75 MHz sine 4.9 to 12.4 ps (ss_cold), printed; HD2
   -36.5 to -53.1 dBc and HD3 -43.2 to -63.8 dBc, short of the -60 dBc goal (CI run).
 - R10: not covered yet, the model is not built.
-- R11, V4, W5: ``total_uv`` 391.5 (ss_cold) to 445.2 uV (ff_hot) at 85 C (CI run), with the write
+- R11, V4, W5: ``total_uv`` 388.6 (ss_cold) to 441.4 uV (ff_hot) at 85 C (CI run), with the write
   term on the island's capacitance (206 to 269 fF) and the band from 300 kHz; the bias path's
   share is printed at 0 uV.
-- R12, V1, V14, W10: the CI run took 408.2 CPU-minutes and 57 minutes on 8 cores, with pattern runs
-  of 43.5 to 46.2 and wake-up runs of 26.9 to 28.2 CPU-minutes; above the plan of 300 and the aim
-  of 240, listed as ``ci_time`` and ``run_time``. The read selects from the sequencer took 74
+- R12, V1, V14, W10: the CI run took 265.4 CPU-minutes and 41 minutes on 8 cores, with pattern runs
+  of 29.4 to 31.4 and wake-up runs of 16.6 to 17.7 CPU-minutes; below the plan of 300 and above the
+  aim of 240, with two pattern runs over 30 minutes, listed as ``ci_time`` and ``run_time``. The read selects from the sequencer took 74
   transistors out of each whole-macro deck.
 - R13: ``tests/test_trim.py`` passes, and the wake-up bench runs the search through the pipe at
   every corner (CI run, codes 8, 16, 4, 1 and 18 at tt, ss_cold, ff_hot, sf_hot and fs_cold).
-- R15, V3, W9: ``settle_ns`` 42.2 ns at ss_cold against the history-free read (CI run). With the
-  output buffer on BUS the crossing ff, 1.89 V, 85 C with high passives settles in 40.5 ns, and
-  every crossing in 32.3 to 43.6 ns (crossed, 72 runs on these circuits, whose other misses are
-  bias start at every crossing and the capture error at ss_hot and ss_rc_low, both listed).
+- R15, V3, W9: ``settle_ns`` 44.5 ns at ss_cold against the history-free read (CI run). With the
+  output buffer on BUS the crossing ff, 1.89 V, 85 C with high passives settles in 42.5 ns, and
+  every crossing in 34.7 to 46.0 ns (crossed, 72 runs on these circuits, whose misses are bias
+  start at every crossing and the capture error at ss_hot and ss_rc_low, both listed).
 - R16, V11: every sampling instant and input comes from one ``FIND ... WHEN`` measure of the
   cell's last write pulse, and ``tests/test_pattern.py`` checks that a missing, repeated or failed
   value fails.
@@ -440,11 +440,11 @@ run* a ``signoff sim`` of one bench at one corner on the same circuits unless it
 - V2, W11: ``make accuracy`` ran on the circuits before the end cells and the two-part LOCK, and
   its reference shares reltol 1e-4; the record is as its generator wrote it, with the commentary
   in ``doc/notes/pattern-tolerance.md``. A reference at reltol 1e-5 is listed as open.
-- V5: ``feedthrough_mv`` 0.14 to 0.19 mV against 0.5 mV (CI run); the pattern input moves through
+- V5: ``feedthrough_mv`` 0.13 to 0.18 mV against 0.5 mV (CI run); the pattern input moves through
   the whole readout.
-- V6, V12: ``instant_rms_ps`` 7.1 (sf_hot) to 15.6 ps (ff_hot) (CI run), met at tt, ss_cold and
+- V6, V12: ``instant_rms_ps`` 6.9 (sf_hot) to 14.5 ps (ff_hot) (CI run), met at tt, ss_cold and
   sf_hot and listed at fs_cold and ff_hot. At ff_hot the captured wave, which has no wave launched
-  after it, is 0.17 % long while the waves before it lie within 0.03 %; the detector offset is 6.7 to 17.2 ps (sf_hot) and the
+  after it, is 0.16 % long while the waves before it lie within 0.045 %; the detector offset is 6.7 to 17.2 ps (sf_hot) and the
   hold buffer's phase margin 70.1 to 74.3 degrees (CI run).
 - V8, V16: the latch is built and the sequencer releases it from OFF. ``make en_pulse`` relocked
   within 0.2 % on the circuits before the end cells and the two-part LOCK and has not been run on
@@ -452,11 +452,15 @@ run* a ``signoff sim`` of one bench at one corner on the same circuits unless it
 - V9: the LOCK count is held at zero while TRIM is high. The order check holds TRIM from the wake
   and sees a whole LOCK after it drops; TRIM raised in the middle of LOCK waits for the sequencer
   bench.
-- V10, W8: the end cells are in. ``capture_error_mv`` 0.50 to 0.71 mV and 2.02 mV at ss_cold, listed
-  (CI run). The readback error at tt is 0.76 mV and 0.42 to 1.96 mV at the other corners; cells 30
-  and 31 no longer stand out, and cell 1 reads 0.76 to 1.96 mV high (``doc/notes/pattern-first-cells.md``).
+- V10, W8: the end cells are in. ``capture_error_mv`` 0.48 to 0.67 mV and 1.96 mV at ss_cold, listed
+  (CI run). The readback error at tt is 0.75 mV and 0.47 to 1.79 mV at the other corners; cells 30
+  and 31 no longer stand out, and cell 1 is the worst cell at tt, ff_hot and fs_cold, 0.75 to
+  1.79 mV high (``doc/notes/pattern-first-cells.md``).
 - W3: with the readout amplifier as the load ``bias_start_ns`` is 411 to 531 ns (CI run), listed;
   a held bias met it on the bench at a standby cost that is not yet taken (``doc/notes/core-bias-start.md``).
 - W12: ``preset_dac.sch`` is drawn with vector instances (458 lines), and the core benches write
   with PULSE sources. The chain lock bench still carries a hand-typed PWL table.
-- W13: ``vout_margin_mv`` 68.5 (ff_hot) to 93.2 mV (CI run); VOUT sits at VDDA while the macro is down.
+- W13: ``vout_margin_mv`` 69.0 (ff_hot) to 95.6 mV (CI run); VOUT sits at VDDA while the macro is down.
+- W14: the read loop keeps 63.7 degrees at ss_cold at its lowest, near 0.9 V (CI run), and 64.7
+  degrees at the crossing ss_rc_low (crossed); the levels report reads the bus switch at 2.0 kohm
+  there (``doc/notes/core-read-loop-bus-switch.md``).

@@ -58,55 +58,55 @@ settling row of the results), so its rising edge is not a sampling point.
 
 All figures are from schematic simulations; no layout is drawn yet. Unless a row says otherwise,
 each comes from the whole CI run (`bash .ci/run` with CI=true and an empty HOME) on a clean clone
-of commit 3e7f3bb, which ended SIGNOFF OPEN with exit code 0 in 57 minutes on 8 cores. Its
-generated record is `doc/runs/ci.md`. The later commits change documents, records, the make
-targets that run outside CI and the reasons in `signoff/pending`, not the circuits, the CI benches
-or the configuration. Worst means the worst corner or mismatch sample.
+of commit d23179e, which ended SIGNOFF OPEN with exit code 0 in 41 minutes on 8 cores. Its
+generated record is `doc/runs/ci.md`. The later commits change documents, records and the reasons
+in `signoff/pending`, not the circuits, the CI benches or the configuration. Worst means the worst
+corner or mismatch sample.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Chain-delay error after lock, code 16, tap 4 to tap 36 | 2 % | 0.17 % | ff_hot | met |
+| Chain-delay error after lock, code 16, tap 4 to tap 36 | 2 % | 0.16 % | ss_cold | met |
 | Wake-up from EN, trimmed code, judged after READY | 2 us | 714 ns | sf_hot | met |
-| Cell spread after baseline, 8 samples | 1 mV rms | 0.034 mV | tt | met (not yet extracted) |
-| Cell gain spread, 8 samples | 0.1 % rms | 0.0037 % | tt | met |
-| Readout settling to 0.5 mV of the history-free read | 50 ns | 42.2 ns | ss_cold | met (not yet extracted) |
-| Total output noise at 85 C, from 300 kHz | 500 uV | 445.2 uV | ff_hot | met |
+| Cell spread after baseline, 8 samples | 1 mV rms | 0.050 mV | tt | met (not yet extracted) |
+| Cell gain spread, 8 samples | 0.1 % rms | 0.0059 % | tt | met |
+| Readout settling to 0.5 mV of the history-free read | 50 ns | 44.5 ns | ss_cold | met (not yet extracted) |
+| Total output noise at 85 C, from 300 kHz | 500 uV | 441.4 uV | ff_hot | met |
 | Acquisition power | 4 mW | 1.81 mW | tt | met |
 | Cells read back within 10 mV, whole macro | 32 cells | 32 | every corner | met |
-| Readback error at tt, offset and gain fitted out | 2 mV | 0.76 mV | tt | met |
-| Readout amplifier phase margin | 60 deg | 65.9 deg | ss_cold | met |
+| Readback error at tt, offset and gain fitted out | 2 mV | 0.75 mV | tt | met |
+| Readout amplifier phase margin, reset and read at 11 output levels | 60 deg | 63.7 deg | ss_cold | met |
 | Output buffer phase margin | 60 deg | 66.8 deg | ff_hot | met |
 | Model agreement, SNDR (model) | 1 mV, 54 dB | no figure | | open: the model is not built |
 | Sequencer bench, reset test, flow | | no figure | | open: not built |
-| Sampling instants, rms from a uniform grid (project row) | 10 ps | 15.6 ps (7.1 at sf_hot) | ff_hot | not met, listed |
-| Captured wave's span error (printed) | | 0.17 % | ff_hot | printed |
+| Sampling instants, rms from a uniform grid (project row) | 10 ps | 14.5 ps (6.9 at sf_hot) | ff_hot | not met, listed |
+| Captured wave's span error (printed) | | 0.16 % | ff_hot | printed |
 | Hold droop, each cell against itself (project row) | 1 mV | 0.078 mV | sf_hot | met |
 | Input gate delay spread, pin to bus (project row) | 10 ps | 8.09 ps | ss_cold | met |
-| Read disturbance by a moving input (project row) | 0.5 mV | 0.19 mV | sf_hot | met |
+| Read disturbance by a moving input (project row) | 0.5 mV | 0.18 mV | sf_hot | met |
 | Amplifier saturation margin (project row) | 0 mV | 6.0 mV | fs_cold | met |
 | Bias start after EN, amplifier tail current (project row) | 100 ns | 531 ns | ss_cold | not met, listed |
-| Stored error of a captured ramp, core (project row) | 1 mV | 2.02 mV (0.50 to 0.71 elsewhere) | ss_cold | not met, listed |
-| VOUT margin to the rails from EN through WAKE (project row) | 0 mV | 68.5 mV | ff_hot | met |
+| Stored error of a captured ramp, core (project row) | 1 mV | 1.96 mV (0.48 to 0.67 elsewhere) | ss_cold | not met, listed |
+| VOUT margin to the rails from EN through WAKE (project row) | 0 mV | 69.0 mV | ff_hot | met |
 | Static offset of detector and pump (project row) | 20 ps | 17.2 ps | sf_hot | met |
 | Phase margin of the pump's hold buffer (project row) | 60 deg | 70.1 deg | ff_hot | met |
 | Ghost of the previous wave (stretch, printed) | 3 mV | 10.2 mV | ss_cold | printed, gates nothing |
 
 The pattern bench captures the wave after a LOCK of 6 coarse and 7 fine cycles. At tt, ss_cold
-and sf_hot the instants lie within 10 ps of a uniform grid (7.5, 9.4 and 7.1 ps), and at fs_cold
-and ff_hot they do not (13.1 and 15.6 ps). At ff_hot the captured wave's span is 0.17 % long
-while the two ACQUIRE waves before it lie within 0.03 %, so it is the last wave, the one with no
-wave launched after it, that moves; the cause is not found yet. The readback error is 0.42 (sf_hot) to
-1.96 mV (ff_hot) at the other corners, where only the function row (10 mV) holds it. Cells 30
-and 31 no longer stand out, but cell 1 reads 0.76 (tt) to 1.96 mV (ff_hot) high, which is
-suspected to be the end cells opening two gate delays after it (`doc/notes/pattern-first-cells.md`).
-`doc/pattern_tt.png` shows the capture at tt from the CI run.
+and sf_hot the instants lie within 10 ps of a uniform grid (7.1, 8.9 and 6.9 ps), and at fs_cold
+and ff_hot they do not (12.3 and 14.5 ps). At ff_hot the captured wave's span is 0.16 % long
+while the two ACQUIRE waves before it lie within 0.045 %, so it is the last wave, the one with no
+wave launched after it, that moves; the cause is not found yet. The readback error is 0.47 (sf_hot) to
+1.79 mV (ff_hot) at the other corners, where only the function row (10 mV) holds it. Cells 30
+and 31 no longer stand out, but cell 1 is the worst cell at tt, ff_hot and fs_cold, 0.75, 1.79 and
+0.93 mV high, which is suspected to be the end cells opening two gate delays after it
+(`doc/notes/pattern-first-cells.md`). `doc/pattern_tt.png` shows the capture at tt from the CI run.
 
 `make crossed` ran the shortest bench of every block at the eight crossings of process, supply,
 temperature and passives that the locked corners leave out, on these circuits (72 runs,
-`doc/runs/crossed.md`). Settling is 32.3 to 43.6 ns there, and 40.5 ns at fast transistors, 1.89 V,
-85 C with high passives, where the earlier circuits took 63.9 ns. The wake-up takes 618 to 747 ns.
-The misses are bias start at every crossing (423 to 510 ns) and the capture error at slow
-transistors and 1.71 V (1.28 mV at 85 C, 1.33 mV at 0 C with low passives), both listed.
+`doc/runs/crossed.md`). Settling is 34.7 to 46.0 ns there (ss_hot), the readout amplifier keeps
+64.7 degrees or more, and the wake-up takes 618 to 747 ns. The misses are bias start at every
+crossing (423 to 510 ns) and the capture error at slow transistors and 1.71 V (1.28 mV at 85 C,
+1.31 mV at 0 C with low passives), both listed.
 
 The wake-up bench wakes from the searched code and judges the wake against the span of the four
 waves after READY. `make servo_step` (`doc/runs/servo_step.txt`) reads the loop gain per
@@ -124,26 +124,29 @@ driver) prints that process's CPU time at its end. The table is the record of th
 
 | Bench | Runs | CPU minutes per run | CPU minutes in all |
 |---|---|---|---|
-| pattern (whole macro) | 5 | 43.5 to 46.2 | 222.8 |
-| wakeup (chain side, search and wake) | 5 | 26.9 to 28.2 | 139.3 |
-| servo_offset | 5 | 2.4 to 2.8 | 12.9 |
-| ghost | 5 | 1.3 to 1.6 | 7.3 |
-| capture | 5 | 1.1 to 1.3 | 6.0 |
-| cells | 8 | 0.7 to 0.8 | 5.8 |
-| gate_delay | 5 | 0.7 to 1.0 | 4.3 |
-| feedthrough | 5 | 0.5 to 0.9 | 3.8 |
-| droop | 5 | 0.4 to 0.5 | 2.1 |
-| stability, levels, noise, bias_start, settling | 21 | 0.1 to 0.5 | 2.9 |
-| stability with the planted fault | 5 | 0.2 | 0.9 |
-| **sum** | 74 | | **408.2** |
+| pattern (whole macro) | 5 | 29.4 to 31.4 | 152.7 |
+| wakeup (chain side, search and wake) | 5 | 16.6 to 17.7 | 85.0 |
+| servo_offset | 5 | 1.1 to 1.2 | 5.7 |
+| cells | 8 | 0.5 to 0.6 | 4.2 |
+| capture | 5 | 0.7 to 1.0 | 3.9 |
+| gate_delay | 5 | 0.6 to 0.7 | 3.2 |
+| ghost | 5 | 0.5 to 0.7 | 3.0 |
+| feedthrough | 5 | 0.3 to 0.5 | 1.9 |
+| droop | 5 | 0.3 to 0.4 | 1.6 |
+| stability, levels, noise, bias_start, settling | 21 | 0.1 to 0.5 | 3.2 |
+| stability with the planted fault | 5 | 0.2 | 1.0 |
+| **sum** | 74 | | **265.4** |
 
-The sum is above the plan of 300 CPU-minutes and the aim of 240, and every pattern run is over
-the 30 minutes that one run may take, so CI fits its limit on an 8-core machine (57 minutes)
-but not on a 2-core one. The two-part LOCK brought a pattern run from 63 to 67 down to 44 to 46
-CPU-minutes, and the read selects that the sequencer now registers took 74 transistors out of
-every whole-macro deck. Tolerances chosen per phase of a run, against a reference at reltol 1e-5,
-are the next lever and are not built yet. The aims stay in `signoff/pending`. The resume,
-servo-end, servo-step and EN-pulse benches run as make targets.
+The sum is below the plan of 300 CPU-minutes but above the aim of 240, and two of the five pattern
+runs are over the 30 minutes that one run may take. The CI run of 3e7f3bb took 408.2 CPU-minutes,
+with pattern runs of 43.5 to 46.2, on decks that differ from these only in the bus switch and in the
+stability and levels benches' output levels, so most of that drop is the machine's speed and not the
+decks'. On a 2-core machine of this speed 265.4 CPU-minutes take at least 133 minutes of wall time,
+over the 120 that CI may take. The two-part LOCK shortened every pattern run, and the read selects
+that the sequencer now registers took 74 transistors out of every whole-macro deck. Tolerances
+chosen per phase of a run, against a reference at reltol 1e-5, are the next lever and are not built
+yet. The aims stay in `signoff/pending`. The resume, servo-end, servo-step and EN-pulse benches run
+as make targets.
 
 ## Commands
 

@@ -4,7 +4,7 @@ In a read the readout amplifier drives the bus through the bus switch, and the c
 closes the loop from the bus back to the summing node. The switch's resistance, with the bus
 behind it, is a pole in that feedback path. The switch is a transmission gate of nfet 32/0.15
 and pfet 96/0.15, driven by a kit nor2_2 and inv_2, and the read loop keeps 63.7 degrees or more
-at every corner over the whole output range.
+over the whole output range at every locked corner (64.7 or more at the crossings).
 
 ## Failure
 
@@ -18,7 +18,7 @@ had 57.2 degrees there.
 | AOUT (V) | 0.6 | 0.85 | 0.875 | 0.9 | 0.925 | 0.95 | 1.0 | 1.2 | 1.4 |
 |---|---|---|---|---|---|---|---|---|---|
 | phase margin at ss_cold, 16/48 switch (deg) | 71.9 | 63.1 | 58.8 | 55.6 | 56.0 | 59.2 | 65.9 | 72.2 | 73.3 |
-| phase margin at ss_cold, 32/96 switch (deg) | 72.8 | 68.2 | 65.7 | 63.7 | 63.9 | 66.0 | 69.9 | 73.6 | 74.4 |
+| phase margin at ss_cold, 32/96 switch (deg) | 72.8 | 68.2 | 65.7 | 63.7 | 63.9 | 66.0 | 69.9 | 73.5 | 74.3 |
 
 ## Cause
 
@@ -65,6 +65,11 @@ gives the block runs of the benches that the switch touches for the three circui
 | feedthrough_mv, worst corner | sf_hot | 0.194 | 0.183 | 0.183 |
 | total_uv at 85 C, worst corner | ff_hot | 445.2 | 441.3 | 441.4 |
 | droop_mv, worst corner | sf_hot | 0.078 | 0.069 | 0.078 |
+
+The whole macro with the taken switch, at tt (pattern, block run), reads all 32 cells with a
+readback error of 0.75 mV (0.76 mV before), instants within 7.1 ps rms (7.5 ps before) and a lock
+error of 0.08 %. At the crossings of `make crossed` it settles in 34.7 to 46.0 ns (ss_hot), where
+the earlier switch took 32.3 to 43.6 ns.
 
 The rising read at ss_cold settles about 2.3 ns later with either of the wider switches. That read
 slews the bus for most of its time, and the wider switch adds its channel and junction

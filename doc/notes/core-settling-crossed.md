@@ -31,7 +31,8 @@ gate capacitance to the bus instead, which the input gate drives during acquisit
 
 ## Results
 
-Schematic runs of the settling, stability and levels benches.
+Schematic runs of the settling, stability and levels benches, with the earlier 16/0.15 and 48/0.15
+bus switch.
 
 | Bench | Corner | Buffer on AOUT | Buffer on BUS |
 |---|---|---|---|

@@ -75,7 +75,8 @@ setting was loosened.
 
 ## Other benches with the junctions
 
-The other benches that hold the gate were run at every corner with the junctions in (schematic).
+The other benches that hold the gate were run at every corner with the junctions in (schematic,
+with the earlier 16/0.15 and 48/0.15 bus switch and the stability levels of that time).
 The table gives the worst corner of each. Settling at ss_cold read 42.225 ns without the
 junctions, noise at ff_hot did not move, and the capture error at tt went from 0.541 to 0.500 mV.
 
