@@ -392,9 +392,9 @@ Every figure below is from schematic simulations; no layout is drawn yet. *CI ru
 run* a ``signoff sim`` of one bench at one corner on the same circuits unless it says otherwise,
 *crossed* the ``make crossed`` record in ``doc/runs/crossed.md``.
 
-- R1: readout phase margin 63.7 (ss_cold) to 71.2 degrees over the reset and 10 read levels,
-  buffer 66.8 (ff_hot) to 85.3 degrees (CI run). The amplifier's gain at 1.45 V falls to 46 to 52 dB at the 1.71 V corners (block runs
-  of ``levels`` on earlier circuits), an accuracy risk for the pattern rather than a row.
+- R1: readout phase margin 63.7 (ss_cold) to 71.2 degrees over the reset and 10 read levels, buffer
+  66.8 (ff_hot) to 85.3 degrees (CI run). The amplifier's gain at 1.45 V falls to 46 to 52 dB at the
+  1.71 V corners (``levels`` in the CI run), an accuracy risk for the pattern rather than a row.
 - R2, W4: each cell is compared with itself; ``droop_mv`` 0.005 to 0.078 mV (sf_hot) (CI run).
 - R3, R4, S3, W1: the pattern bench locks from code 16 at every corner with lock errors of 0.041
   (sf_hot) to 0.16 % (ss_cold) over the three ACQUIRE waves, and the captured wave's span is
@@ -423,8 +423,8 @@ run* a ``signoff sim`` of one bench at one corner on the same circuits unless it
   share is printed at 0 uV.
 - R12, V1, V14, W10: the CI run took 265.4 CPU-minutes and 41 minutes on 8 cores, with pattern runs
   of 29.4 to 31.4 and wake-up runs of 16.6 to 17.7 CPU-minutes; below the plan of 300 and above the
-  aim of 240, with two pattern runs over 30 minutes, listed as ``ci_time`` and ``run_time``. The read selects from the sequencer took 74
-  transistors out of each whole-macro deck.
+  aim of 240, with two pattern runs over 30 minutes, listed as ``ci_time`` and ``run_time``. The
+  read selects from the sequencer took 74 transistors out of each whole-macro deck.
 - R13: ``tests/test_trim.py`` passes, and the wake-up bench runs the search through the pipe at
   every corner (CI run, codes 8, 16, 4, 1 and 18 at tt, ss_cold, ff_hot, sf_hot and fs_cold).
 - R15, V3, W9: ``settle_ns`` 44.5 ns at ss_cold against the history-free read (CI run). With the

@@ -138,15 +138,14 @@ driver) prints that process's CPU time at its end. The table is the record of th
 | **sum** | 74 | | **265.4** |
 
 The sum is below the plan of 300 CPU-minutes but above the aim of 240, and two of the five pattern
-runs are over the 30 minutes that one run may take. The CI run of 3e7f3bb took 408.2 CPU-minutes,
-with pattern runs of 43.5 to 46.2, on decks that differ from these only in the bus switch and in the
-stability and levels benches' output levels, so most of that drop is the machine's speed and not the
-decks'. On a 2-core machine of this speed 265.4 CPU-minutes take at least 133 minutes of wall time,
-over the 120 that CI may take. The two-part LOCK shortened every pattern run, and the read selects
-that the sequencer now registers took 74 transistors out of every whole-macro deck. Tolerances
-chosen per phase of a run, against a reference at reltol 1e-5, are the next lever and are not built
-yet. The aims stay in `signoff/pending`. The resume, servo-end, servo-step and EN-pulse benches run
-as make targets.
+runs are over the 30 minutes that one run may take. The CPU minutes depend on the machine: decks
+that differ from these only in the bus switch and in the output levels of the stability and levels
+benches took 408.2 CPU-minutes in the CI run of 3e7f3bb, with pattern runs of 43.5 to 46.2. On a
+2-core machine of this speed 265.4 CPU-minutes take at least 133 minutes of wall time, over the 120
+that CI may take. The read selects that the sequencer registers keep 74 transistors out of every
+whole-macro deck. Tolerances chosen per phase of a run, against a reference at reltol 1e-5, are the
+next lever and are not built yet. The aims stay in `signoff/pending`. The resume, servo-end,
+servo-step and EN-pulse benches run as make targets.
 
 ## Commands
 
