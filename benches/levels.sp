@@ -115,6 +115,7 @@ foreach lvl 0.6 0.85 0.875 0.9 0.925 0.95 1.0 1.4 1.45
   let k = k + 1
 end
 
+* gains[] follows the order of the levels above
 setplot const
 let amp_gain_db_0p6 = gains[0]
 let amp_gain_db_1p0 = gains[6]

@@ -74,7 +74,7 @@ corner or mismatch sample.
 | Acquisition power | 4 mW | 1.81 mW | tt | met |
 | Cells read back within 10 mV, whole macro | 32 cells | 32 | every corner | met |
 | Readback error at tt, offset and gain fitted out | 2 mV | 0.75 mV | tt | met |
-| Readout amplifier phase margin, reset and read at 11 output levels | 60 deg | 63.7 deg | ss_cold | met |
+| Readout amplifier phase margin, reset and 10 read levels | 60 deg | 63.7 deg | ss_cold | met |
 | Output buffer phase margin | 60 deg | 66.8 deg | ff_hot | met |
 | Model agreement, SNDR (model) | 1 mV, 54 dB | no figure | | open: the model is not built |
 | Sequencer bench, reset test, flow | | no figure | | open: not built |

@@ -63,7 +63,7 @@ Every bench uses the input gate and the output buffer with 1 pF, VCOM from 10 oh
 | levels | ron_write_ohm, ron_read_ohm, ron_reset_ohm, ron_bus_ohm, amp_gain_db_0p6, amp_gain_db_1p0, amp_gain_db_1p4, amp_gain_db_1p45, sat_margin_mv, core_power_uw | bus switch at its worst of 0.6, 0.85 to 0.95 in steps of 25 mV, 1.0, 1.4 and 1.45 V, saturation margin over the same levels |
 | stability | readout_pm_deg | worst of reset and read at 0.6, 0.85 to 0.95 in steps of 25 mV, 1.0, 1.2, 1.4 and 1.45 V |
 | settling | settle_ns, history_up_mv, history_down_mv | 1.3 V cell after a 0.5 V cell and the reverse, from RD at half supply until VOUT stays within 0.5 mV of the same cell read after a long reset, up to the ADC sample 65 ns after the reset opens |
-| noise | noise_write_uv, noise_read_uv, noise_reset_uv, total_uv, the shares of buffer transistors, nulling resistor, amplifier, VBIAS source, reset switch and bias path | integrated from 1 MHz to 10 GHz |
+| noise | noise_write_uv, noise_read_uv, noise_reset_uv, total_uv, the shares of buffer transistors, nulling resistor, amplifier, VBIAS source, reset switch and bias path | integrated from 300 kHz to 10 GHz, the part below 1 MHz printed |
 | droop | droop_step_mv, droop_wait_mv, droop_mv | see below |
 | cells | spread_mv, gain_spread_pct | two write waves per level, then 32 reads sampled 64 ns after each read switch closes |
 
