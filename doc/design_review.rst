@@ -388,7 +388,7 @@ Results
 -------
 
 Every figure below is from schematic simulations; no layout is drawn yet. *CI run* is the whole
-``bash .ci/run`` of commit d23179e on a clean clone (SIGNOFF OPEN, ``doc/runs/ci.md``), *block
+``bash .ci/run`` of commit 4f955e3 on a clean clone (SIGNOFF OPEN, ``doc/runs/ci.md``), *block
 run* a ``signoff sim`` of one bench at one corner on the same circuits unless it says otherwise,
 *crossed* the ``make crossed`` record in ``doc/runs/crossed.md``.
 
@@ -421,9 +421,9 @@ run* a ``signoff sim`` of one bench at one corner on the same circuits unless it
 - R11, V4, W5: ``total_uv`` 388.6 (ss_cold) to 441.4 uV (ff_hot) at 85 C (CI run), with the write
   term on the island's capacitance (206 to 269 fF) and the band from 300 kHz; the bias path's
   share is printed at 0 uV.
-- R12, V1, V14, W10: the CI run took 265.4 CPU-minutes and 41 minutes on 8 cores, with pattern runs
-  of 29.4 to 31.4 and wake-up runs of 16.6 to 17.7 CPU-minutes; below the plan of 300 and above the
-  aim of 240, with two pattern runs over 30 minutes, listed as ``ci_time`` and ``run_time``. The
+- R12, V1, V14, W10: the CI run took 264.4 CPU-minutes and 34 minutes on 8 cores, with pattern runs
+  of 30.3 to 31.6 and wake-up runs of 15.2 to 18.2 CPU-minutes; below the plan of 300 and above the
+  aim of 240, with every pattern run over 30 minutes, listed as ``ci_time`` and ``run_time``. The
   read selects from the sequencer took 74 transistors out of each whole-macro deck.
 - R13: ``tests/test_trim.py`` passes, and the wake-up bench runs the search through the pipe at
   every corner (CI run, codes 8, 16, 4, 1 and 18 at tt, ss_cold, ff_hot, sf_hot and fs_cold).
