@@ -49,7 +49,7 @@ settling row of the results), so its rising edge is not a sampling point.
 | Pin | Level | Source or load |
 |---|---|---|
 | VCOM | 0.65 V | 10 ohm or less, as in every bench, because each write draws the input's change from it |
-| VBIAS | 0.75 V | high impedance (1 kohm in the benches) |
+| VBIAS | 0.75 V | 1 kohm or less, as in every bench, because each read kicks it through the amplifier's input pair |
 | IREF | 10 uA into the pin | |
 | VIN | 0.5 to 1.3 V | 50 ohm in the benches |
 | VOUT | 0.6 to 1.45 V | 1 pF; the host samples it on the falling edge of VALID, 64 ns after the read switch closes |
