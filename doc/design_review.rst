@@ -388,7 +388,7 @@ Results
 -------
 
 Every figure below is from schematic simulations; no layout is drawn yet. *CI run* is the whole
-``bash .ci/run`` of commit 4f955e3 on a clean clone (SIGNOFF OPEN, ``doc/runs/ci.md``), *block
+``bash .ci/run`` of commit 3227660 on a clean clone (SIGNOFF OPEN, ``doc/runs/ci.md``), *block
 run* a ``signoff sim`` of one bench at one corner on the same circuits unless it says otherwise,
 *crossed* the ``make crossed`` record in ``doc/runs/crossed.md``.
 
@@ -421,10 +421,11 @@ run* a ``signoff sim`` of one bench at one corner on the same circuits unless it
 - R11, V4, W5: ``total_uv`` 388.6 (ss_cold) to 441.4 uV (ff_hot) at 85 C (CI run), with the write
   term on the island's capacitance (206 to 269 fF) and the band from 300 kHz; the bias path's
   share is printed at 0 uV.
-- R12, V1, V14, W10: the CI run took 264.4 CPU-minutes and 34 minutes on 8 cores, with pattern runs
-  of 30.3 to 31.6 and wake-up runs of 15.2 to 18.2 CPU-minutes; below the plan of 300 and above the
-  aim of 240, with every pattern run over 30 minutes, listed as ``ci_time`` and ``run_time``. The
-  read selects from the sequencer took 74 transistors out of each whole-macro deck.
+- R12, V1, V14, W10: the CI run took 250.4 CPU-minutes and 32 minutes on 8 cores, with pattern runs
+  of 28.0 to 29.6 and wake-up runs of 14.1 to 16.9 CPU-minutes; below the plan of 300 and above the
+  aim of 240, listed as ``ci_time``. The pattern runs took 30.3 to 31.6 minutes in the CI run of
+  4f955e3 on the same decks, so ``run_time`` stays listed. The read selects from the sequencer
+  took 74 transistors out of each whole-macro deck.
 - R13: ``tests/test_trim.py`` passes, and the wake-up bench runs the search through the pipe at
   every corner (CI run, codes 8, 16, 4, 1 and 18 at tt, ss_cold, ff_hot, sf_hot and fs_cold).
 - R15, V3, W9: ``settle_ns`` 44.5 ns at ss_cold against the history-free read (CI run). With the

@@ -58,7 +58,7 @@ settling row of the results), so its rising edge is not a sampling point.
 
 All figures are from schematic simulations; no layout is drawn yet. Unless a row says otherwise,
 each comes from the whole CI run (`bash .ci/run` with CI=true and an empty HOME) on a clean clone
-of commit 4f955e3, which ended SIGNOFF OPEN with exit code 0 in 34 minutes on 8 cores. Its
+of commit 3227660, which ended SIGNOFF OPEN with exit code 0 in 32 minutes on 8 cores. Its
 generated record is `doc/runs/ci.md`. The later commits change documents, records and the reasons
 in `signoff/pending`, not the circuits, the CI benches or the configuration. Worst means the worst
 corner or mismatch sample.
@@ -124,24 +124,26 @@ driver) prints that process's CPU time at its end. The table is the record of th
 
 | Bench | Runs | CPU minutes per run | CPU minutes in all |
 |---|---|---|---|
-| pattern (whole macro) | 5 | 30.3 to 31.6 | 154.6 |
-| wakeup (chain side, search and wake) | 5 | 15.2 to 18.2 | 83.6 |
-| servo_offset | 5 | 1.0 to 1.1 | 5.2 |
+| pattern (whole macro) | 5 | 28.0 to 29.6 | 143.2 |
+| wakeup (chain side, search and wake) | 5 | 14.1 to 16.9 | 78.9 |
+| servo_offset | 5 | 1.0 to 1.2 | 5.5 |
 | cells | 8 | 0.5 to 0.6 | 4.2 |
-| ghost | 5 | 0.5 to 0.8 | 3.2 |
-| gate_delay | 5 | 0.6 to 0.7 | 3.1 |
-| capture | 5 | 0.6 | 3.0 |
-| feedthrough | 5 | 0.3 to 0.4 | 1.7 |
-| droop | 5 | 0.3 to 0.4 | 1.6 |
-| stability, levels, noise, bias_start, settling | 21 | 0.1 to 0.4 | 3.0 |
-| stability with the planted fault | 5 | 0.2 to 0.3 | 1.2 |
-| **sum** | 74 | | **264.4** |
+| ghost | 5 | 0.6 to 0.9 | 3.7 |
+| gate_delay | 5 | 0.6 to 0.8 | 3.3 |
+| capture | 5 | 0.6 to 0.8 | 3.4 |
+| feedthrough | 5 | 0.4 to 0.5 | 2.3 |
+| droop | 5 | 0.3 | 1.4 |
+| stability, levels, noise, bias_start, settling | 21 | 0.1 to 0.5 | 3.2 |
+| stability with the planted fault | 5 | 0.2 | 1.1 |
+| **sum** | 74 | | **250.4** |
 
-The sum is below the plan of 300 CPU-minutes but above the aim of 240, and every pattern run is
-over the 30 minutes that one run may take. The CPU minutes depend on the machine: decks
-that differ from these only in the bus switch and in the output levels of the stability and levels
-benches took 408.2 CPU-minutes in the CI run of 3e7f3bb, with pattern runs of 43.5 to 46.2. On a
-2-core machine of this speed 264.4 CPU-minutes take at least 132 minutes of wall time, over the 120
+The sum (of the unrounded times) is below the plan of 300 CPU-minutes but above the aim of 240.
+The most costly pattern run took 29.6 minutes, within the 30 that one run may take, but the same
+decks on the same machine took 30.3 to 31.6 minutes a pattern run and 264.4 in all in the CI run
+of 4f955e3. The CPU minutes also depend on the machine: decks that differ from
+these only in the bus switch and in the output levels of the stability and levels benches took
+408.2 CPU-minutes in the CI run of 3e7f3bb, with pattern runs of 43.5 to 46.2. On a
+2-core machine of this speed 250.4 CPU-minutes take at least 125 minutes of wall time, over the 120
 that CI may take. The read selects that the sequencer registers keep 74 transistors out of every
 whole-macro deck. Tolerances chosen per phase of a run, against a reference at reltol 1e-5, are the
 next lever and are not built yet. The aims stay in `signoff/pending`. The resume, servo-end,
